@@ -1,0 +1,3 @@
+* Rails and wells only
+.subckt fill1 VDD VSS
+.ends

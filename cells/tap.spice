@@ -1,0 +1,3 @@
+* Well and substrate ties, no device
+.subckt tap VDD VSS
+.ends

@@ -1,0 +1,112 @@
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <string>
+#include <vector>
+
+#include "cells/painter.h"
+#include "cells/schematic.h"
+#include "gds/gds_writer.h"
+#include "lef/lef_writer.h"
+#include "tech/rules.h"
+#include "tech/template.h"
+
+namespace fs = std::filesystem;
+using namespace amber;
+
+namespace {
+
+const char* kUsage =
+    "usage: amber-arbiter COMMAND [options]\n"
+    "\n"
+    "commands:\n"
+    "  template                         print the a8t template and the tap distance from the rule file\n"
+    "  draw [--cells DIR] [--out DIR] [CELL...]\n"
+    "                                   draw cells from DIR/CELL.spice (default: cells, every recipe)\n"
+    "                                   into OUT/gds and OUT/lef (default: build)\n"
+    "  help                             this text\n";
+
+struct Arguments {
+    std::vector<std::string> words;
+    std::string option(const std::string& name, const std::string& fallback) {
+        for (std::size_t i = 0; i < words.size(); ++i)
+            if (words[i] == name) {
+                if (i + 1 >= words.size()) throw std::runtime_error(name + " needs a value");
+                std::string value = words[i + 1];
+                words.erase(words.begin() + static_cast<long>(i), words.begin() + static_cast<long>(i) + 2);
+                return value;
+            }
+        return fallback;
+    }
+};
+
+void write_text(const fs::path& path, const std::string& text) {
+    std::ofstream out(path);
+    out << text;
+    if (!out) throw std::runtime_error("cannot write " + path.string());
+}
+
+lef::Site site_of(const tech::Template& row) { return {row.site_name, row.site_width, row.row_height, "Y", "CORE"}; }
+
+int command_template() {
+    const auto rules = tech::Rules::for_kit("ihp-sg13g2");
+    const auto row = tech::Template::derive(rules);
+    for (const auto& line : row.report(rules)) std::cout << line << "\n";
+    return 0;
+}
+
+int command_draw(Arguments args) {
+    const fs::path cells_dir = args.option("--cells", "cells");
+    const fs::path out = args.option("--out", "build");
+    for (const auto& word : args.words)
+        if (!word.empty() && word[0] == '-') throw std::runtime_error("unknown option " + word);
+    std::vector<std::string> names = args.words;
+    if (names.empty())
+        for (const auto& entry : cells::recipes()) names.push_back(entry.name);
+
+    const auto rules = tech::Rules::for_kit("ihp-sg13g2");
+    const auto row = tech::Template::derive(rules);
+    fs::create_directories(out / "gds");
+    fs::create_directories(out / "lef");
+    write_text(out / "lef" / (row.site_name + "_site.lef"),
+               lef::header() + lef::site_text(site_of(row)) + "END LIBRARY\n");
+    for (const auto& name : names) {
+        const auto& entry = cells::recipe(name);
+        const auto schematic = cells::read_schematic((cells_dir / (name + ".spice")).string());
+        if (schematic.name != name)
+            throw std::runtime_error((cells_dir / (name + ".spice")).string() + " holds " + schematic.name + ", not " + name);
+        const auto layout = entry.draw(schematic, rules, row);
+        gds::write(layout, (out / "gds" / (name + ".gds")).string());
+        gds::write_intent(layout, (out / "gds" / (name + ".json")).string());
+        write_text(out / "lef" / (name + ".lef"),
+                   lef::header() + lef::macro_text(layout, site_of(row), entry.macro_class) + "END LIBRARY\n");
+        std::cout << "drew " << name << ": " << layout.outline.width() / row.site_width << " sites, "
+                  << static_cast<double>(layout.outline.area()) / 1e6 << " um2\n";
+    }
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 2) {
+        std::cerr << kUsage;
+        return 2;
+    }
+    const std::string command = argv[1];
+    Arguments args{std::vector<std::string>(argv + 2, argv + argc)};
+    try {
+        if (command == "template") return command_template();
+        if (command == "draw") return command_draw(args);
+        if (command == "help" || command == "--help" || command == "-h") {
+            std::cout << kUsage;
+            return 0;
+        }
+        std::cerr << "amber-arbiter: unknown command " << command << "\n" << kUsage;
+        return 2;
+    } catch (const std::exception& error) {
+        std::cerr << "amber-arbiter " << command << ": " << error.what() << "\n";
+        return 1;
+    }
+}

@@ -1,0 +1,203 @@
+#include <algorithm>
+
+#include "cells/painter.h"
+#include "tech/layers.h"
+
+namespace amber::cells {
+
+namespace {
+
+using geom::PinDirection;
+
+// Vertical extents of the two device bands and of their contact columns
+struct Bands {
+    Box n_active_y, p_active_y;  // only bottom and top are used
+    Coord n_source_low, n_source_high, n_drain_low, n_drain_high;
+    Coord p_source_low, p_source_high, p_drain_low, p_drain_high;
+    Coord poly_low, poly_high;
+};
+
+Bands bands(const Painter& paint, Coord n_width, Coord p_width) {
+    const auto& row = paint.row();
+    const auto& rules = paint.rules();
+    if (n_width > row.n_active_max_width || p_width > row.p_active_max_width)
+        throw geom::GeometryError("device wider than one finger allows in the template");
+    Bands b;
+    const Coord n_bottom = row.n_active_bottom, n_top = n_bottom + n_width;
+    const Coord p_top = row.p_active_top, p_bottom = p_top - p_width;
+    b.n_active_y = Box(0, n_bottom, 1, n_top);
+    b.p_active_y = Box(0, p_bottom, 1, p_top);
+    const Coord enclosure = rules.nm("Cnt.c"), endcap = rules.nm("M1.c1");
+    b.n_source_low = n_bottom + enclosure;
+    b.n_source_high = n_top - enclosure;
+    b.n_drain_low = std::max(n_bottom + enclosure, row.lowest_free_metal1 + endcap);
+    b.n_drain_high = n_top - enclosure;
+    b.p_source_low = p_bottom + enclosure;
+    b.p_source_high = p_top - enclosure;
+    b.p_drain_low = p_bottom + enclosure;
+    b.p_drain_high = std::min(p_top - enclosure, row.highest_free_metal1 - endcap);
+    b.poly_low = n_bottom - rules.nm("Gat.c");
+    b.poly_high = p_top + rules.nm("Gat.c");
+    return b;
+}
+
+// Half sizes of a Via1 landing on Metal1: across and along the pad
+Coord pad_half_width(const tech::Rules& rules) { return (rules.nm("V1.a") + 2 * rules.nm("V1.c")) / 2; }
+Coord pad_half_length(const tech::Rules& rules) { return (rules.nm("V1.a") + 2 * rules.nm("V1.c1")) / 2; }
+
+// A vertical pin bar on a Metal2 track spanning the given pin tracks
+Box pin_bar(const Painter& paint, int metal2_track, int low_track, int high_track) {
+    const auto& row = paint.row();
+    const Coord x = row.metal2_track(metal2_track);
+    const Coord half = pad_half_width(paint.rules()), length = pad_half_length(paint.rules());
+    return Box(x - half, row.metal1_track(low_track) - length, x + half, row.metal1_track(high_track) + length);
+}
+
+// A gate contact with its poly pad; the pad is joined to the gate by the caller
+Box gate_contact(Painter& paint, geom::Point centre) {
+    paint.contact(centre.x, centre.y);
+    const Coord half = paint.contact_size() / 2 + paint.rules().nm("Cnt.d");
+    return Box::centred(centre, 2 * half, 2 * half);
+}
+
+const Transistor& only(const Schematic& schematic, Channel channel, const std::string& gate) {
+    const Transistor* found = nullptr;
+    for (const auto& d : schematic.devices)
+        if (d.channel == channel && d.gate == gate) {
+            if (found) throw SchematicError(schematic.name + ": more than one device on gate " + gate);
+            found = &d;
+        }
+    if (!found) throw SchematicError(schematic.name + ": no " + std::string(channel == Channel::N ? "n" : "p") +
+                                     "MOS on gate " + gate);
+    if (found->fingers != 1) throw SchematicError(schematic.name + ": " + found->name + " must have one finger");
+    return *found;
+}
+
+void expect_ports(const Schematic& schematic, const std::vector<std::string>& ports) {
+    if (schematic.ports != ports) {
+        std::string wanted;
+        for (const auto& p : ports) wanted += " " + p;
+        throw SchematicError(schematic.name + ": ports must be" + wanted);
+    }
+}
+
+}  // namespace
+
+geom::CellLayout draw_inv_x1(const Schematic& schematic, const tech::Rules& rules, const tech::Template& row) {
+    expect_ports(schematic, {"A", "Y", "VDD", "VSS"});
+    const auto& mn = only(schematic, Channel::N, "A");
+    const auto& mp = only(schematic, Channel::P, "A");
+    if (mn.length != mp.length) throw SchematicError(schematic.name + ": both devices share one gate and one length");
+    if (mn.drain != "Y" || mn.source != "VSS" || mp.drain != "Y" || mp.source != "VDD")
+        throw SchematicError(schematic.name + ": drains must be on Y and sources on the rails");
+
+    Painter paint(schematic.name, 3, rules, row);
+    paint.frame(true);
+    const Bands b = bands(paint, mn.width, mp.width);
+    const Coord contact = paint.contact_size(), half_contact = contact / 2;
+    const Coord gate_space = rules.nm("Cnt.f"), enclosure = rules.nm("Cnt.c");
+
+    // Drain column as far right as the side clearance allows, under the Y bar
+    const Coord drain_x = paint.width() - row.edge_clearance - enclosure - half_contact;
+    const Coord gate_right = drain_x - half_contact - gate_space, gate_left = gate_right - mn.length;
+    const Coord source_x = gate_left - gate_space - half_contact;
+    const Coord active_left = source_x - half_contact - enclosure, active_right = drain_x + half_contact + enclosure;
+    if (gate_left < row.gate_clearance) throw geom::GeometryError(schematic.name + ": gate too near the cell side");
+
+    paint.active(Box(active_left, b.n_active_y.bottom(), active_right, b.n_active_y.top()));
+    paint.active(Box(active_left, b.p_active_y.bottom(), active_right, b.p_active_y.top()));
+    paint.poly(Box(gate_left, b.poly_low, gate_right, b.poly_high));
+
+    // Sources to the rails
+    Box n_source = paint.metal_over(paint.contact_column(source_x, b.n_source_low, b.n_source_high));
+    paint.metal1(n_source.joined(Box(n_source.left(), 0, n_source.right(), 0)));
+    Box p_source = paint.metal_over(paint.contact_column(source_x, b.p_source_low, b.p_source_high));
+    paint.metal1(p_source.joined(Box(p_source.left(), row.row_height, p_source.right(), row.row_height)));
+
+    // Y: one bar over both drain columns, on the rightmost Metal2 track
+    Box n_drain = paint.metal_over(paint.contact_column(drain_x, b.n_drain_low, b.n_drain_high));
+    Box p_drain = paint.metal_over(paint.contact_column(drain_x, b.p_drain_low, b.p_drain_high));
+    Box y_bar = pin_bar(paint, 2, row.first_pin_track, row.last_pin_track);
+    y_bar = Box(y_bar.left(), n_drain.bottom(), y_bar.right(), p_drain.top());
+    if (!y_bar.overlaps(n_drain) || !y_bar.overlaps(p_drain))
+        throw geom::GeometryError(schematic.name + ": the Y bar misses a drain column");
+
+    // A: gate contact on the leftmost Metal2 track, between tracks 3 and 4
+    Box a_bar = pin_bar(paint, 0, 3, 4);
+    Box pad = gate_contact(paint, {row.metal2_track(0), row.metal1_track(3)});
+    paint.poly(pad.joined(Box(gate_left, pad.bottom(), gate_right, pad.top())));
+
+    paint.pin("A", PinDirection::Input, {a_bar});
+    paint.pin("Y", PinDirection::Output, {y_bar, n_drain, p_drain});
+    return paint.finish(schematic.ports);
+}
+
+geom::CellLayout draw_nand2_x1(const Schematic& schematic, const tech::Rules& rules, const tech::Template& row) {
+    expect_ports(schematic, {"A", "B", "Y", "VDD", "VSS"});
+    const auto& na = only(schematic, Channel::N, "A");
+    const auto& nb = only(schematic, Channel::N, "B");
+    const auto& pa = only(schematic, Channel::P, "A");
+    const auto& pb = only(schematic, Channel::P, "B");
+    if (na.width != nb.width || pa.width != pb.width)
+        throw SchematicError(schematic.name + ": devices of one stack share one active and one width");
+    if (na.length != pa.length || nb.length != pb.length)
+        throw SchematicError(schematic.name + ": devices on one gate share one length");
+    // Stack order, left to right: N is Y, A, inner node, B, VSS; P is VDD, A, Y, B, VDD
+    if (na.drain != "Y" || na.source != nb.drain || nb.source != "VSS" || na.source == "Y" || na.source == "VSS")
+        throw SchematicError(schematic.name + ": the n stack must run from Y through A and B to VSS");
+    if (pa.drain != "Y" || pb.drain != "Y" || pa.source != "VDD" || pb.source != "VDD")
+        throw SchematicError(schematic.name + ": the p devices must join Y to VDD");
+
+    Painter paint(schematic.name, 4, rules, row);
+    paint.frame(true);
+    const Bands b = bands(paint, na.width, pa.width);
+    const Coord contact = paint.contact_size(), half_contact = contact / 2;
+    const Coord gate_space = rules.nm("Cnt.f"), enclosure = rules.nm("Cnt.c");
+
+    // Columns from the left: contact, gate A, contact, gate B, contact
+    const Coord first_x = row.edge_clearance + enclosure + half_contact;
+    const Coord a_left = first_x + half_contact + gate_space, a_right = a_left + na.length;
+    const Coord middle_x = a_right + gate_space + half_contact;
+    const Coord b_left = middle_x + half_contact + gate_space, b_right = b_left + nb.length;
+    const Coord last_x = b_right + gate_space + half_contact;
+    const Coord active_left = first_x - half_contact - enclosure, active_right = last_x + half_contact + enclosure;
+    if (a_left < row.gate_clearance || active_right > paint.width() - row.edge_clearance)
+        throw geom::GeometryError(schematic.name + ": devices too near the cell side");
+
+    paint.active(Box(active_left, b.n_active_y.bottom(), active_right, b.n_active_y.top()));
+    paint.active(Box(active_left, b.p_active_y.bottom(), active_right, b.p_active_y.top()));
+    paint.poly(Box(a_left, b.poly_low, a_right, b.poly_high));
+    paint.poly(Box(b_left, b.poly_low, b_right, b.poly_high));
+
+    // Rails: VSS at the right of the n stack, VDD on both outer p columns
+    Box n_source = paint.metal_over(paint.contact_column(last_x, b.n_source_low, b.n_source_high));
+    paint.metal1(n_source.joined(Box(n_source.left(), 0, n_source.right(), 0)));
+    for (Coord x : {first_x, last_x}) {
+        Box p_source = paint.metal_over(paint.contact_column(x, b.p_source_low, b.p_source_high));
+        paint.metal1(p_source.joined(Box(p_source.left(), row.row_height, p_source.right(), row.row_height)));
+    }
+
+    // Y: n drain at the left, p drain in the middle, joined by a bar on Metal2 track 1
+    const Coord half = pad_half_width(rules), length = pad_half_length(rules);
+    Box n_drain = paint.metal_over(paint.contact_column(first_x, b.n_drain_low, b.n_drain_high));
+    Box p_drain = paint.metal_over(paint.contact_column(middle_x, b.p_drain_low, b.p_drain_high));
+    const Coord bar_x = row.metal2_track(1);
+    const Coord link_bottom = std::min(n_drain.top() - 2 * half, row.metal1_track(row.first_pin_track) - length);
+    Box y_link(n_drain.left(), link_bottom, bar_x + half, n_drain.top());
+    // The bar overlaps the p drain strip only over one pad width, so no part of Y is wider than M1.e's width
+    Box y_bar(bar_x - half, link_bottom, bar_x + half, p_drain.bottom() + 2 * half);
+    if (y_bar.top() < row.metal1_track(5) + length) y_bar = Box(y_bar.left(), y_bar.bottom(), y_bar.right(), row.metal1_track(5) + length);
+
+    // A and B: gate contacts on Metal2 tracks 0 and 2, at tracks 3 and 4
+    Box a_pad = gate_contact(paint, {row.metal2_track(0), row.metal1_track(3)});
+    paint.poly(a_pad.joined(Box(a_left, a_pad.bottom(), a_right, a_pad.top())));
+    Box b_pad = gate_contact(paint, {row.metal2_track(2), row.metal1_track(4)});
+    paint.poly(b_pad.joined(Box(b_left, b_pad.bottom(), b_right, b_pad.top())));
+
+    paint.pin("A", PinDirection::Input, {pin_bar(paint, 0, 3, 4)});
+    paint.pin("B", PinDirection::Input, {pin_bar(paint, 2, 3, 4)});
+    paint.pin("Y", PinDirection::Output, {y_bar, n_drain, y_link, p_drain});
+    return paint.finish(schematic.ports);
+}
+
+}  // namespace amber::cells
