@@ -75,7 +75,7 @@ public:
     bool on_grid(Coord grid = kGrid) const;
 
     bool contains(Point p) const;            // edges included
-    bool contains(const Box& other) const;   // other wholly inside, edges may coincide
+    bool contains(const Box& other) const;   // other wholly inside, edges may coincide, never with an empty box
     bool overlaps(const Box& other) const;   // common area greater than zero
     bool touches(const Box& other) const;    // at least one common point
 
@@ -101,7 +101,8 @@ private:
     Coord left_ = 0, bottom_ = 0, right_ = 0, top_ = 0;
 };
 
-// Simple rectilinear polygon without holes, points counter-clockwise, no repeated or collinear points
+// Simple rectilinear polygon without holes, points counter-clockwise from the lowest of the leftmost points,
+// no repeated or collinear points
 class Polygon {
 public:
     Polygon() = default;
@@ -136,6 +137,7 @@ public:
     explicit Region(const Polygon& polygon);
     explicit Region(const std::vector<Box>& boxes);
 
+    // An empty or zero-area box is ignored, an off-grid box throws
     void insert(const Box& box);
     void insert(const Polygon& polygon);
     void insert(const Region& region);
@@ -147,14 +149,19 @@ public:
     const std::vector<Polygon>& raw() const { return polygons_; }
 
     Region merged() const;
-    std::vector<Polygon> polygons() const;  // merged, sorted by lower-left point
-    std::vector<Box> boxes() const;          // merged area cut into disjoint boxes
+    // Merged, sorted by first point. Shapes meeting only at a corner stay separate polygons.
+    // A piece with a hole is cut by a vertical line at the left edge of each hole, so its parts touch along the cut.
+    std::vector<Polygon> polygons() const;
+    // Merged area cut into disjoint boxes. Maximal runs along x are joined upwards where they match,
+    // and the boxes are sorted by bottom, then left.
+    std::vector<Box> boxes() const;
 
     Region operator|(const Region& other) const;
     Region operator&(const Region& other) const;
     Region operator-(const Region& other) const;
     Region operator^(const Region& other) const;
-    // Grow (positive) or shrink (negative) every edge outwards by d, corners square
+    // Grow (positive) or shrink (negative) every edge outwards by d, corners square.
+    // Sizing acts along x first, then along y, which matters only when dx and dy differ in sign.
     Region sized(Coord d) const;
     Region sized(Coord dx, Coord dy) const;
 

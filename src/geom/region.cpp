@@ -150,7 +150,7 @@ CellGrid combine(const std::vector<Polygon>& first, const std::vector<Polygon>& 
     return grid;
 }
 
-// Maximal runs along each row; a run identical to one in the row below extends that box
+// Maximal runs along each row. A run identical to one in the row below extends that box.
 std::vector<Box> grid_boxes(const CellGrid& grid) {
     std::vector<Box> boxes;
     std::map<std::pair<long, long>, long> open;  // run columns to starting row
@@ -183,7 +183,7 @@ std::vector<Box> grid_boxes(const CellGrid& grid) {
     return boxes;
 }
 
-// Directions double as the side of the owning cell: bottom, right, top, left
+// A direction doubles as the side of the owning cell, bottom, right, top and left in turn
 enum Direction { East = 0, North = 1, West = 2, South = 3 };
 
 constexpr std::array<long, 4> kStepColumn = {1, 0, -1, 0};
@@ -288,7 +288,7 @@ private:
     std::vector<char> visited_;
 };
 
-// Edge-connected pieces of the filled cells; a cut column of a component's label is a wall
+// Edge-connected pieces of the filled cells, with a wall at each cut line of the cell's component
 std::vector<int> label_pieces(const CellGrid& grid, const std::vector<int>& components,
                               const std::map<int, std::vector<long>>& cuts) {
     std::vector<int> labels(grid.cells.size(), -1);
@@ -353,7 +353,7 @@ Region region_of(const CellGrid& grid) {
     return result;
 }
 
-// Sizing along one axis acts on each row (or column) of cells alone: every run grows or shrinks by d
+// Sizing along one axis works on each row or column of cells alone, growing or shrinking every run by d
 Region size_along(const Region& region, Coord d, bool along_x) {
     if (d == 0) return region;
     const CellGrid grid = grid_of(polygons_boxes(region.raw()));
@@ -471,7 +471,7 @@ bool Region::covers(const Box& box) const {
                 if (!grid.filled(column, row)) return false;
         return true;
     }
-    // A line or a point: the pieces it crosses must leave no gap along it
+    // A line or a point is covered when the pieces it meets leave no gap along it
     const bool vertical = box.width() == 0;
     std::vector<std::pair<Coord, Coord>> spans;
     for (const Box& piece : polygons_boxes(polygons_)) {

@@ -1,0 +1,55 @@
+# amber-arbiter
+
+amber-arbiter is a cell library for IHP SG13G2 and the C++17 tool that draws it. The library holds
+two-way mutual exclusion elements (MUTEXes) for asynchronous on-chip interconnect and the few cells
+that a block needs around them, on the `amber_a8t` template: rows of 3.36 um, eight Metal1 tracks of
+0.42 um, on a site of 0.48 um. The tool reads the kit's rule values at run time, draws every cell from
+its hand-written schematic in `cells/`, and writes GDS and LEF.
+
+Drawn so far: `inv_x1`, `nand2_x1`, `tap` and `fill1`. What is still open stands in
+`signoff/pending`, one row an item.
+
+## Set-up and use
+
+Two commands do all set-up on a fresh machine and run everything:
+
+```
+make          # installs what is missing, builds build/bin/amber-arbiter, draws every cell,
+              # extracts it and writes the views into build/
+make test     # the above, then the unit tests (ctest), the pytest harness and `signoff run` whole
+```
+
+`make setup` (called by both) installs the Debian packages `cmake`, `g++`, `make`, `catch2` and
+`nlohmann-json3-dev` where they are missing, and a Python venv in `build/venv` with pytest and
+KLayout's Python module from `tests/requirements.txt`. Catch2 v3 and nlohmann-json are the Debian
+packages of those names, as planned.
+
+## Tools the project needs
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, logic and every specification row |
+| KLayout, Magic, Netgen, ngspice | run by `signoff`, and KLayout's Python module by the harness |
+| the IHP SG13G2 kit under `$PDK_ROOT` | rule values, device models and decks, read where they lie |
+
+`signoff run signoff/amber.toml` judges the library. Its last line decides: only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+## Commands
+
+| command | does |
+|---|---|
+| `amber-arbiter template` | prints the template's numbers and the tap distance derived from LU.a and LU.b |
+| `amber-arbiter draw [--cells DIR] [--out DIR] [CELL...]` | draws cells into `OUT/gds` and `OUT/lef` |
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| `src/geom`, `src/tech`, `src/gds`, `src/lef` | geometry core, rule file and template, writers |
+| `src/cells` | schematic reader and one recipe per cell |
+| `cells` | schematics and functional Verilog |
+| `lef` | committed LEF, compared with the rebuilt one by signoff |
+| `signoff` | configuration, locked limits, locked pending list |
+| `tests` | Catch2 unit tests, pytest harness, `cases` (our inputs), `fixtures` (taken from elsewhere) |
+| `doc` | template, cells and the design review's result |
