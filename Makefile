@@ -21,7 +21,7 @@ $(BUILD)/setup.done: scripts/setup.sh tests/requirements.txt
 
 tool: setup
 	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=RelWithDebInfo -DAMBER_BIN_DIR=$(abspath $(BUILD)/bin) > $(BUILD)/cmake.out
-	cmake --build $(BUILD)/cmake -j $(JOBS)
+	MAKEFLAGS= cmake --build $(BUILD)/cmake -j $(JOBS)
 
 cells: tool
 	$(TOOL) draw --out $(BUILD)

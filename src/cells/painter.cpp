@@ -55,28 +55,27 @@ void Painter::contact(Coord x_centre, Coord y_centre) {
     cell_.add(L::Cont, Box::centred({x_centre, y_centre}, contact_size(), contact_size()));
 }
 
-Box Painter::contact_column(Coord x_centre, Coord low, Coord high) {
-    const Coord size = contact_size(), pitch = size + rules_.nm("Cnt.b");
-    const Coord count = (high - low + rules_.nm("Cnt.b")) / pitch;
+Painter::Spread Painter::spread(Coord low, Coord high) const {
+    const Coord size = contact_size(), space = rules_.nm("Cnt.b"), pitch = size + space;
+    const Coord count = (high - low + space) / pitch;
     if (count < 1) throw geom::GeometryError(cell_.name + ": no contact fits between " + std::to_string(low) + " and " +
                                              std::to_string(high) + " nm");
-    Coord extent = count * pitch - rules_.nm("Cnt.b");
+    const Coord extent = count * pitch - space;
     Coord start = low + (high - low - extent) / 2;
     start -= ((start % geom::kGrid) + geom::kGrid) % geom::kGrid;
-    for (Coord i = 0; i < count; ++i) contact(x_centre, start + i * pitch + size / 2);
-    return Box(x_centre - size / 2, start, x_centre + size / 2, start + extent);
+    return {start, count, pitch, extent};
+}
+
+Box Painter::contact_column(Coord x_centre, Coord low, Coord high) {
+    const auto s = spread(low, high);
+    for (Coord i = 0; i < s.count; ++i) contact(x_centre, s.start + i * s.pitch + contact_size() / 2);
+    return Box(x_centre - contact_size() / 2, s.start, x_centre + contact_size() / 2, s.start + s.extent);
 }
 
 Box Painter::contact_row(Coord y_centre, Coord left, Coord right) {
-    const Coord size = contact_size(), pitch = size + rules_.nm("Cnt.b");
-    const Coord count = (right - left + rules_.nm("Cnt.b")) / pitch;
-    if (count < 1) throw geom::GeometryError(cell_.name + ": no contact fits between " + std::to_string(left) + " and " +
-                                             std::to_string(right) + " nm");
-    Coord extent = count * pitch - rules_.nm("Cnt.b");
-    Coord start = left + (right - left - extent) / 2;
-    start -= ((start % geom::kGrid) + geom::kGrid) % geom::kGrid;
-    for (Coord i = 0; i < count; ++i) contact(start + i * pitch + size / 2, y_centre);
-    return Box(start, y_centre - size / 2, start + extent, y_centre + size / 2);
+    const auto s = spread(left, right);
+    for (Coord i = 0; i < s.count; ++i) contact(s.start + i * s.pitch + contact_size() / 2, y_centre);
+    return Box(s.start, y_centre - contact_size() / 2, s.start + s.extent, y_centre + contact_size() / 2);
 }
 
 Box Painter::metal_over(const Box& contacts) const {

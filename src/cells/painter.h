@@ -45,6 +45,11 @@ public:
     Box metal_over(const Box& contacts) const;
 
 private:
+    // Contacts between two outer edges: first edge, count, pitch, extent
+    struct Spread {
+        Coord start, count, pitch, extent;
+    };
+    Spread spread(Coord low, Coord high) const;
     void power_pin(const std::string& name, geom::PinUse use, const Box& rail);
 
     const tech::Rules& rules_;

@@ -1,5 +1,7 @@
 #include <catch2/catch_test_macros.hpp>
 
+#include "support.h"
+
 #include <cmath>
 #include <cstdint>
 #include <cstdio>
@@ -70,17 +72,9 @@ double decode_real8(std::uint64_t bits) {
 }
 
 template <typename Action>
-std::string failure(Action action) {
-    try {
-        action();
-    } catch (const GdsError& e) {
-        return e.what();
-    }
-    FAIL("no GdsError thrown");
-    return {};
-}
+std::string failure(Action action) { return amber::testing::message_of<GdsError>(action); }
 
-bool names(const std::string& message, const std::string& word) { return message.find(word) != std::string::npos; }
+using amber::testing::mentions;
 
 CellLayout probe_cell() {
     CellLayout cell;
@@ -131,9 +125,9 @@ TEST_CASE("gds: real8 round trip is exact", "[gds]") {
 }
 
 TEST_CASE("gds: real8 refuses values out of its range", "[gds]") {
-    CHECK(names(failure([] { amber::gds::real8(std::ldexp(1.0, 252)); }), "cannot hold"));
-    CHECK(names(failure([] { amber::gds::real8(std::ldexp(1.0, -262)); }), "cannot hold"));
-    CHECK(names(failure([] { amber::gds::real8(std::numeric_limits<double>::quiet_NaN()); }), "not finite"));
+    CHECK(mentions(failure([] { amber::gds::real8(std::ldexp(1.0, 252)); }), "cannot hold"));
+    CHECK(mentions(failure([] { amber::gds::real8(std::ldexp(1.0, -262)); }), "cannot hold"));
+    CHECK(mentions(failure([] { amber::gds::real8(std::numeric_limits<double>::quiet_NaN()); }), "not finite"));
 }
 
 TEST_CASE("gds: a small cell encodes to records in order", "[gds]") {
@@ -205,37 +199,37 @@ TEST_CASE("gds: a coordinate past int32 fails", "[gds]") {
     CellLayout past_right = probe_cell();
     past_right.add(layers::Metal2, Box(0, 0, largest + 5, 100));
     const auto message = failure([&] { amber::gds::encode(past_right); });
-    CHECK(names(message, "2147483650"));
-    CHECK(names(message, "10/0"));
-    CHECK(names(message, "probe"));
+    CHECK(mentions(message, "2147483650"));
+    CHECK(mentions(message, "10/0"));
+    CHECK(mentions(message, "probe"));
 
     CellLayout past_bottom = probe_cell();
     past_bottom.add(layers::Metal2, Box(0, -largest - 5, 100, 0));
-    CHECK(names(failure([&] { amber::gds::encode(past_bottom); }), "-2147483650"));
+    CHECK(mentions(failure([&] { amber::gds::encode(past_bottom); }), "-2147483650"));
 
     CellLayout label_past = probe_cell();
     label_past.labels.push_back({layers::Metal1Text, {largest + 5, 0}, "B"});
-    CHECK(names(failure([&] { amber::gds::encode(label_past); }), "8/25"));
+    CHECK(mentions(failure([&] { amber::gds::encode(label_past); }), "8/25"));
 }
 
 TEST_CASE("gds: a cell without a name, an empty label or a layer out of range fails", "[gds]") {
     CellLayout unnamed = probe_cell();
     unnamed.name.clear();
-    CHECK(names(failure([&] { amber::gds::encode(unnamed); }), "without a name"));
+    CHECK(mentions(failure([&] { amber::gds::encode(unnamed); }), "without a name"));
 
     CellLayout blank_label = probe_cell();
     blank_label.labels.push_back({layers::Metal1Text, {0, 0}, ""});
-    CHECK(names(failure([&] { amber::gds::encode(blank_label); }), "empty label"));
+    CHECK(mentions(failure([&] { amber::gds::encode(blank_label); }), "empty label"));
 
     CellLayout high_layer = probe_cell();
     high_layer.add(Layer{32767, 0}, Box(0, 0, 10, 10));
     CHECK_FALSE(amber::gds::encode(high_layer).empty());
     high_layer.add(Layer{32768, 0}, Box(0, 0, 10, 10));
-    CHECK(names(failure([&] { amber::gds::encode(high_layer); }), "32768/0"));
+    CHECK(mentions(failure([&] { amber::gds::encode(high_layer); }), "32768/0"));
 
     CellLayout negative_datatype = probe_cell();
     negative_datatype.add(Layer{8, -1}, Box(0, 0, 10, 10));
-    CHECK(names(failure([&] { amber::gds::encode(negative_datatype); }), "8/-1"));
+    CHECK(mentions(failure([&] { amber::gds::encode(negative_datatype); }), "8/-1"));
 }
 
 TEST_CASE("gds: write stores the encoded bytes", "[gds]") {
@@ -249,11 +243,11 @@ TEST_CASE("gds: write stores the encoded bytes", "[gds]") {
 
 TEST_CASE("gds: an unwritable path fails naming it", "[gds]") {
     const std::string path = "/nonexistent_amber_folder/probe.gds";
-    CHECK(names(failure([&] { amber::gds::write(probe_cell(), path); }), path));
+    CHECK(mentions(failure([&] { amber::gds::write(probe_cell(), path); }), path));
     const std::string intent_path = "/nonexistent_amber_folder/probe.json";
-    CHECK(names(failure([&] { amber::gds::write_intent(probe_cell(), intent_path); }), intent_path));
+    CHECK(mentions(failure([&] { amber::gds::write_intent(probe_cell(), intent_path); }), intent_path));
     const auto folder = scratch_folder().string();
-    CHECK(names(failure([&] { amber::gds::write(probe_cell(), folder); }), folder));
+    CHECK(mentions(failure([&] { amber::gds::write(probe_cell(), folder); }), folder));
 }
 
 TEST_CASE("gds: the intent file lists what was drawn", "[gds]") {

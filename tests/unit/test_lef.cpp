@@ -1,5 +1,7 @@
 #include <catch2/catch_test_macros.hpp>
 
+#include "support.h"
+
 #include <sstream>
 #include <string>
 #include <vector>
@@ -15,17 +17,9 @@ namespace layers = amber::tech::layers;
 namespace {
 
 template <typename Action>
-std::string failure(Action action) {
-    try {
-        action();
-    } catch (const LefError& e) {
-        return e.what();
-    }
-    FAIL("no LefError thrown");
-    return {};
-}
+std::string failure(Action action) { return amber::testing::message_of<LefError>(action); }
 
-bool names(const std::string& message, const std::string& word) { return message.find(word) != std::string::npos; }
+using amber::testing::mentions;
 
 Site core_site() { return Site{"CoreSite", 480, 3360}; }
 
@@ -105,8 +99,8 @@ TEST_CASE("lef: header and site text", "[lef]") {
           "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\nUNITS\n  DATABASE MICRONS 1000 ;\nEND UNITS\n");
     CHECK(amber::lef::site_text(core_site()) ==
           "SITE CoreSite\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE 0.480 BY 3.360 ;\nEND CoreSite\n");
-    CHECK(names(failure([] { amber::lef::site_text(Site{"", 480, 3360}); }), "name"));
-    CHECK(names(failure([] { amber::lef::site_text(Site{"CoreSite", 0, 3360}); }), "CoreSite"));
+    CHECK(mentions(failure([] { amber::lef::site_text(Site{"", 480, 3360}); }), "name"));
+    CHECK(mentions(failure([] { amber::lef::site_text(Site{"CoreSite", 0, 3360}); }), "CoreSite"));
 }
 
 TEST_CASE("lef: macro header lines", "[lef]") {
@@ -120,11 +114,11 @@ TEST_CASE("lef: macro header lines", "[lef]") {
 TEST_CASE("lef: pins carry their rectangles and OBS the other Metal1", "[lef]") {
     const auto text = amber::lef::macro_text(small_cell(), core_site(), "CORE");
 
-    CHECK(names(text, "  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER Metal1 ;\n"
+    CHECK(mentions(text, "  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER Metal1 ;\n"
                       "        RECT 0.100 1.000 0.300 1.500 ;\n    END\n  END A\n"));
-    CHECK(names(text, "  PIN VDD\n    DIRECTION INOUT ;\n    USE POWER ;\n    SHAPE ABUTMENT ;\n"));
-    CHECK(names(text, "        RECT 0.000 -0.310 0.960 0.310 ;\n"));
-    CHECK(names(text, "    USE GROUND ;\n    SHAPE ABUTMENT ;\n"));
+    CHECK(mentions(text, "  PIN VDD\n    DIRECTION INOUT ;\n    USE POWER ;\n    SHAPE ABUTMENT ;\n"));
+    CHECK(mentions(text, "        RECT 0.000 -0.310 0.960 0.310 ;\n"));
+    CHECK(mentions(text, "    USE GROUND ;\n    SHAPE ABUTMENT ;\n"));
 
     const Region obstruction = section_region(text, "OBS Metal1");
     Region expected;
@@ -134,7 +128,7 @@ TEST_CASE("lef: pins carry their rectangles and OBS the other Metal1", "[lef]") 
     CHECK_FALSE(obstruction.overlaps(Box(100, 1000, 300, 1500)));
     CHECK_FALSE(obstruction.overlaps(Box(0, 3050, 960, 3670)));
     CHECK(section_region(text, "OBS Metal2").empty());
-    CHECK_FALSE(names(text, "LAYER Metal2"));
+    CHECK_FALSE(mentions(text, "LAYER Metal2"));
 }
 
 TEST_CASE("lef: pin order follows the cell", "[lef]") {
@@ -153,7 +147,7 @@ TEST_CASE("lef: pin order follows the cell", "[lef]") {
     CHECK(z < a);
     CHECK(a < vdd);
     CHECK(vdd < vss);
-    CHECK(names(text, "  PIN Z\n    DIRECTION OUTPUT ;\n    USE SIGNAL ;\n    PORT\n"));
+    CHECK(mentions(text, "  PIN Z\n    DIRECTION OUTPUT ;\n    USE SIGNAL ;\n    PORT\n"));
 }
 
 TEST_CASE("lef: a pin of several rectangles lists each", "[lef]") {
@@ -171,7 +165,7 @@ TEST_CASE("lef: a cell whose Metal1 is all pins has no OBS", "[lef]") {
     cell.shapes.at(layers::Metal1) = {Polygon(Box(100, 1000, 300, 1500)), Polygon(Box(0, 3050, 960, 3670)),
                                       Polygon(Box(0, -310, 960, 310))};
     const auto text = amber::lef::macro_text(cell, core_site(), "CORE SPACER");
-    CHECK_FALSE(names(text, "OBS"));
+    CHECK_FALSE(mentions(text, "OBS"));
     CHECK(rects(text).size() == 3);
 }
 
@@ -181,7 +175,7 @@ TEST_CASE("lef: Metal2 shapes are obstructions", "[lef]") {
                                       Polygon(Box(0, -310, 960, 310))};
     cell.add(layers::Metal2, Box(200, 800, 400, 2400));
     const auto text = amber::lef::macro_text(cell, core_site(), "CORE");
-    CHECK(names(text, "  OBS\n    LAYER Metal2 ;\n      RECT 0.200 0.800 0.400 2.400 ;\n  END\n"));
+    CHECK(mentions(text, "  OBS\n    LAYER Metal2 ;\n      RECT 0.200 0.800 0.400 2.400 ;\n  END\n"));
     CHECK(section_region(text, "OBS Metal1").empty());
 }
 
@@ -193,37 +187,37 @@ TEST_CASE("lef: equal cells give equal text", "[lef]") {
 TEST_CASE("lef: an outline off the origin or not on whole sites fails", "[lef]") {
     CellLayout shifted = small_cell();
     shifted.outline = Box(5, 0, 965, 3360);
-    CHECK(names(failure([&] { amber::lef::macro_text(shifted, core_site(), "CORE"); }), "origin"));
+    CHECK(mentions(failure([&] { amber::lef::macro_text(shifted, core_site(), "CORE"); }), "origin"));
 
     CellLayout wide = small_cell();
     wide.outline = Box(0, 0, 965, 3360);
     const auto message = failure([&] { amber::lef::macro_text(wide, core_site(), "CORE"); });
-    CHECK(names(message, "probe_inv"));
-    CHECK(names(message, "0.965"));
+    CHECK(mentions(message, "probe_inv"));
+    CHECK(mentions(message, "0.965"));
 
     CellLayout tall = small_cell();
     tall.outline = Box(0, 0, 960, 3365);
-    CHECK(names(failure([&] { amber::lef::macro_text(tall, core_site(), "CORE"); }), "3.365"));
+    CHECK(mentions(failure([&] { amber::lef::macro_text(tall, core_site(), "CORE"); }), "3.365"));
 
     CellLayout no_outline = small_cell();
     no_outline.outline = Box();
-    CHECK(names(failure([&] { amber::lef::macro_text(no_outline, core_site(), "CORE"); }), "no outline"));
+    CHECK(mentions(failure([&] { amber::lef::macro_text(no_outline, core_site(), "CORE"); }), "no outline"));
 }
 
 TEST_CASE("lef: a pin past its Metal1, without shapes, or named twice fails", "[lef]") {
     CellLayout past = small_cell();
     past.pins[0].shapes = {Box(100, 995, 300, 1500)};
     const auto message = failure([&] { amber::lef::macro_text(past, core_site(), "CORE"); });
-    CHECK(names(message, "pin A"));
-    CHECK(names(message, "0.995"));
+    CHECK(mentions(message, "pin A"));
+    CHECK(mentions(message, "0.995"));
 
     CellLayout bare = small_cell();
     bare.pins[0].shapes.clear();
-    CHECK(names(failure([&] { amber::lef::macro_text(bare, core_site(), "CORE"); }), "pin A has no shape"));
+    CHECK(mentions(failure([&] { amber::lef::macro_text(bare, core_site(), "CORE"); }), "pin A has no shape"));
 
     CellLayout twice = small_cell();
     twice.pins.push_back(twice.pins[0]);
-    CHECK(names(failure([&] { amber::lef::macro_text(twice, core_site(), "CORE"); }), "pin A appears twice"));
+    CHECK(mentions(failure([&] { amber::lef::macro_text(twice, core_site(), "CORE"); }), "pin A appears twice"));
 
-    CHECK(names(failure([] { amber::lef::macro_text(small_cell(), core_site(), ""); }), "macro class"));
+    CHECK(mentions(failure([] { amber::lef::macro_text(small_cell(), core_site(), ""); }), "macro class"));
 }

@@ -1,5 +1,7 @@
 #include <catch2/catch_test_macros.hpp>
 
+#include "support.h"
+
 #include <cstdlib>
 #include <fstream>
 #include <string>
@@ -15,19 +17,10 @@ namespace {
 
 std::string case_file(const std::string& name) { return std::string(AMBER_SOURCE_DIR) + "/tests/cases/" + name; }
 
-// The message of the RuleError thrown by action, or a test failure when none is thrown
 template <typename Action>
-std::string failure(Action action) {
-    try {
-        action();
-    } catch (const RuleError& e) {
-        return e.what();
-    }
-    FAIL("no RuleError thrown");
-    return {};
-}
+std::string failure(Action action) { return amber::testing::message_of<RuleError>(action); }
 
-bool names(const std::string& message, const std::string& word) { return message.find(word) != std::string::npos; }
+using amber::testing::mentions;
 
 }  // namespace
 
@@ -65,8 +58,8 @@ TEST_CASE("rules: M2.b reads the shared key Mn_b", "[rules]") {
 }
 
 TEST_CASE("rules: unknown kit", "[rules]") {
-    CHECK(names(failure([] { Rules::rule_file("/opt/pdk", "nokit"); }), "nokit"));
-    CHECK(names(failure([] { Rules::for_kit("nokit"); }), "nokit"));
+    CHECK(mentions(failure([] { Rules::rule_file("/opt/pdk", "nokit"); }), "nokit"));
+    CHECK(mentions(failure([] { Rules::for_kit("nokit"); }), "nokit"));
 }
 
 TEST_CASE("rules: unset PDK_ROOT", "[rules]") {
@@ -75,67 +68,67 @@ TEST_CASE("rules: unset PDK_ROOT", "[rules]") {
     unsetenv("PDK_ROOT");
     const std::string message = failure([] { Rules::for_kit(); });
     if (saved) setenv("PDK_ROOT", root.c_str(), 1);
-    CHECK(names(message, "PDK_ROOT"));
+    CHECK(mentions(message, "PDK_ROOT"));
 }
 
 TEST_CASE("rules: missing file", "[rules]") {
     const std::string path = case_file("rules_absent.json");
     const std::string message = failure([&] { Rules::load(path); });
-    CHECK(names(message, path));
-    CHECK(names(message, "does not exist"));
+    CHECK(mentions(message, path));
+    CHECK(mentions(message, "does not exist"));
     const std::string folder = std::string(AMBER_SOURCE_DIR) + "/tests/cases";
-    CHECK(names(failure([&] { Rules::load(folder); }), folder));
+    CHECK(mentions(failure([&] { Rules::load(folder); }), folder));
 }
 
 TEST_CASE("rules: garbled file", "[rules]") {
     const std::string path = case_file("rules_garbled.json");
     const std::string message = failure([&] { Rules::load(path); });
-    CHECK(names(message, path));
-    CHECK(names(message, "not JSON"));
+    CHECK(mentions(message, path));
+    CHECK(mentions(message, "not JSON"));
 }
 
 TEST_CASE("rules: file without drc_rules", "[rules]") {
     const std::string path = case_file("rules_no_table.json");
     const std::string message = failure([&] { Rules::load(path); });
-    CHECK(names(message, path));
-    CHECK(names(message, "drc_rules"));
+    CHECK(mentions(message, path));
+    CHECK(mentions(message, "drc_rules"));
 }
 
 TEST_CASE("rules: value that is not a number", "[rules]") {
     const Rules rules = Rules::load(case_file("rules_not_number.json"));
     CHECK(rules.nm("grid") == 5);
     const std::string message = failure([&] { rules.um("M1.b"); });
-    CHECK(names(message, "M1.b"));
-    CHECK(names(message, "M1_b"));
-    CHECK(names(message, "No value"));
-    CHECK(names(message, rules.path()));
+    CHECK(mentions(message, "M1.b"));
+    CHECK(mentions(message, "M1_b"));
+    CHECK(mentions(message, "No value"));
+    CHECK(mentions(message, rules.path()));
 }
 
 TEST_CASE("rules: key missing from the file", "[rules]") {
     const Rules rules = Rules::load(case_file("rules_missing_key.json"));
     CHECK(rules.nm("M1.b") == 180);
     const std::string message = failure([&] { rules.um("M2.b"); });
-    CHECK(names(message, "M2.b"));
-    CHECK(names(message, "Mn_b"));
-    CHECK(names(message, rules.path()));
+    CHECK(mentions(message, "M2.b"));
+    CHECK(mentions(message, "Mn_b"));
+    CHECK(mentions(message, rules.path()));
 }
 
 TEST_CASE("rules: unknown rule name", "[rules]") {
     const Rules rules = Rules::load(case_file("rules_missing_key.json"));
-    CHECK(names(failure([&] { rules.um("M9.z"); }), "M9.z"));
-    CHECK(names(failure([&] { rules.nm2("M9.z"); }), "M9.z"));
+    CHECK(mentions(failure([&] { rules.um("M9.z"); }), "M9.z"));
+    CHECK(mentions(failure([&] { rules.nm2("M9.z"); }), "M9.z"));
 }
 
 TEST_CASE("rules: length must be a whole nm", "[rules]") {
     const Rules rules = Rules::load(case_file("rules_not_whole_nm.json"));
     CHECK(rules.nm("M1.a") == 160);
-    CHECK(names(failure([&] { rules.nm("M1.b"); }), "M1.b"));
+    CHECK(mentions(failure([&] { rules.nm("M1.b"); }), "M1.b"));
 }
 
 TEST_CASE("rules: area converts to nm2", "[rules]") {
     const Rules rules = Rules::for_kit();
     CHECK(rules.nm2("M1.d") == 90000);
     CHECK(rules.nm2("M2.d") == 144000);
-    CHECK(names(failure([&] { rules.nm("M1.d"); }), "M1.d"));
-    CHECK(names(failure([&] { rules.nm2("M1.b"); }), "M1.b"));
+    CHECK(mentions(failure([&] { rules.nm("M1.d"); }), "M1.d"));
+    CHECK(mentions(failure([&] { rules.nm2("M1.b"); }), "M1.b"));
 }

@@ -1,5 +1,7 @@
 #include <catch2/catch_test_macros.hpp>
 
+#include "support.h"
+
 #include <string>
 
 #include "cells/schematic.h"
@@ -9,16 +11,10 @@ using namespace amber::cells;
 namespace {
 
 std::string failure(const std::string& text) {
-    try {
-        parse_schematic(text, "case.spice");
-    } catch (const SchematicError& e) {
-        return e.what();
-    }
-    FAIL("no SchematicError thrown");
-    return {};
+    return amber::testing::message_of<SchematicError>([&] { parse_schematic(text, "case.spice"); });
 }
 
-bool says(const std::string& message, const std::string& word) { return message.find(word) != std::string::npos; }
+using amber::testing::mentions;
 
 }  // namespace
 
@@ -55,34 +51,27 @@ TEST_CASE("schematic: lengths in nanometres", "[schematic]") {
     CHECK(spice_length_nm("0.13u", "here") == 130);
     CHECK(spice_length_nm("130n", "here") == 130);
     CHECK(spice_length_nm("1.3e-7", "here") == 130);
-    CHECK(says([] {
-        try { spice_length_nm("0.1301u", "here"); } catch (const SchematicError& e) { return std::string(e.what()); }
-        return std::string();
-    }(), "whole number"));
+    CHECK(mentions(amber::testing::message_of<SchematicError>([] { spice_length_nm("0.1301u", "here"); }), "whole number"));
     CHECK_THROWS_AS(spice_length_nm("wide", "here"), SchematicError);
     CHECK_THROWS_AS(spice_length_nm("1meg", "here"), SchematicError);
     CHECK_THROWS_AS(spice_length_nm("-1u", "here"), SchematicError);
 }
 
 TEST_CASE("schematic: garbled input fails naming the line", "[schematic]") {
-    CHECK(says(failure(".subckt c A\nXM A A A A sg13_lv_nmos w=1u l=0.13u\n"), "no .ends"));
-    CHECK(says(failure(".subckt c A\nXM A A A A nfet w=1u l=0.13u\n.ends\n"), "model nfet"));
-    CHECK(says(failure(".subckt c A\nXM A A A A sg13_lv_nmos w=1u\n.ends\n"), "needs w and l"));
-    CHECK(says(failure(".subckt c A\nXM A A A A sg13_lv_nmos w=1u l=0.13u m=2\n.ends\n"), "use ng"));
-    CHECK(says(failure(".subckt c A\nXM A A A A sg13_lv_nmos w=1u l=0.13u ng=0\n.ends\n"), "ng must"));
-    CHECK(says(failure(".subckt c A\nXM A A A A sg13_lv_nmos w=1u l=0.13u ad=1p\n.ends\n"), "ad"));
-    CHECK(says(failure(".subckt c A\nR1 A B 1k\n.ends\n"), "not a transistor"));
-    CHECK(says(failure("XM A A A A sg13_lv_nmos w=1u l=0.13u\n"), "outside"));
-    CHECK(says(failure(".subckt c A\n.ends\n.subckt d B\n.ends\n"), "only one"));
-    CHECK(says(failure("* nothing\n"), "no .subckt"));
-    CHECK(says(failure("+ w=1u\n"), "continuation"));
+    CHECK(mentions(failure(".subckt c A\nXM A A A A sg13_lv_nmos w=1u l=0.13u\n"), "no .ends"));
+    CHECK(mentions(failure(".subckt c A\nXM A A A A nfet w=1u l=0.13u\n.ends\n"), "model nfet"));
+    CHECK(mentions(failure(".subckt c A\nXM A A A A sg13_lv_nmos w=1u\n.ends\n"), "needs w and l"));
+    CHECK(mentions(failure(".subckt c A\nXM A A A A sg13_lv_nmos w=1u l=0.13u m=2\n.ends\n"), "use ng"));
+    CHECK(mentions(failure(".subckt c A\nXM A A A A sg13_lv_nmos w=1u l=0.13u ng=0\n.ends\n"), "ng must"));
+    CHECK(mentions(failure(".subckt c A\nXM A A A A sg13_lv_nmos w=1u l=0.13u ad=1p\n.ends\n"), "ad"));
+    CHECK(mentions(failure(".subckt c A\nR1 A B 1k\n.ends\n"), "not a transistor"));
+    CHECK(mentions(failure("XM A A A A sg13_lv_nmos w=1u l=0.13u\n"), "outside"));
+    CHECK(mentions(failure(".subckt c A\n.ends\n.subckt d B\n.ends\n"), "only one"));
+    CHECK(mentions(failure("* nothing\n"), "no .subckt"));
+    CHECK(mentions(failure("+ w=1u\n"), "continuation"));
 }
 
 TEST_CASE("schematic: a missing file fails naming it", "[schematic]") {
-    try {
-        read_schematic("/nonexistent/cell.spice");
-        FAIL("no error");
-    } catch (const SchematicError& e) {
-        CHECK(says(e.what(), "/nonexistent/cell.spice"));
-    }
+    CHECK(mentions(amber::testing::message_of<SchematicError>([] { read_schematic("/nonexistent/cell.spice"); }),
+                   "/nonexistent/cell.spice"));
 }

@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan went through a design review in two rounds before any part was built. The first round
+gave findings R1 to R11 of the design review of the first plan, each shown with a failing case.
+The second round gave two cases, S1 and S2, found from the plan and the specification without
+simulation, and none of the two has been simulated here yet. This table keeps the
+result: each case, its severity, what the plan does about it, and the test or run that covers it.
+A finding whose part is not built yet names the part, and stays open in ``signoff/pending`` under
+that part's row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - A resolution sweep from zero offset misses the balance point, which a 0.1 fF imbalance moves
+       by a quarter of a picosecond, so the fitted tau is wrong by orders.
+     - serious
+     - Bisect the balance offset first, sweep the distance from it on both sides, fit each side
+       over its linear region and report the offset.
+     - Not built yet: comes with the tau bench (``release:tau:fit``).
+   * - R2
+     - In mutex2_dft's test state a grant stays below 0.10 VDD only while the loser's filter input
+       is above about 0.45 to 0.54 VDD, so a band down to 0.35 VDD can't be met.
+     - serious
+     - Divider aimed at 0.55 to 0.60 VDD, filter nMOS at least twice the filter pMOS, band of
+       0.45 to 0.62 VDD, both mid-rail benches as a filter on every sizing point.
+     - Not built yet: comes with mutex2_dft (``release:cell:mutex2_dft``).
+   * - R3
+     - With M low each pulled-up filter input draws about 100 uA, so leakage averaged over all
+       static states is five orders too high.
+     - serious
+     - Mean leakage over the normal-mode states only. The test-mode current is its own figure.
+     - Not built yet: comes with characterisation and mutex2_dft.
+   * - R4
+     - Under a layout fault signoff probes only nets labelled in the top cell, so a fault bench
+       that reads an inner filter input is voided.
+     - serious
+     - Two benches: ``midrail`` reads ports only and carries the contact-cut fault,
+       ``midrail_inputs`` reads the inner nets.
+     - Not built yet: ``release:fault:midrail_contact_cut``.
+   * - R5
+     - From R0 = R1 = 1 the held grant falls while the other rises, so a request-fall arc limited
+       to the other request low is missing.
+     - serious
+     - Request-fall arcs hold both side states, at the slower one.
+     - Not built yet: comes with Liberty (``release:views:liberty_tt_ss``).
+   * - R6
+     - The flow inserts no antenna diode without a violation and fills with the first master of
+       each width, so ``antenna`` and ``decap_x4`` would never be placed.
+     - serious
+     - The block instantiates both, marked dont_touch.
+     - Not built yet: comes with the block (``release:block:arbiter_bank``).
+   * - R7
+     - A fixed 1 ps step makes characterisation and its checks overrun the 60 minute CI budget.
+     - serious
+     - Time step and window scale with slew and load. The kit reference set runs outside CI. CI
+       prints each stage's time.
+     - Stage times are printed by ``.ci/run`` and ``make test`` now. The time step comes with
+       characterisation.
+   * - R8
+     - The rule file has no ``M2_`` keys, since Metal2 to Metal5 share ``Mn_``, so a query by the
+       deck's name fails.
+     - moderate
+     - One table from each deck rule name to its file key. Every key is asked for in a test, and a
+       made-up kit name fails.
+     - Unit tests ``rules: every table key is a number in the kit file``, ``rules: M2.b reads the
+       shared key Mn_b`` and ``rules: unknown kit``, which passes the made-up kit name nokit.
+   * - R9
+     - At the smallest offsets no grant arrives in the window, and the rule that marks the solver's
+       floor never fires.
+     - moderate
+     - Stop time from the slope of the first points with 2 ns to spare. Missing grants and the
+       other winner mark the floor and are listed.
+     - Not built yet: comes with the tau bench (``release:tau:fit``).
+   * - R10
+     - A 0.32 um rail is wide under M1.e, and a long track-1 wire beside it fails the kit's DRC.
+     - moderate
+     - Rails of 0.30 um, with M1.b and M1.e cited in the template.
+     - The ``drc`` and ``abutment`` checks of ``signoff run signoff/amber.toml`` on every drawn
+       cell. No drawn cell yet runs a wire along track 1, so the failing case itself is not
+       redrawn.
+   * - R11
+     - Full tables at 64 sizing points take hours, and the choice is made on one extractor while
+       Liberty comes from another.
+     - moderate
+     - One table point per arc and a short tau sweep, neighbours compared on one extractor in one
+       folder, Magic and klayout-pex figures side by side.
+     - Not built yet: comes with the sizing loop (``release:sizing:*``).
+   * - S1
+     - In mutex2_dft with M high and the latch metastable, mismatch between U5 and U6 can send one
+       filter input high and the other low, so one grant rises and may fall again when the latch
+       resolves the other way.
+     - serious
+     - U5 and U6 switch below the latch's metastable level by more than their mismatch at both
+       corners, and a mismatch bench with M high holds the latch metastable and bounds both
+       grants. The rule stands in the description of mutex2_dft in the cells document.
+     - Not built yet and not simulated: the case is held under ``release:cell:mutex2_dft``.
+   * - S2
+     - Requests that rise in the same time step from rest have no defined answer in the Verilog
+       model or the statetable; a held state deadlocks, cross-coupled assignments may oscillate and
+       an unknown state spreads X.
+     - moderate
+     - Simultaneous requests from rest give exactly one grant in the Verilog model, with a
+       selectable winner, and the statetable states the matching entry. A vector raises both
+       requests together and hands over afterwards.
+     - Not built yet: the case is held under ``release:views:verilog``.

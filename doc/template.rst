@@ -1,0 +1,124 @@
+The amber_a8t template
+======================
+
+Every row cell of the library is drawn on one template. This document fixes its numbers and gives
+the rule of the kit's rule file that each one rests on. The numbers began as the plan's proposal.
+Their proof is the kit's DRC on every cell and on every abutment, which the ``drc`` and ``abutment``
+checks of ``signoff run signoff/amber.toml`` run on each landing. ``amber-arbiter template`` prints the
+derived numbers from the rule file that the kit under ``$PDK_ROOT`` holds.
+
+Site and rows
+-------------
+
+The site is ``amber_a8t``, 0.48 um wide and 3.36 um high, ``CLASS CORE`` and ``SYMMETRY Y``. A row
+holds eight Metal1 tracks of 0.42 um. Cell widths are whole sites. Rows are flipped in turn, so
+that two rows share each rail and each NWell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+     - rests on
+   * - VSS rail
+     - Metal1, y = -0.15 to 0.15 um
+     - M1.b, M1.e
+   * - VDD rail
+     - Metal1, y = 3.21 to 3.51 um
+     - M1.b, M1.e
+   * - free Metal1
+     - y = 0.33 to 3.03 um
+     - rail edge and M1.b (0.18 um)
+   * - pin tracks
+     - Metal1 tracks 2 to 6, y = 0.84 to 2.52 um
+     - V1.a, V1.c, V1.c1, M1.b
+   * - Metal2 tracks
+     - x = 0.24 + 0.48 k um, through the site centres
+     - plan
+   * - n device band
+     - active from y = 0.30 um, at most 0.66 um wide
+     - plan
+   * - p device band
+     - active up to y = 3.06 um, at most 1.00 um wide
+     - plan
+   * - NWell
+     - y = 1.62 to 3.37 um, 0.135 um past each side
+     - NW.c, NW.d, NW.a, NW.e
+   * - pSD band
+     - y = 1.62 to 3.36 um, the cell's width
+     - pSD.i, pSD.j, pSD.b
+   * - device active
+     - at least 0.18 um from a cell side
+     - pSD.c, pSD.d, Act.b
+   * - gates
+     - at least 0.30 um from a cell side
+     - pSD.i, pSD.j
+   * - tap
+     - two sites, taps at most 38.08 um apart
+     - LU.a, LU.b
+
+Rails
+-----
+
+The rails are 0.30 um wide and centred on the cell's lower and upper edge. A Metal1 line that is
+wider than 0.30 um needs M1.e, 0.22 um, to any line beside it over more than 1.0 um, where M1.b
+asks only 0.18 um. The kit's deck finds wide lines by shrinking Metal1 by half of 0.30 um, so a
+0.30 um rail is not wide, and the design review's finding R10 showed a 0.32 um rail failing next to
+a long wire on track 1. A rail of 0.30 um carries 0.30 mA at 1 mA/um between straps. No Metal1 of a
+cell other than the rails and the wires that join them may come below y = 0.33 um or above
+y = 3.03 um. No other Metal1 line in a cell is wider than 0.30 um.
+
+Pin tracks
+----------
+
+Metal1 and Metal3 tracks run horizontally at y = 0.42 j from the row's lower edge. A Via1 landing
+on Metal1 is the 0.19 um cut with 0.01 um on two sides (V1.c) and 0.05 um on the other two (V1.c1),
+so 0.21 um by 0.29 um. On track 1 or track 7 such a landing comes within M1.b of the rail, so pins
+use tracks 2 to 6. Metal2 and Metal4 tracks run vertically through the middle of each site, at
+x = 0.24 + 0.48 k, so that no access via sits on a cell boundary. Each signal pin has a Metal1 bar
+on a Metal2 track that holds a landing on at least two pin tracks.
+
+Devices
+-------
+
+Transistors are ``sg13_lv_nmos`` and ``sg13_lv_pmos`` with one finger and l = 0.13 um. The n active
+starts at y = 0.30 um and the p active ends at y = 3.06 um. Between the two bands lies the gate
+band, which holds the gate contacts. Contacts keep Cnt.e (0.14 um) from active there, and the poly
+pads keep Gat.d (0.07 um). Gates end Gat.c (0.18 um) past the active, at y = 0.12 um and 3.24 um,
+so gates of flipped neighbours lie 0.24 um apart, more than Gat.b. A drain contact column starts at
+y = 0.38 um or ends at y = 2.98 um at most, so that its Metal1 endcap (M1.c1) keeps M1.b from the
+rail.
+
+Device active keeps 0.18 um from the cell's sides. A tap has no pSD over its p band, so a
+neighbour's p active needs pSD.c (0.18 um) inside its own pSD, and the tap's p tie carries pSD to
+its sides, so a neighbour's n active needs pSD.d (0.18 um) from it. Gates keep 0.30 um from the
+sides for pSD.i, since the pSD band ends at the cell's side, and for pSD.j against the tap's pSD.
+
+Wells and implants
+------------------
+
+The NWell runs from y = 1.62 um to 3.37 um, which is the p active's top plus NW.c (0.31 um). Its
+lower edge lies 0.66 um above the highest n active, more than NW.d. The well of the flipped row
+above overlaps it, so the two rows form one well. It reaches 0.135 um past each side: a one-site
+cell then meets NW.a (0.62 um), and the tap's n tie, 0.105 um from the tap's side, is enclosed by
+NW.e (0.24 um).
+
+The pSD band covers the p band from y = 1.62 um to the row's upper edge. It encloses each p gate
+by pSD.i (0.30 um) at the top, where it meets the flipped row's band, and it lies 0.66 um from the
+nearest n gate, more than pSD.j (0.30 um). Cells with no device but fill1 still carry the band, so
+that it runs on along a row.
+
+Taps
+----
+
+Cells are tapless: no cell but ``tap`` ties a well. ``tap`` is two sites wide. Its n tie lies in
+the p band, in NWell and without pSD, and its p tie lies in the n band, under pSD that spans the
+tap. Each tie has a row of contacts joined to its rail by Metal1. The ties stay inside the cell
+because a flipped neighbour's pSD reaches the row's edge, where an n tie across the rail would
+break pSD.d1, and its n gates lie near the edge, where a p tie's pSD across the rail would break
+pSD.j. Taps side by side share their pSD.
+
+LU.a and LU.b allow 20 um from any active to a tie of its well. A tap serves the cells on both of
+its sides, so taps stand at most 2 x 20 um less the tap's width and one site on each side apart,
+which is 38.08 um. ``amber-arbiter template`` derives this figure from the rule file, and the
+block's tap placement is to use the same figure.
