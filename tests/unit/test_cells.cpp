@@ -1,5 +1,7 @@
 #include <catch2/catch_test_macros.hpp>
 
+#include "support.h"
+
 #include <string>
 
 #include "cells/painter.h"
@@ -23,6 +25,11 @@ const tech::Template& row() {
 
 Schematic committed(const std::string& name) {
     return cells::read_schematic(std::string(AMBER_SOURCE_DIR) + "/cells/" + name + ".spice");
+}
+
+std::string inverter(const std::string& n_width, const std::string& p_width, const std::string& length = "0.13u") {
+    return ".subckt inv_x1 A Y VDD VSS\nXMN Y A VSS VSS sg13_lv_nmos w=" + n_width + " l=" + length +
+           "\nXMP Y A VDD VDD sg13_lv_pmos w=" + p_width + " l=" + length + "\n.ends\n";
 }
 
 geom::CellLayout draw(const Schematic& schematic) {
@@ -73,21 +80,13 @@ TEST_CASE("cells: every port is labelled on Metal1 text inside its pin", "[cells
 }
 
 TEST_CASE("cells: the inverter's active follows the schematic's widths", "[cells]") {
-    const std::string text = ".subckt inv_x1 A Y VDD VSS\n"
-                             "XMN Y A VSS VSS sg13_lv_nmos w=0.50u l=0.13u\n"
-                             "XMP Y A VDD VDD sg13_lv_pmos w=0.80u l=0.13u\n"
-                             ".ends\n";
-    const auto narrow = draw(cells::parse_schematic(text, "narrow"));
+    const auto narrow = draw(cells::parse_schematic(inverter("0.50u", "0.80u"), "narrow"));
     CHECK(active_heights(narrow) == std::pair<geom::Coord, geom::Coord>{500, 800});
     CHECK(active_heights(draw(committed("inv_x1"))) == std::pair<geom::Coord, geom::Coord>{650, 1000});
 }
 
 TEST_CASE("cells: the gate length follows the schematic", "[cells]") {
-    const std::string text = ".subckt inv_x1 A Y VDD VSS\n"
-                             "XMN Y A VSS VSS sg13_lv_nmos w=0.65u l=0.15u\n"
-                             "XMP Y A VDD VDD sg13_lv_pmos w=1.00u l=0.15u\n"
-                             ".ends\n";
-    const auto cell = draw(cells::parse_schematic(text, "long"));
+    const auto cell = draw(cells::parse_schematic(inverter("0.65u", "1.00u", "0.15u"), "long"));
     geom::Coord widest = 0;
     for (const auto& polygon : cell.shapes.at(tech::layers::GatPoly))
         if (polygon.bbox().height() > row().row_height / 2) widest = std::max(widest, polygon.bbox().width());
@@ -95,19 +94,18 @@ TEST_CASE("cells: the gate length follows the schematic", "[cells]") {
 }
 
 TEST_CASE("cells: a device just past the template's band is refused", "[cells]") {
-    auto inverter = [](const std::string& n, const std::string& p) {
-        return ".subckt inv_x1 A Y VDD VSS\nXMN Y A VSS VSS sg13_lv_nmos w=" + n +
-               " l=0.13u\nXMP Y A VDD VDD sg13_lv_pmos w=" + p + " l=0.13u\n.ends\n";
-    };
     CHECK_NOTHROW(draw(cells::parse_schematic(inverter("0.66u", "1.00u"), "widest")));
-    CHECK_THROWS(draw(cells::parse_schematic(inverter("0.665u", "1.00u"), "n too wide")));
-    CHECK_THROWS(draw(cells::parse_schematic(inverter("0.66u", "1.005u"), "p too wide")));
+    for (const auto& [n, p] : {std::pair<std::string, std::string>{"0.665u", "1.00u"}, {"0.66u", "1.005u"}}) {
+        INFO(n << " " << p);
+        const auto message = amber::testing::message_of<geom::GeometryError>(
+            [&] { draw(cells::parse_schematic(inverter(n, p), "too wide")); });
+        CHECK(amber::testing::mentions(message, "wider than one finger"));
+    }
 }
 
 TEST_CASE("cells: a schematic that does not fit the recipe is refused", "[cells]") {
-    const std::string swapped_ports = ".subckt inv_x1 Y A VDD VSS\n"
-                                      "XMN Y A VSS VSS sg13_lv_nmos w=0.65u l=0.13u\n"
-                                      "XMP Y A VDD VDD sg13_lv_pmos w=1.00u l=0.13u\n.ends\n";
+    std::string swapped_ports = inverter("0.65u", "1.00u");
+    swapped_ports.replace(swapped_ports.find("A Y"), 3, "Y A");
     CHECK_THROWS_AS(draw(cells::parse_schematic(swapped_ports, "ports")), cells::SchematicError);
     const std::string unequal_stack = ".subckt nand2_x1 A B Y VDD VSS\n"
                                       "XMNA Y A N1 VSS sg13_lv_nmos w=0.65u l=0.13u\n"
