@@ -105,8 +105,8 @@ NW.e (0.24 um).
 
 The pSD band covers the p band from y = 1.62 um to the row's upper edge. It encloses each p gate
 by pSD.i (0.30 um) at the top, where it meets the flipped row's band, and it lies 0.66 um from the
-nearest n gate, more than pSD.j (0.30 um). Cells with no device but fill1 still carry the band, so
-that it runs on along a row.
+nearest n gate, more than pSD.j (0.30 um). fill1 has no device but still carries the band, so that
+the band runs on along a row. The tap carries none over its p band.
 
 Taps
 ----
