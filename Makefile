@@ -29,8 +29,7 @@ cells: tool
 extract: cells
 	signoff extract $(CONFIG)
 
-test: all
-	@$(MAKE) --no-print-directory unit harness signoff
+test: unit harness signoff
 
 unit: tool
 	@$(call stage,unit,ctest --test-dir $(BUILD)/cmake -j $(JOBS) --output-on-failure)

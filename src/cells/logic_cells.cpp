@@ -11,9 +11,9 @@ using geom::PinDirection;
 
 // Vertical extents of the two device bands and of their contact columns
 struct Bands {
-    Box n_active_y, p_active_y;  // only bottom and top are used
-    Coord n_source_low, n_source_high, n_drain_low, n_drain_high;
-    Coord p_source_low, p_source_high, p_drain_low, p_drain_high;
+    Coord n_bottom, n_top, p_bottom, p_top;
+    Coord n_contact_low, n_drain_low, n_contact_high;  // a drain column keeps M1.b from the rail
+    Coord p_contact_low, p_contact_high, p_drain_high;
     Coord poly_low, poly_high;
 };
 
@@ -21,24 +21,28 @@ Bands bands(const Painter& paint, Coord n_width, Coord p_width) {
     const auto& row = paint.row();
     const auto& rules = paint.rules();
     if (n_width > row.n_active_max_width || p_width > row.p_active_max_width)
-        throw geom::GeometryError("device wider than one finger allows in the template");
+        throw geom::GeometryError(paint.name() + ": device wider than one finger allows in the template");
     Bands b;
-    const Coord n_bottom = row.n_active_bottom, n_top = n_bottom + n_width;
-    const Coord p_top = row.p_active_top, p_bottom = p_top - p_width;
-    b.n_active_y = Box(0, n_bottom, 1, n_top);
-    b.p_active_y = Box(0, p_bottom, 1, p_top);
+    b.n_bottom = row.n_active_bottom;
+    b.n_top = b.n_bottom + n_width;
+    b.p_top = row.p_active_top;
+    b.p_bottom = b.p_top - p_width;
     const Coord enclosure = rules.nm("Cnt.c"), endcap = rules.nm("M1.c1");
-    b.n_source_low = n_bottom + enclosure;
-    b.n_source_high = n_top - enclosure;
-    b.n_drain_low = std::max(n_bottom + enclosure, row.lowest_free_metal1 + endcap);
-    b.n_drain_high = n_top - enclosure;
-    b.p_source_low = p_bottom + enclosure;
-    b.p_source_high = p_top - enclosure;
-    b.p_drain_low = p_bottom + enclosure;
-    b.p_drain_high = std::min(p_top - enclosure, row.highest_free_metal1 - endcap);
-    b.poly_low = n_bottom - rules.nm("Gat.c");
-    b.poly_high = p_top + rules.nm("Gat.c");
+    b.n_contact_low = b.n_bottom + enclosure;
+    b.n_drain_low = std::max(b.n_contact_low, row.lowest_free_metal1 + endcap);
+    b.n_contact_high = b.n_top - enclosure;
+    b.p_contact_low = b.p_bottom + enclosure;
+    b.p_contact_high = b.p_top - enclosure;
+    b.p_drain_high = std::min(b.p_contact_high, row.highest_free_metal1 - endcap);
+    b.poly_low = b.n_bottom - rules.nm("Gat.c");
+    b.poly_high = b.p_top + rules.nm("Gat.c");
     return b;
+}
+
+// A source column strapped to the rail at rail_y
+void rail_column(Painter& paint, Coord x, Coord low, Coord high, Coord rail_y) {
+    const Box strap = paint.metal_over(paint.contact_column(x, low, high));
+    paint.metal1(strap.joined(Box(strap.left(), rail_y, strap.right(), rail_y)));
 }
 
 // Half sizes of a Via1 landing on Metal1: across and along the pad
@@ -104,19 +108,16 @@ geom::CellLayout draw_inv_x1(const Schematic& schematic, const tech::Rules& rule
     const Coord active_left = source_x - half_contact - enclosure, active_right = drain_x + half_contact + enclosure;
     if (gate_left < row.gate_clearance) throw geom::GeometryError(schematic.name + ": gate too near the cell side");
 
-    paint.active(Box(active_left, b.n_active_y.bottom(), active_right, b.n_active_y.top()));
-    paint.active(Box(active_left, b.p_active_y.bottom(), active_right, b.p_active_y.top()));
+    paint.active(Box(active_left, b.n_bottom, active_right, b.n_top));
+    paint.active(Box(active_left, b.p_bottom, active_right, b.p_top));
     paint.poly(Box(gate_left, b.poly_low, gate_right, b.poly_high));
 
-    // Sources to the rails
-    Box n_source = paint.metal_over(paint.contact_column(source_x, b.n_source_low, b.n_source_high));
-    paint.metal1(n_source.joined(Box(n_source.left(), 0, n_source.right(), 0)));
-    Box p_source = paint.metal_over(paint.contact_column(source_x, b.p_source_low, b.p_source_high));
-    paint.metal1(p_source.joined(Box(p_source.left(), row.row_height, p_source.right(), row.row_height)));
+    rail_column(paint, source_x, b.n_contact_low, b.n_contact_high, 0);
+    rail_column(paint, source_x, b.p_contact_low, b.p_contact_high, row.row_height);
 
     // Y: one bar over both drain columns, on the rightmost Metal2 track
-    Box n_drain = paint.metal_over(paint.contact_column(drain_x, b.n_drain_low, b.n_drain_high));
-    Box p_drain = paint.metal_over(paint.contact_column(drain_x, b.p_drain_low, b.p_drain_high));
+    Box n_drain = paint.metal_over(paint.contact_column(drain_x, b.n_drain_low, b.n_contact_high));
+    Box p_drain = paint.metal_over(paint.contact_column(drain_x, b.p_contact_low, b.p_drain_high));
     Box y_bar = pin_bar(paint, 2, row.first_pin_track, row.last_pin_track);
     y_bar = Box(y_bar.left(), n_drain.bottom(), y_bar.right(), p_drain.top());
     if (!y_bar.overlaps(n_drain) || !y_bar.overlaps(p_drain))
@@ -164,23 +165,19 @@ geom::CellLayout draw_nand2_x1(const Schematic& schematic, const tech::Rules& ru
     if (a_left < row.gate_clearance || active_right > paint.width() - row.edge_clearance)
         throw geom::GeometryError(schematic.name + ": devices too near the cell side");
 
-    paint.active(Box(active_left, b.n_active_y.bottom(), active_right, b.n_active_y.top()));
-    paint.active(Box(active_left, b.p_active_y.bottom(), active_right, b.p_active_y.top()));
+    paint.active(Box(active_left, b.n_bottom, active_right, b.n_top));
+    paint.active(Box(active_left, b.p_bottom, active_right, b.p_top));
     paint.poly(Box(a_left, b.poly_low, a_right, b.poly_high));
     paint.poly(Box(b_left, b.poly_low, b_right, b.poly_high));
 
     // Rails: VSS at the right of the n stack, VDD on both outer p columns
-    Box n_source = paint.metal_over(paint.contact_column(last_x, b.n_source_low, b.n_source_high));
-    paint.metal1(n_source.joined(Box(n_source.left(), 0, n_source.right(), 0)));
-    for (Coord x : {first_x, last_x}) {
-        Box p_source = paint.metal_over(paint.contact_column(x, b.p_source_low, b.p_source_high));
-        paint.metal1(p_source.joined(Box(p_source.left(), row.row_height, p_source.right(), row.row_height)));
-    }
+    rail_column(paint, last_x, b.n_contact_low, b.n_contact_high, 0);
+    for (Coord x : {first_x, last_x}) rail_column(paint, x, b.p_contact_low, b.p_contact_high, row.row_height);
 
     // Y: n drain at the left, p drain in the middle, joined by a bar on Metal2 track 1
     const Coord half = pad_half_width(rules), length = pad_half_length(rules);
-    Box n_drain = paint.metal_over(paint.contact_column(first_x, b.n_drain_low, b.n_drain_high));
-    Box p_drain = paint.metal_over(paint.contact_column(middle_x, b.p_drain_low, b.p_drain_high));
+    Box n_drain = paint.metal_over(paint.contact_column(first_x, b.n_drain_low, b.n_contact_high));
+    Box p_drain = paint.metal_over(paint.contact_column(middle_x, b.p_contact_low, b.p_drain_high));
     const Coord bar_x = row.metal2_track(1);
     const Coord link_bottom = std::min(n_drain.top() - 2 * half, row.metal1_track(row.first_pin_track) - length);
     Box y_link(n_drain.left(), link_bottom, bar_x + half, n_drain.top());

@@ -22,6 +22,7 @@ public:
     const tech::Template& row() const { return row_; }
     Coord width() const { return width_; }
     geom::CellLayout& cell() { return cell_; }
+    const std::string& name() const { return cell_.name; }
     // Pins follow the schematic's port order
     geom::CellLayout finish(const std::vector<std::string>& port_order);
 

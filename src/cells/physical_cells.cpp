@@ -22,7 +22,7 @@ geom::CellLayout draw_tap(const Schematic& schematic, const tech::Rules& rules, 
     const Coord enclosure = rules.nm("Cnt.c"), height = paint.contact_size() + 2 * enclosure;
     const Coord endcap = rules.nm("M1.c1");
 
-    // n tie under VDD: in NWell, no pSD; NW.e is met through the well's overhang
+    // n tie in the p band: in NWell, no pSD; NW.e is met through the well's overhang
     const Coord n_inset = std::max({row.tie_inset, rules.nm("NW.e") - row.nwell_overhang, rules.nm("pSD.d1")});
     Box n_tie(n_inset, row.p_active_top - height, paint.width() - n_inset, row.p_active_top);
     paint.active(n_tie);
@@ -30,7 +30,7 @@ geom::CellLayout draw_tap(const Schematic& schematic, const tech::Rules& rules, 
     Box n_metal = n_contacts.enlarged(endcap, rules.nm("M1.c"));
     paint.metal1(n_metal.joined(Box(n_metal.left(), row.row_height, n_metal.right(), row.row_height)));
 
-    // p tie over VSS: its pSD spans the tap, so taps side by side share it
+    // p tie in the n band: its pSD spans the tap, so taps side by side share it
     const Coord p_inset = std::max(row.tie_inset, rules.nm("pSD.c1"));
     Box p_tie(p_inset, row.n_active_bottom, paint.width() - p_inset, row.n_active_bottom + height);
     paint.active(p_tie);
