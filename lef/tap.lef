@@ -32,7 +32,7 @@ MACRO tap
   OBS
     LAYER Metal1 ;
       RECT 0.180 0.150 0.780 0.530 ;
-      RECT 0.180 2.830 0.780 3.210 ;
+      RECT 0.180 2.790 0.780 3.210 ;
   END
 END tap
 END LIBRARY

@@ -65,22 +65,36 @@ int command_draw(Arguments args) {
     if (names.empty())
         for (const auto& entry : cells::recipes()) names.push_back(entry.name);
 
+    // Every name and schematic is checked before anything is written, so a bad name leaves no files behind
+    std::vector<std::pair<const cells::RecipeEntry*, cells::Schematic>> jobs;
+    for (const auto& name : names) {
+        const auto& entry = cells::recipe(name);
+        const std::string path = (cells_dir / (name + ".spice")).string();
+        auto schematic = cells::read_schematic(path);
+        if (schematic.name != name) throw std::runtime_error(path + " holds " + schematic.name + ", not " + name);
+        jobs.emplace_back(&entry, std::move(schematic));
+    }
+
     const auto rules = tech::Rules::for_kit("ihp-sg13g2");
     const auto row = tech::Template::derive(rules);
+    std::vector<geom::CellLayout> layouts;
+    std::vector<std::string> lef_texts;
+    for (const auto& [entry, schematic] : jobs) {
+        layouts.push_back(entry->draw(schematic, rules, row));
+        lef_texts.push_back(lef::header() + lef::macro_text(layouts.back(), site_of(row), entry->macro_class) +
+                            "END LIBRARY\n");
+    }
+
     fs::create_directories(out / "gds");
     fs::create_directories(out / "lef");
     write_text(out / "lef" / (row.site_name + "_site.lef"),
                lef::header() + lef::site_text(site_of(row)) + "END LIBRARY\n");
-    for (const auto& name : names) {
-        const auto& entry = cells::recipe(name);
-        const auto schematic = cells::read_schematic((cells_dir / (name + ".spice")).string());
-        if (schematic.name != name)
-            throw std::runtime_error((cells_dir / (name + ".spice")).string() + " holds " + schematic.name + ", not " + name);
-        const auto layout = entry.draw(schematic, rules, row);
+    for (std::size_t i = 0; i < jobs.size(); ++i) {
+        const auto& layout = layouts[i];
+        const auto& name = layout.name;
         gds::write(layout, (out / "gds" / (name + ".gds")).string());
         gds::write_intent(layout, (out / "gds" / (name + ".json")).string());
-        write_text(out / "lef" / (name + ".lef"),
-                   lef::header() + lef::macro_text(layout, site_of(row), entry.macro_class) + "END LIBRARY\n");
+        write_text(out / "lef" / (name + ".lef"), lef_texts[i]);
         std::cout << "drew " << name << ": " << layout.outline.width() / row.site_width << " sites, "
                   << static_cast<double>(layout.outline.area()) / 1e6 << " um2\n";
     }

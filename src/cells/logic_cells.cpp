@@ -1,91 +1,12 @@
 #include <algorithm>
 
 #include "cells/painter.h"
+#include "cells/parts.h"
 #include "tech/layers.h"
 
 namespace amber::cells {
 
-namespace {
-
 using geom::PinDirection;
-
-// Vertical extents of the two device bands and of their contact columns
-struct Bands {
-    Coord n_bottom, n_top, p_bottom, p_top;
-    Coord n_contact_low, n_drain_low, n_contact_high;  // a drain column keeps M1.b from the rail
-    Coord p_contact_low, p_contact_high, p_drain_high;
-    Coord poly_low, poly_high;
-};
-
-Bands bands(const Painter& paint, Coord n_width, Coord p_width) {
-    const auto& row = paint.row();
-    const auto& rules = paint.rules();
-    if (n_width > row.n_active_max_width || p_width > row.p_active_max_width)
-        throw geom::GeometryError(paint.name() + ": device wider than one finger allows in the template");
-    Bands b;
-    b.n_bottom = row.n_active_bottom;
-    b.n_top = b.n_bottom + n_width;
-    b.p_top = row.p_active_top;
-    b.p_bottom = b.p_top - p_width;
-    const Coord enclosure = rules.nm("Cnt.c"), endcap = rules.nm("M1.c1");
-    b.n_contact_low = b.n_bottom + enclosure;
-    b.n_drain_low = std::max(b.n_contact_low, row.lowest_free_metal1 + endcap);
-    b.n_contact_high = b.n_top - enclosure;
-    b.p_contact_low = b.p_bottom + enclosure;
-    b.p_contact_high = b.p_top - enclosure;
-    b.p_drain_high = std::min(b.p_contact_high, row.highest_free_metal1 - endcap);
-    b.poly_low = b.n_bottom - rules.nm("Gat.c");
-    b.poly_high = b.p_top + rules.nm("Gat.c");
-    return b;
-}
-
-// A source column strapped to the rail at rail_y
-void rail_column(Painter& paint, Coord x, Coord low, Coord high, Coord rail_y) {
-    const Box strap = paint.metal_over(paint.contact_column(x, low, high));
-    paint.metal1(strap.joined(Box(strap.left(), rail_y, strap.right(), rail_y)));
-}
-
-// Half sizes of a Via1 landing on Metal1: across and along the pad
-Coord pad_half_width(const tech::Rules& rules) { return (rules.nm("V1.a") + 2 * rules.nm("V1.c")) / 2; }
-Coord pad_half_length(const tech::Rules& rules) { return (rules.nm("V1.a") + 2 * rules.nm("V1.c1")) / 2; }
-
-// A vertical pin bar on a Metal2 track spanning the given pin tracks
-Box pin_bar(const Painter& paint, int metal2_track, int low_track, int high_track) {
-    const auto& row = paint.row();
-    const Coord x = row.metal2_track(metal2_track);
-    const Coord half = pad_half_width(paint.rules()), length = pad_half_length(paint.rules());
-    return Box(x - half, row.metal1_track(low_track) - length, x + half, row.metal1_track(high_track) + length);
-}
-
-// A gate contact with its poly pad; the pad is joined to the gate by the caller
-Box gate_contact(Painter& paint, geom::Point centre) {
-    paint.contact(centre.x, centre.y);
-    const Coord half = paint.contact_size() / 2 + paint.rules().nm("Cnt.d");
-    return Box::centred(centre, 2 * half, 2 * half);
-}
-
-const Transistor& only(const Schematic& schematic, Channel channel, const std::string& gate) {
-    const Transistor* found = nullptr;
-    for (const auto& d : schematic.devices)
-        if (d.channel == channel && d.gate == gate) {
-            if (found) throw SchematicError(schematic.name + ": more than one device on gate " + gate);
-            found = &d;
-        }
-    if (!found) throw SchematicError(schematic.name + ": no " + std::string(channel == Channel::N ? "n" : "p") +
-                                     "MOS on gate " + gate);
-    if (found->fingers != 1) throw SchematicError(schematic.name + ": " + found->name + " must have one finger");
-    return *found;
-}
-
-void expect_ports(const Schematic& schematic, const std::vector<std::string>& ports) {
-    if (schematic.ports != ports) {
-        std::string wanted;
-        for (const auto& p : ports) wanted += " " + p;
-        throw SchematicError(schematic.name + ": ports must be" + wanted);
-    }
-}
-
-}  // namespace
 
 geom::CellLayout draw_inv_x1(const Schematic& schematic, const tech::Rules& rules, const tech::Template& row) {
     expect_ports(schematic, {"A", "Y", "VDD", "VSS"});

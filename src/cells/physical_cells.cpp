@@ -22,9 +22,15 @@ geom::CellLayout draw_tap(const Schematic& schematic, const tech::Rules& rules, 
     const Coord enclosure = rules.nm("Cnt.c"), height = paint.contact_size() + 2 * enclosure;
     const Coord endcap = rules.nm("M1.c1");
 
+    // A pSD strip along the upper edge keeps a row's pSD joined across the tap. Without it, taps staggered
+    // by their own width in flipped rows leave two pSD holes that meet only at a corner (pSD.a, pSD.b).
+    const Box upper_strip(0, row.row_height - rules.nm("pSD.a"), paint.width(), row.row_height);
+    paint.psd(upper_strip);
+
     // n tie in the p band: in NWell, no pSD; NW.e is met through the well's overhang
     const Coord n_inset = std::max({row.tie_inset, rules.nm("NW.e") - row.nwell_overhang, rules.nm("pSD.d1")});
-    Box n_tie(n_inset, row.p_active_top - height, paint.width() - n_inset, row.p_active_top);
+    const Coord n_top = std::min(row.p_active_top, upper_strip.bottom() - rules.nm("pSD.d1"));
+    Box n_tie(n_inset, n_top - height, paint.width() - n_inset, n_top);
     paint.active(n_tie);
     Box n_contacts = paint.contact_row(n_tie.centre().y, n_tie.left() + enclosure, n_tie.right() - enclosure);
     Box n_metal = n_contacts.enlarged(endcap, rules.nm("M1.c"));

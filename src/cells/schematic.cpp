@@ -77,6 +77,7 @@ bool Schematic::has_port(const std::string& port) const {
 
 Schematic parse_schematic(const std::string& text, const std::string& origin) {
     Schematic schematic;
+    schematic.origin = origin;
     bool inside = false, ended = false;
     for (const auto& [number, line] : logical_lines(text)) {
         const std::string where = origin + ":" + std::to_string(number);

@@ -27,6 +27,7 @@ struct Transistor {
 // One .subckt of a hand-written schematic, with sg13_lv_nmos and sg13_lv_pmos devices
 struct Schematic {
     std::string name;
+    std::string origin;  // the file or text it was read from
     std::vector<std::string> ports;
     std::vector<Transistor> devices;
 

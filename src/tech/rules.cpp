@@ -43,7 +43,12 @@ std::string Rules::rule_file(const std::string& pdk_root, const std::string& kit
 Rules Rules::for_kit(const std::string& kit) {
     const char* root = std::getenv("PDK_ROOT");
     if (root == nullptr || *root == '\0') throw RuleError("PDK_ROOT is not set, cannot find the rule file of " + kit);
-    return load(rule_file(root, kit));
+    const std::string path = rule_file(root, kit);
+    std::error_code error;
+    if (!std::filesystem::is_directory(std::string(root) + "/" + kit, error))
+        throw RuleError("PDK_ROOT " + std::string(root) + " has no kit folder " + kit + ", so the rule file " + path +
+                        " cannot be found");
+    return load(path);
 }
 
 Rules Rules::load(const std::string& path) {

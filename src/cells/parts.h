@@ -1,0 +1,40 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "cells/painter.h"
+
+// Drawing steps that several recipes share
+namespace amber::cells {
+
+// Vertical extents of the two device bands and of their contact columns
+struct Bands {
+    Coord n_bottom, n_top, p_bottom, p_top;
+    Coord n_contact_low, n_drain_low, n_contact_high;  // a drain column keeps M1.b from the rail
+    Coord p_contact_low, p_contact_high, p_drain_high;
+    Coord poly_low, poly_high;
+};
+
+Bands bands(const Painter& paint, Coord n_width, Coord p_width);
+
+// A source column strapped to the rail at rail_y
+void rail_column(Painter& paint, Coord x, Coord low, Coord high, Coord rail_y);
+
+// Half sizes of a Via1 landing on Metal1: across and along the pad
+Coord pad_half_width(const tech::Rules& rules);
+Coord pad_half_length(const tech::Rules& rules);
+
+// A vertical pin bar on a Metal2 track spanning the given pin tracks
+Box pin_bar(const Painter& paint, int metal2_track, int low_track, int high_track);
+
+// A gate contact with its poly pad; the pad is joined to the gate by the caller
+Box gate_contact(Painter& paint, geom::Point centre);
+
+// The one device of a channel on a gate net, with one finger
+const Transistor& only(const Schematic& schematic, Channel channel, const std::string& gate);
+
+// Refuses a schematic whose ports differ from the recipe's, naming its file and the ports found
+void expect_ports(const Schematic& schematic, const std::vector<std::string>& ports);
+
+}  // namespace amber::cells
