@@ -56,6 +56,9 @@ that two rows share each rail and each NWell.
    * - tap
      - two sites, taps at most 38.08 um apart
      - LU.a, LU.b
+   * - tap pSD
+     - y = 0.27 to 0.63 um over the p tie, and y = 3.05 to 3.36 um along the upper edge, the tap's width
+     - pSD.a, pSD.b, pSD.c1, pSD.d1
 
 Rails
 -----
@@ -106,14 +109,23 @@ NW.e (0.24 um).
 The pSD band covers the p band from y = 1.62 um to the row's upper edge. It encloses each p gate
 by pSD.i (0.30 um) at the top, where it meets the flipped row's band, and it lies 0.66 um from the
 nearest n gate, more than pSD.j (0.30 um). fill1 has no device but still carries the band, so that
-the band runs on along a row. The tap carries none over its p band.
+the band runs on along a row. The tap carries no band over its p band, only a strip along its upper
+edge, which the section on taps explains.
 
 Taps
 ----
 
 Cells are tapless: no cell but ``tap`` ties a well. ``tap`` is two sites wide. Its n tie lies in
 the p band, in NWell and without pSD, and its p tie lies in the n band, under pSD that spans the
-tap. Each tie has a row of contacts joined to its rail by Metal1. The ties stay inside the cell
+tap. Each tie has a row of contacts joined to its rail by Metal1.
+
+The tap also carries a pSD strip of pSD.a (0.31 um) along its upper edge, across its whole width,
+and its n tie ends pSD.d1 (0.03 um) below that strip, at y = 3.02 um. Without the strip, two taps
+in flipped rows that are offset by exactly their own width, as a staggered tap placement puts
+them, leave two pSD holes that meet only at a corner on the shared VDD rail, which breaks pSD.a and
+pSD.b. With the strip, the pSD of the two rows stays joined along an edge above each tap, and the
+holes lie 0.62 um apart. Taps may therefore be placed in aligned columns or staggered, and no
+placement rule beyond the tap distance is needed. The ties stay inside the cell
 because a flipped neighbour's pSD reaches the row's edge, where an n tie across the rail would
 break pSD.d1, and its n gates lie near the edge, where a p tie's pSD across the rail would break
 pSD.j. Taps side by side share their pSD.
