@@ -134,3 +134,43 @@ LU.a and LU.b allow 20 um from any active to a tie of its well. A tap serves the
 its sides, so taps stand at most 2 x 20 um less the tap's width and one site on each side apart,
 which is 38.08 um. ``amber-arbiter template`` derives this figure from the rule file, and the
 block's tap placement is to use the same figure.
+
+Staggered taps
+~~~~~~~~~~~~~~
+
+``scripts/tap_stagger.py`` places the drawn cells in four rows of 32 sites, flipped in turn so that
+rows share their rails, with two taps in each row. It writes one arrangement with the taps in
+aligned columns and one in which each row's taps are offset by the tap's width from those of the row
+below, one tap to the right and the other to the left, so that the corner on each shared VDD rail is
+drawn four times. Each arrangement was checked with the kit's DRC runner, leaving out the density
+deck, whose limits are meant for a whole chip:
+
+.. code-block:: sh
+
+   build/venv/bin/python scripts/tap_stagger.py --cells build/gds --out /tmp/tapstudy/new
+   build/venv/bin/python $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
+       --path /tmp/tapstudy/new/staggered.gds --topcell tap_staggered \
+       --run_dir /tmp/tapstudy/drc-new-staggered --no_density
+
+The tap as drawn before the upper strip (commit 4443a86, given to the script with ``--tap``) breaks
+pSD.a and pSD.b of the kit's maximal rule deck at every corner, at x = 2.88 um and 11.52 um on the
+VDD rail at y = 3.36 um and at x = 4.80 um and 9.60 um on the one at y = 10.08 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arrangement
+     - tap
+     - DRC result
+   * - staggered
+     - with the upper strip
+     - clean
+   * - aligned
+     - with the upper strip
+     - clean
+   * - staggered
+     - without the upper strip
+     - pSD.a 8, pSD.b 8, two of each at each corner
+   * - aligned
+     - without the upper strip
+     - clean
