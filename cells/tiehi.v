@@ -1,0 +1,4 @@
+module tiehi (L_HI);
+  output L_HI;
+  assign L_HI = 1'b1;
+endmodule

@@ -1,0 +1,4 @@
+module tielo (L_LO);
+  output L_LO;
+  assign L_LO = 1'b0;
+endmodule
