@@ -6,11 +6,15 @@ geom::CellLayout draw_tap(const Schematic&, const tech::Rules&, const tech::Temp
 geom::CellLayout draw_fill1(const Schematic&, const tech::Rules&, const tech::Template&);
 geom::CellLayout draw_inv_x1(const Schematic&, const tech::Rules&, const tech::Template&);
 geom::CellLayout draw_nand2_x1(const Schematic&, const tech::Rules&, const tech::Template&);
+geom::CellLayout draw_tiehi(const Schematic&, const tech::Rules&, const tech::Template&);
+geom::CellLayout draw_tielo(const Schematic&, const tech::Rules&, const tech::Template&);
 
 const std::vector<RecipeEntry>& recipes() {
     static const std::vector<RecipeEntry> all{
         {"inv_x1", draw_inv_x1, "CORE"},
         {"nand2_x1", draw_nand2_x1, "CORE"},
+        {"tiehi", draw_tiehi, "CORE"},
+        {"tielo", draw_tielo, "CORE"},
         {"tap", draw_tap, "CORE WELLTAP"},
         {"fill1", draw_fill1, "CORE SPACER"},
     };

@@ -117,3 +117,110 @@ TEST_CASE("cells: a schematic that does not fit the recipe is refused", "[cells]
     CHECK_THROWS_AS(draw(cells::parse_schematic(device_in_tap, "tap")), cells::SchematicError);
     CHECK_THROWS_AS(cells::recipe("no_such_cell"), cells::SchematicError);
 }
+
+namespace {
+
+const std::string tiehi_text = ".subckt tiehi L_HI VDD VSS\n"
+                               "XMN NET_LOW NET_LOW VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1\n"
+                               "XMP L_HI NET_LOW VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1\n.ends\n";
+const std::string tielo_text = ".subckt tielo L_LO VDD VSS\n"
+                               "XMP NET_HIGH NET_HIGH VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1\n"
+                               "XMN L_LO NET_HIGH VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1\n.ends\n";
+
+std::string replaced(std::string text, const std::string& from, const std::string& to) {
+    const auto at = text.find(from);
+    REQUIRE(at != std::string::npos);
+    return text.replace(at, from.size(), to);
+}
+
+std::string refusal(const std::string& text, const std::string& origin) {
+    return amber::testing::message_of<cells::SchematicError>([&] { draw(cells::parse_schematic(text, origin)); });
+}
+
+}  // namespace
+
+TEST_CASE("cells: the tie recipes draw their reference schematics", "[cells][tie]") {
+    CHECK_NOTHROW(draw(cells::parse_schematic(tiehi_text, "tiehi reference")));
+    CHECK_NOTHROW(draw(cells::parse_schematic(tielo_text, "tielo reference")));
+}
+
+TEST_CASE("cells: a tie cell with a gate straight on a rail is refused", "[cells][tie]") {
+    // The output device's gate on the opposite rail, with the diode still present
+    const auto high = refusal(replaced(tiehi_text, "L_HI NET_LOW VDD", "L_HI VSS VDD"), "tiehi_gate_on_vss.spice");
+    CHECK(amber::testing::mentions(high, "tiehi_gate_on_vss.spice"));
+    CHECK(amber::testing::mentions(high, "straight to VSS"));
+    const auto low = refusal(replaced(tielo_text, "L_LO NET_HIGH VSS", "L_LO VDD VSS"), "tielo_gate_on_vdd.spice");
+    CHECK(amber::testing::mentions(low, "tielo_gate_on_vdd.spice"));
+    CHECK(amber::testing::mentions(low, "straight to VDD"));
+    // The diode's own gate on the rail
+    const auto diode = refusal(replaced(tiehi_text, "NET_LOW NET_LOW VSS", "NET_LOW VSS VSS"), "diode_on_rail.spice");
+    CHECK(amber::testing::mentions(diode, "straight to VSS"));
+}
+
+TEST_CASE("cells: a tie cell needs its diode connection", "[cells][tie]") {
+    // Drain on another net than the gate, in each cell
+    const auto high = refusal(replaced(tiehi_text, "XMN NET_LOW NET_LOW", "XMN VDD NET_LOW"), "tiehi_no_diode.spice");
+    CHECK(amber::testing::mentions(high, "tiehi_no_diode.spice"));
+    CHECK(amber::testing::mentions(high, "diode-connected"));
+    const auto low = refusal(replaced(tielo_text, "XMP NET_HIGH NET_HIGH", "XMP VSS NET_HIGH"), "tielo_no_diode.spice");
+    CHECK(amber::testing::mentions(low, "diode-connected"));
+    // The output gated by a net other than the diode's
+    const auto apart = refusal(replaced(tiehi_text, "L_HI NET_LOW VDD", "L_HI NET_OTHER VDD"), "tiehi_apart.spice");
+    CHECK(amber::testing::mentions(apart, "diode's net NET_LOW"));
+}
+
+TEST_CASE("cells: a tie schematic of another shape is refused, naming its file", "[cells][tie]") {
+    const auto ports = refusal(replaced(tiehi_text, "L_HI VDD VSS", "VDD VSS L_HI"), "tiehi_ports.spice");
+    CHECK(amber::testing::mentions(ports, "tiehi_ports.spice"));
+    CHECK(amber::testing::mentions(ports, "the recipe needs L_HI VDD VSS"));
+    const auto swapped = refusal(replaced(replaced(tielo_text, "sg13_lv_pmos", "sg13_lv_nmos"), "VSS sg13_lv_nmos w=0.40u",
+                                          "VSS sg13_lv_pmos w=0.40u"),
+                                 "tielo_swapped.spice");
+    CHECK(amber::testing::mentions(swapped, "tielo_swapped.spice"));
+    const auto third = refusal(replaced(tiehi_text, ".ends", "XMX L_HI NET_LOW VDD VDD sg13_lv_pmos w=0.60u l=0.13u\n.ends"),
+                               "tiehi_three.spice");
+    CHECK(amber::testing::mentions(third, "has 3"));
+    const auto fingers = refusal(replaced(tielo_text, "w=0.40u l=0.13u ng=1\nXMN", "w=0.40u l=0.13u ng=2\nXMN"),
+                                 "tielo_fingers.spice");
+    CHECK(amber::testing::mentions(fingers, "one finger on XMP"));
+}
+
+TEST_CASE("cells: each tie output offers two Via1 landings on Metal2 and pin tracks", "[cells][tie]") {
+    const auto& rules = kit_rules();
+    const geom::Coord across = rules.nm("V1.a") + 2 * rules.nm("V1.c"), along = rules.nm("V1.a") + 2 * rules.nm("V1.c1");
+    for (const auto& [name, port] : {std::pair<std::string, std::string>{"tiehi", "L_HI"}, {"tielo", "L_LO"}}) {
+        INFO(name);
+        const auto cell = draw(committed(name));
+        const auto* pin = cell.pin(port);
+        REQUIRE(pin);
+        geom::Region metal;
+        for (const auto& shape : pin->shapes) metal.insert(shape);
+        int landings = 0;
+        for (int k = 0; row().metal2_track(k) < cell.outline.width(); ++k)
+            for (int j = row().first_pin_track; j <= row().last_pin_track; ++j)
+                if (metal.covers(geom::Box::centred({row().metal2_track(k), row().metal1_track(j)}, across, along))) ++landings;
+        CHECK(landings >= 2);
+    }
+}
+
+TEST_CASE("cells: each tie gate contact sits beside its gate", "[cells][tie]") {
+    for (const std::string name : {"tiehi", "tielo"}) {
+        INFO(name);
+        const auto cell = draw(committed(name));
+        geom::Region active;
+        for (const auto& polygon : cell.shapes.at(tech::layers::Activ)) active.insert(polygon);
+        geom::Box gate;
+        for (const auto& polygon : cell.shapes.at(tech::layers::GatPoly))
+            if (polygon.bbox().height() > row().row_height / 2) gate = polygon.bbox();
+        REQUIRE(!gate.empty());
+        int on_poly = 0;
+        for (const auto& polygon : cell.shapes.at(tech::layers::Cont)) {
+            const auto box = polygon.bbox();
+            if (active.overlaps(box)) continue;
+            ++on_poly;
+            const geom::Coord from_gate = std::max(gate.left() - box.centre().x, box.centre().x - gate.right());
+            CHECK(from_gate <= 170);  // the kit's cells place theirs 0.17 um from the gate
+        }
+        CHECK(on_poly == 1);
+    }
+}
