@@ -26,6 +26,16 @@ Drawn cells
      - 4
      - 6.45
      - n 0.65 in series, p 1.00 in parallel
+   * - tiehi
+     - L_HI = 1
+     - 3
+     - 4.84
+     - n 0.40 diode-connected, p 0.60
+   * - tielo
+     - L_LO = 0
+     - 3
+     - 4.84
+     - p 0.40 diode-connected, n 0.40
    * - tap
      - n tie to VDD, p tie to VSS
      - 2
@@ -71,6 +81,14 @@ Pins
      - Y
      - output
      - Metal2 track 1, pin tracks 2 to 5
+   * - tiehi
+     - L_HI
+     - output
+     - Metal2 track 2, pin tracks 4 to 6
+   * - tielo
+     - L_LO
+     - output
+     - Metal2 track 2, pin tracks 2 to 4
 
 Every cell has VDD and VSS on its rails. Ports are labelled on Metal1 in the top cell, and the LEF
 lists the pins in the schematic's port order.
@@ -81,6 +99,14 @@ contact. Its n stack runs from Y at the left through A and B to VSS at the right
 join Y in the middle to VDD at both ends, so one Y bar on Metal2 track 1 reaches both drains. The Y
 bar overlaps the p drain strip over one landing's width only, which keeps every part of Y within
 M1.e's width.
+
+tiehi and tielo hold their output device's gate through a diode-connected device on an inner net,
+NET_LOW or NET_HIGH, so that no gate lies on a rail. Their columns stand where inv_x1 has them, and
+the gate contact sits on a pad that abuts the gate on its drain side, with its centre 0.15 um from
+the gate, beside the diode-connected device, whose drain it joins by one short Metal1 piece. The output bar on
+Metal2 track 2 spans the pin tracks that keep M1.b from that piece. No drain column of a one-finger
+device can be centred on a Metal2 track in three sites, because its source column or its active
+would then come within the side clearance, so the bar covers the right part of the drain column.
 
 Rules for cells not yet drawn
 -----------------------------

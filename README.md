@@ -6,7 +6,7 @@ that a block needs around them, on the `amber_a8t` template: rows of 3.36 um, ei
 0.42 um, on a site of 0.48 um. The tool reads the kit's rule values at run time, draws every cell from
 its hand-written schematic in `cells/`, and writes GDS and LEF.
 
-Drawn so far: `inv_x1`, `nand2_x1`, `tap` and `fill1`. What is still open stands in
+Drawn so far: `inv_x1`, `nand2_x1`, `tiehi`, `tielo`, `tap` and `fill1`. What is still open stands in
 `signoff/pending`, one row an item.
 
 ## Set-up and use
