@@ -8,6 +8,8 @@ module mutex2_fc (R0, R1, G0, G1);
   output G0, G1;
   reg G0 = 1'b0, G1 = 1'b0;
   always @(R0 or R1) begin
+    // Waits for every request change of this time step, so the winner does not follow event order
+    #0;
     if (!R0) G0 = 1'b0;
     if (!R1) G1 = 1'b0;
     if (R0 && R1 && !G0 && !G1) begin

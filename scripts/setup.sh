@@ -15,7 +15,7 @@ if ((${#missing[@]})); then
   DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"
 fi
 
-for tool in signoff klayout magic netgen ngspice; do
+for tool in signoff klayout magic netgen ngspice iverilog vvp; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/ihp-sg13g2" ] || { echo "setup: PDK_ROOT does not hold ihp-sg13g2" >&2; exit 1; }
