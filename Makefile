@@ -19,9 +19,12 @@ $(BUILD)/setup.done: scripts/setup.sh tests/requirements.txt
 	scripts/setup.sh $(VENV)
 	@touch $@
 
+# A build folder copied from another checkout (as a planted fault's copy is) is configured afresh
 tool: setup
+	@if [ -f $(BUILD)/cmake/CMakeCache.txt ] && ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' $(BUILD)/cmake/CMakeCache.txt; then \
+		rm -rf $(BUILD)/cmake; fi
 	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=RelWithDebInfo -DAMBER_BIN_DIR=$(abspath $(BUILD)/bin) > $(BUILD)/cmake.out
-	MAKEFLAGS= cmake --build $(BUILD)/cmake -j $(JOBS)
+	MAKEFLAGS= cmake --build $(BUILD)/cmake -j $(JOBS) --target amber-arbiter
 
 cells: tool
 	$(TOOL) draw --out $(BUILD)
@@ -32,6 +35,7 @@ extract: cells
 test: unit harness signoff
 
 unit: tool
+	MAKEFLAGS= cmake --build $(BUILD)/cmake -j $(JOBS) --target unit_tests
 	@$(call stage,unit,ctest --test-dir $(BUILD)/cmake -j $(JOBS) --output-on-failure)
 
 harness: cells
