@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -5,9 +6,11 @@
 #include <string>
 #include <vector>
 
+#include "access/access.h"
 #include "cells/painter.h"
 #include "cells/schematic.h"
 #include "gds/gds_writer.h"
+#include "lef/lef_reader.h"
 #include "lef/lef_writer.h"
 #include "tech/rules.h"
 #include "tech/template.h"
@@ -25,6 +28,11 @@ const char* kUsage =
     "  draw [--cells DIR] [--out DIR] [CELL...]\n"
     "                                   draw cells from DIR/CELL.spice (default: cells, every recipe)\n"
     "                                   into OUT/gds and OUT/lef (default: build)\n"
+    "  access [--lef DIR] [--figures] [--netlist FILE | CELL...]\n"
+    "                                   Metal2 access points of each pin of DIR/CELL.lef (default: build/lef,\n"
+    "                                   every recipe, or the subcircuits of FILE) as CELL PIN N x,y ...;\n"
+    "                                   exits 1 when a signal pin has fewer than two; --figures prints\n"
+    "                                   points = N for each signal pin, for signoff\n"
     "  help                             this text\n";
 
 struct Arguments {
@@ -101,6 +109,53 @@ int command_draw(Arguments args) {
     return 0;
 }
 
+int command_access(Arguments args) {
+    const fs::path lef_dir = args.option("--lef", (fs::path("build") / "lef").string());
+    const bool from_netlist = std::count(args.words.begin(), args.words.end(), "--netlist") != 0;
+    const std::string netlist = args.option("--netlist", "");
+    bool figures = false;
+    std::vector<std::string> names;
+    for (const auto& word : args.words) {
+        if (word == "--figures")
+            figures = true;
+        else if (!word.empty() && word[0] == '-')
+            throw std::runtime_error("unknown option " + word);
+        else
+            names.push_back(word);
+    }
+    if (from_netlist) {
+        if (!names.empty()) throw std::runtime_error("give cells or --netlist, not both");
+        names = access::netlist_cells(netlist);
+    }
+    if (names.empty())
+        for (const auto& entry : cells::recipes()) names.push_back(entry.name);
+
+    const auto rules = tech::Rules::for_kit("ihp-sg13g2");
+    const auto row = tech::Template::derive(rules);
+    const auto via = access::ViaStack::from_rules(rules);
+    std::vector<access::CellPoints> counted;
+    for (const auto& name : names)
+        counted.push_back(access::find_points(lef::read_macro((lef_dir / (name + ".lef")).string(), name), row, via));
+
+    // A count below two still exits 0 here: the specification row judges the figure
+    if (figures) {
+        for (const auto& cell : counted)
+            for (const auto& pin : cell.pins)
+                if (pin.judged()) std::cout << "* " << cell.cell << " " << pin.pin << "\npoints = " << pin.points.size() << "\n";
+        return 0;
+    }
+
+    for (const auto& cell : counted)
+        for (const auto& pin : cell.pins) std::cout << access::report_line(cell, pin) << "\n";
+    const auto weakest = access::weakest_pin(counted);
+    if (!weakest || weakest->points >= access::kLeastPoints) return 0;
+    for (const auto& pin : access::short_pins(counted))
+        std::cerr << "amber-arbiter access: " << pin.cell << " " << pin.pin << " has " << pin.points
+                  << (pin.points == 1 ? " access point" : " access points") << ", fewer than "
+                  << access::kLeastPoints << "\n";
+    return 1;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -113,6 +168,7 @@ int main(int argc, char** argv) {
     try {
         if (command == "template") return command_template();
         if (command == "draw") return command_draw(args);
+        if (command == "access") return command_access(args);
         if (command == "help" || command == "--help" || command == "-h") {
             std::cout << kUsage;
             return 0;
