@@ -41,15 +41,17 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 |---|---|
 | `amber-arbiter template` | prints the template's numbers and the tap distance derived from LU.a and LU.b |
 | `amber-arbiter draw [--cells DIR] [--out DIR] [CELL...]` | draws cells into `OUT/gds` and `OUT/lef` |
+| `amber-arbiter access [--lef DIR] [--figures] [--netlist FILE \| CELL...]` | prints each pin's Metal2 access points from `DIR/CELL.lef` (default `build/lef`) and exits 1 when a signal pin has fewer than two; `--figures` prints `points = N` for the `access` bench (see the Pin access document) |
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
-| `src/geom`, `src/tech`, `src/gds`, `src/lef` | geometry core, rule file and template, writers |
+| `src/geom`, `src/tech`, `src/gds`, `src/lef` | geometry core, rule file and template, GDS and LEF writers, LEF reader |
+| `src/access` | Metal2 access points of each pin |
 | `src/cells` | schematic reader and one recipe per cell |
 | `cells` | schematics and functional Verilog |
 | `lef` | committed LEF, compared with the rebuilt one by signoff |
 | `signoff` | configuration, locked limits, locked pending list |
 | `tests` | Catch2 unit tests, pytest harness, `cases` (our inputs), `fixtures` (taken from elsewhere) |
-| `doc` | template, cells and the design review's result |
+| `doc` | template, cells, pin access and the design review's result |
