@@ -52,9 +52,9 @@ ViaStack ViaStack::from_rules(const tech::Rules& rules) {
         throw tech::RuleError("a Metal2 track of M2.a " + lef::microns(via.stub_width) +
                               " um cannot enclose a Via1 cut of V1.a " + lef::microns(via.cut) + " um by M2.c " +
                               lef::microns(via.metal2_enclosure) + " um");
-    // Long enough for M2.d, with each half on the grid so the centred stub stays on it. The endcap
-    // over the cut is then far above the 0.05 um of the deck's M2.c1, which the rule file lacks,
-    // so M2.c1 is not read.
+    // Long enough for M2.d, with each half on the grid so the centred stub stays on it. With the
+    // kit's M2.d the endcap over the cut is 0.265 um, far above the 0.05 um of the deck's M2.c1,
+    // which the rule file lacks (no Mn_c1 key), so M2.c1 is not read.
     const geom::Coord area = rules.nm2("M2.d");
     const geom::Coord length = (area + via.stub_width - 1) / via.stub_width;
     via.stub_length = 2 * up_to_grid((std::max(length, via.cut + 2 * via.metal2_enclosure) + 1) / 2);
