@@ -138,8 +138,32 @@ pin track and are left out of the table. tap and fill1 have no signal pin.
      - Y
      - 4
      - 0.720,0.840 0.720,1.260 0.720,1.680 0.720,2.100
+   * - tiehi
+     - L_HI
+     - 3
+     - 1.200,1.680 1.200,2.100 1.200,2.520
+   * - tielo
+     - L_LO
+     - 3
+     - 1.200,0.840 1.200,1.260 1.200,1.680
+   * - mutex2_fc
+     - R0
+     - 2
+     - 3.120,0.840 3.120,1.260
+   * - mutex2_fc
+     - R1
+     - 2
+     - 4.560,0.840 4.560,1.260
+   * - mutex2_fc
+     - G0
+     - 5
+     - 7.440,0.840 7.440,1.260 7.440,1.680 7.440,2.100 7.440,2.520
+   * - mutex2_fc
+     - G1
+     - 5
+     - 0.240,0.840 0.240,1.260 0.240,1.680 0.240,2.100 0.240,2.520
 
-inv_x1 Y takes all five pin tracks of the one Metal2 track that meets it, which is the most that a
-single track offers. The landings of the inputs meet the ends of their bars exactly, so an input bar
-that lost 5 nm at either end would keep only one point. The test case ``access_one_point`` is such a
-bar.
+inv_x1 Y, mutex2_fc G0 and G1 take all five pin tracks of the one Metal2 track that meets each,
+which is the most that a single track offers. The landings of the inputs meet the ends of their
+bars exactly, so an input bar that lost 5 nm at either end would keep only one point. The test case
+``access_one_point`` is such a bar.
