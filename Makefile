@@ -38,7 +38,7 @@ unit: tool
 	MAKEFLAGS= cmake --build $(BUILD)/cmake -j $(JOBS) --target unit_tests
 	@$(call stage,unit,ctest --test-dir $(BUILD)/cmake -j $(JOBS) --output-on-failure)
 
-harness: cells
+harness: extract
 	@$(call stage,harness,AMBER_BUILD=$(abspath $(BUILD)) $(VENV)/bin/python -m pytest -p no:cacheprovider tests/harness)
 
 signoff: extract

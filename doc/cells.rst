@@ -36,6 +36,11 @@ Drawn cells
      - 3
      - 4.84
      - p 0.40 diode-connected, n 0.40
+   * - mutex2_fc
+     - G0, G1 = grants of R0, R1
+     - 16
+     - 25.80
+     - NAND pair n 0.55 in series, p 0.60; filter n 0.55, p 0.60; output stage n 0.50, p 0.90
    * - tap
      - n tie to VDD, p tie to VSS
      - 2
@@ -49,7 +54,7 @@ Drawn cells
 
 The areas are the LEF sizes, which the ``lvs`` check of ``signoff run signoff/amber.toml`` reports
 as ``CELL.area_um2``. inv_x1 and nand2_x1 meet the specification's area goals, which follow the
-kit's sg13g2_inv_1 and sg13g2_nand2_1.
+kit's sg13g2_inv_1 and sg13g2_nand2_1. mutex2_fc meets its goal of 27.1 um2.
 
 Pins
 ----
@@ -89,6 +94,14 @@ Pins
      - L_LO
      - output
      - Metal2 track 2, pin tracks 2 to 4
+   * - mutex2_fc
+     - R0, R1
+     - input
+     - Metal2 tracks 6 and 9, pin tracks 2 and 3
+   * - mutex2_fc
+     - G1, G0
+     - output
+     - Metal2 tracks 0 and 15, pin tracks 2 to 6
 
 Every cell has VDD and VSS on its rails. Ports are labelled on Metal1 in the top cell, and the LEF
 lists the pins in the schematic's port order.
@@ -108,6 +121,79 @@ Metal2 track 2 spans the pin tracks that keep M1.b from that piece. No drain col
 device can be centred on a Metal2 track in three sites, because its source column or its active
 would then come within the side clearance, so the bar covers the right part of the drain column.
 
+mutex2_fc
+---------
+
+mutex2_fc is the classic full-custom MUTEX of the paper on testable mutual exclusion elements
+(section II.B and its Figure 3). U1 = NAND(R0, R1N) drives R0N and U2 = NAND(R1, R0N) drives R1N.
+The filter of G0 is MP2 (gate R0N, source R1N, drain N0) and MN1 (gate R0N, source VSS, drain N0),
+and the filter of G1 mirrors it with MP1 and MN2. N0 and N1 each drive two inverters, whose inner
+nets are G0N and G1N. In each NAND the feedback input sits at the top of the n stack, next to the
+output. The schematic keeps the net names R0N, R1N, N0 and N1 and the paper's device names, and
+the extracted netlist keeps them too.
+
+Floorplan
+~~~~~~~~~
+
+The cell is 16 sites wide and its two halves are mirror images about the centre line. Each half
+holds one NAND, at the centre, and the filter and output stage of the other grant, at the outer
+side. The left half therefore holds U1, MP1, MN2 and the G1 stage, and its pins are R0 and G1.
+That grouping lets the filter's pMOS take its source from the NAND beside it: MP1's source is R0N,
+the left half's own NAND output, and it shares that diffusion with U1's pMOS. The nets that cross
+the centre are then only R0N and R1N, and each reaches gates alone on the far side.
+
+A half takes five gate columns in two actives. The output stage shares its supply column, and the
+filter shares its nMOS source and pMOS source with the NAND, so only one diffusion break falls
+inside the half, between N1 and G1N, and one at the centre, between R0N and R1N. With the contacted
+pitch of 0.51 um (Cnt.a, twice Cnt.f and the gate) and the extra room that the feedback gate's
+contact needs beside the output strap (M1.b and M1.c1), a half fills 3.80 of its 3.84 um. Fifteen
+sites would leave 3.60 um a half, 0.20 um short, and no column can give up that much, so the cell
+takes 16 sites. That is 25.80 um2, 71 % of the kit's tied-NOR4 MUTEX of two sg13g2_nand2_1 and two
+sg13g2_nor4_1 (36.29 um2 on its 3.78 um row), within the specification's goal of 27.1 um2.
+
+Wiring and symmetry
+~~~~~~~~~~~~~~~~~~~
+
+Each NAND output has one strap through the gate band at the centre, and each half runs two lines
+along the band, the feedback line (the other NAND's output, from the feedback gate to the filter
+gate) and the own output's line (from the shared pMOS drain to the strap). The cross-coupling must
+pass the centre, where two mirror images of a wire would meet, so each feedback gate reaches the
+other half on poly, under its own half's output strap, to a contact whose Metal1 just meets the
+other output strap. R1N crosses at the height of the feedback lines, y = 1.665 um, and R0N one poly
+pad and Gat.b lower, at y = 1.185 um. These two crossings are the only shapes in which the halves
+differ, and they have the same length. The unit test ``mutex2_fc: the halves mirror each other
+except where R0N and R1N cross`` mirrors every layer about the centre line and finds no difference
+outside the band between the two feedback gates.
+
+The extracted netlist of ``signoff extract signoff/amber.toml`` gives each net its wiring
+capacitance. On this landing R0N carries 2.213 fF and R1N 2.206 fF, N0 and N1 1.029 fF each, and
+G0N and G1N 1.003 fF each. The harness test ``test_mutex_balance.py`` holds each pair within
+0.02 fF, which by the plan's figure of a quarter of a picosecond for 0.1 fF keeps the balance
+offset under 0.05 ps.
+
+The review asked three things of the MUTEX recipe. The request, feedback and second output
+gates have their contacts on the gate itself. The first output gate is reached over a poly line of
+0.67 um from its contact beside N1's strap, because N1 must pass G1N's strap, which spans the gate
+band. Each crossing line is 0.74 um long. These lines add tens of ohms, as the resistance
+extraction below shows. The grant drains sit 0.09 um inside their Metal2 tracks, since a drain
+column centred on the outermost track would put its active within the side clearance, so the bar
+covers the column's outer part. The NAND pair, filter and output stages of the two halves are
+mirror images to the nanometre.
+
+Parasitics
+~~~~~~~~~~
+
+Cells are extracted with ``parasitics = "c"``, capacitance only. We tried ``parasitics = "rc"`` on
+this landing, with the cells of the table above. signoff's resistance extraction took 2.6 s against
+2.0 s for capacitance only, but it failed on every cell with a pMOS: Magic's resistance extraction
+leaves the tapless cell's NWell as a net of its own, the pMOS bodies lose VDD, and the netlist no
+longer matches. The resistances it found are small. In mutex2_fc the networks of R0N and R1N sum
+to 99.3 ohm each, and the largest single piece in either is 30.7 ohm. Against the
+2.2 fF of either net that is about 0.2 ps, far below the gate delays and the resolution time
+constant, and equal on both sides, so it does not move the balance offset. Case X01 of the
+review, one contact of two missing in a drain column, stays unseen either way and is listed in
+``signoff/pending``.
+
 Rules for cells not yet drawn
 -----------------------------
 
@@ -117,7 +203,13 @@ metastable, a mismatch between U5 and U6 can drive one filter input high and the
 grant rises before the latch has decided. A bench with M high, mismatch on, holds the latch
 metastable and bounds both grants. This is case S1 of the design review.
 
-The Verilog model of each MUTEX must answer requests that rise in the same time step from rest
-with exactly one grant, and the winner is selectable. The Liberty statetable states the same
-entry. The cell's logic vectors raise both requests together and hand over afterwards. This is
-case S2 of the design review.
+Functional models
+-----------------
+
+The Verilog model of each MUTEX answers requests that rise in the same time step from rest with
+exactly one grant, and the winner is selected by the macro ``AMBER_MUTEX_WINNER`` (0 by default).
+The harness test ``test_mutex_verilog.py`` runs mutex2_fc's model in Icarus Verilog for both
+winners. In signoff's logic vectors for mutex2_fc the step that raises both requests together is
+marked ``?`` and lasts 10 ns, since the extracted cell's balance offset picks the winner, and the
+hand-over after it is judged. The Liberty statetable, which is still to come, must state the same
+entry. This is case S2 of the design review.
