@@ -1,13 +1,13 @@
 Design review
 =============
 
-The plan went through a design review in two rounds before any part was built. The first round
-gave findings R1 to R11 of the design review of the first plan, each shown with a failing case.
-The second round gave two cases, S1 and S2, found from the plan and the specification without
-simulation, and none of the two has been simulated here yet. This table keeps the
-result: each case, its severity, what the plan does about it, and the test or run that covers it.
-A finding whose part is not built yet names the part, and stays open in ``signoff/pending`` under
-that part's row.
+The plan went through a design review in three rounds. The first round gave findings R1 to R11 of
+the design review of the first plan, each shown with a failing case. The second round gave two
+cases, S1 and S2, found from the plan and the specification without simulation. The third round,
+the design review of the test-mode and metastability additions, gave findings T1 to T9 from
+schematic-level cases of a guessed mutex2_dft. This table keeps the result: each case, its
+severity, what the plan does about it, and the test or run that covers it. A finding whose part is
+not built yet names the part, and stays open in ``signoff/pending`` under that part's row.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,9 @@ that part's row.
      - One table from each deck rule name to its file key. Every key is asked for in a test, and a
        made-up kit name fails.
      - Unit tests ``rules: every table key is a number in the kit file``, ``rules: M2.b reads the
-       shared key Mn_b`` and ``rules: unknown kit``, which passes the made-up kit name nokit.
+       shared key Mn_b`` and ``rules: unknown kit``, which passes the made-up kit name nokit. The
+       access count reads M2.a, M2.b, M2.c and M2.d through the same table, and its unit tests
+       hold each of them at its limit.
    * - R9
      - At the smallest offsets no grant arrives in the window, and the rule that marks the solver's
        floor never fires.
@@ -110,4 +112,74 @@ that part's row.
      - Simultaneous requests from rest give exactly one grant in the Verilog model, with a
        selectable winner, and the statetable states the matching entry. A vector raises both
        requests together and hands over afterwards.
-     - Not built yet: the case is held under ``release:views:verilog``.
+     - mutex2_fc's model: harness test ``test_mutex_verilog.py`` (both winners, in Icarus Verilog)
+       and the logic vectors in ``signoff/amber.toml``. The statetable comes with Liberty
+       (``release:views:verilog``).
+   * - T1
+     - U5 and U6 of minimum size switch 17 to 19 mV below the latch's metastable level against a
+       sigma Vt of 28 mV, and 7 of 30 mismatch seeds put a filter input above 0.5 VDD at the
+       metastable point. Widening U5's nMOS breaks the 200 uA test-current row.
+     - serious
+     - Set the switching level without widening U5's nMOS, with a 3 sigma margin at tt and ss. A DC
+       screen over the 30 seeds (both filter inputs below 0.25 VDD) filters every sizing point.
+     - Not built yet: the screen comes with mutex2_dft (``release:cell:mutex2_dft``) and the
+       ``metastable_dft`` bench with its row (``amber:spec:dft_metastable_grant``).
+   * - T2
+     - With the grants as the statetable's state, M falling and rising with both requests high
+       returns the selected winner, which may differ from the one the transistors hold.
+     - serious
+     - The statetable's state is the latch (W0, W1); mutex2_dft's grants are W0 & M and W1 & M, in
+       Liberty and in Verilog. A vector lowers and raises M with both requests high, once for each
+       winner.
+     - Not built yet: comes with mutex2_dft's Liberty (``release:views:liberty_tt_ss``).
+   * - T3
+     - When both requests rise together, the extracted cell's balance offset picks the winner, and
+       a redraw or another corner can flip it, so a vector judged against a chosen winner fails at
+       random.
+     - serious
+     - The vector that raises both requests is marked ``?`` with a step of at least 10 ns, and the
+       hand-over after it is judged.
+     - mutex2_fc: its ``[[cell]]`` vectors in ``signoff/amber.toml``, which the ``logic`` check of
+       ``signoff run signoff/amber.toml`` passes at both corners. mutex2_dft follows with its cell.
+   * - T4
+     - 30 samples that each bisect the balance offset down to 1e-18 s take 15 to 38 minutes on
+       one core, beyond the CI budget.
+     - serious
+     - The search stops near 1e-16 s with short windows, only the final run gets the long window,
+       and the bench must fit about 5 minutes on two cores.
+     - Not built yet: comes with the ``metastable_dft`` bench (``amber:spec:dft_metastable_grant``).
+   * - T5
+     - PWL request ramps offset by 1e-17 s or less stop ngspice with 'timestep too small' at tight
+       tolerances, and the kit MUTEX balances at exactly zero offset.
+     - serious
+     - Requests are breakpoint-free B-source ramps. A test runs an offset of 1e-19 s at the bench's
+       tolerances.
+     - Not built yet: comes with the tau benches (``release:tau:fit``).
+   * - T6
+     - Tying only MP1's source to VDD in mutex2_dft leaves G0 at 0.17 to 0.27 VDD, because MN4 on
+       another branch of the same filter input fights it, while the gate model calls the fault
+       detected.
+     - moderate
+     - A gate-model branch stands for every device terminal on it, and the transistor-level check
+       ties all of them.
+     - Not built yet: comes with the fault simulator's second method (``release:faults:tables``).
+   * - T7
+     - A test that refuses a net with two drivers rejects X0, which U5 and MP5 both drive, and a
+       pull-up drawn as a gate adds a wire segment that the paper's second table lacks.
+     - moderate
+     - The pull-up is an attribute of its net that makes it 1 while M is 0.
+     - Not built yet: comes with the fault simulator's model format (``release:faults:tables``).
+   * - T8
+     - mutex2_fc has no M pin and its output stage squares up the filter node, so a metastable
+       bench reads about zero on its grants whatever its filter does.
+     - moderate
+     - mutex2_fc gets no run in the metastable bench.
+     - Not built yet: the ``metastable_dft`` bench is to hold mutex2_dft alone
+       (``amber:spec:dft_metastable_grant``).
+   * - T9
+     - The small-signal tau is sound at nominal, but under mismatch the ``.op`` lands on a stable
+       state in 13 of 30 seeds, and summing both NANDs' transconductance halves the estimate.
+     - moderate
+     - The estimate uses the nominal netlist and one NAND's transconductance, and fails unless R0N
+       and R1N are within 30 mV.
+     - Not built yet: comes with the second method for tau (``release:tau:second_method``).

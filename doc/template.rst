@@ -12,7 +12,8 @@ Site and rows
 
 The site is ``amber_a8t``, 0.48 um wide and 3.36 um high, ``CLASS CORE`` and ``SYMMETRY Y``. A row
 holds eight Metal1 tracks of 0.42 um. Cell widths are whole sites. Rows are flipped in turn, so
-that two rows share each rail and each NWell.
+that two rows share each rail and each NWell. Every cell carries its outline, from the origin to its
+width and the row's height, as one box on the kit's boundary layer (189/4).
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +46,7 @@ that two rows share each rail and each NWell.
      - y = 1.62 to 3.37 um, 0.135 um past each side
      - NW.c, NW.d, NW.a, NW.e
    * - pSD band
-     - y = 1.62 to 3.36 um, the cell's width
+     - y = 1.62 to 3.36 um, the cell's width, in every cell but the tap
      - pSD.i, pSD.j, pSD.b
    * - device active
      - at least 0.18 um from a cell side
