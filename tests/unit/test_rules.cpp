@@ -71,6 +71,18 @@ TEST_CASE("rules: unset PDK_ROOT", "[rules]") {
     CHECK(mentions(message, "PDK_ROOT"));
 }
 
+TEST_CASE("rules: PDK_ROOT without the kit folder", "[rules]") {
+    const char* saved = std::getenv("PDK_ROOT");
+    const std::string root = saved ? saved : "";
+    const std::string elsewhere = std::string(AMBER_SOURCE_DIR) + "/tests/cases";
+    setenv("PDK_ROOT", elsewhere.c_str(), 1);
+    const std::string message = failure([] { Rules::for_kit(); });
+    if (saved) setenv("PDK_ROOT", root.c_str(), 1);
+    else unsetenv("PDK_ROOT");
+    CHECK(mentions(message, "has no kit folder ihp-sg13g2"));
+    CHECK(mentions(message, elsewhere));
+}
+
 TEST_CASE("rules: missing file", "[rules]") {
     const std::string path = case_file("rules_absent.json");
     const std::string message = failure([&] { Rules::load(path); });
