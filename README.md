@@ -16,7 +16,8 @@ Two commands do all set-up on a fresh machine and run everything:
 ```
 make          # installs what is missing, builds build/bin/amber-arbiter, draws every cell,
               # extracts it and writes the views into build/
-make test     # the above, then the unit tests (ctest), the pytest harness and `signoff run` whole
+make test     # the above, then the unit tests (ctest), the pytest harness and `signoff run` whole,
+              # whose planted faults redraw the cells in a copy of the project
 ```
 
 `make setup` (called by both) installs the Debian packages `cmake`, `g++`, `make`, `catch2` and
@@ -30,6 +31,7 @@ packages of those names, as planned.
 |---|---|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, logic and every specification row |
 | KLayout, Magic, Netgen, ngspice | run by `signoff`, and KLayout's Python module by the harness |
+| Icarus Verilog (`iverilog`, `vvp`) | the harness's test of the MUTEX's functional Verilog |
 | the IHP SG13G2 kit under `$PDK_ROOT` | rule values, device models and decks, read where they lie |
 
 `signoff run signoff/amber.toml` judges the library. Its last line decides: only `SIGNOFF PASS` is
@@ -53,5 +55,6 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | `cells` | schematics and functional Verilog |
 | `lef` | committed LEF, compared with the rebuilt one by signoff |
 | `signoff` | configuration, locked limits, locked pending list |
-| `tests` | Catch2 unit tests, pytest harness, `cases` (our inputs), `fixtures` (taken from elsewhere) |
+| `tests` | Catch2 unit tests, pytest harness, `cases` (our inputs), `fixtures` (taken from elsewhere), `faults` (planted test bugs) |
+| `scripts` | set-up, and the staggered-tap arrangement for the kit's DRC |
 | `doc` | template, cells, pin access and the design review's result |
