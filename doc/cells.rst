@@ -130,7 +130,15 @@ The filter of G0 is MP2 (gate R0N, source R1N, drain N0) and MN1 (gate R0N, sour
 and the filter of G1 mirrors it with MP1 and MN2. N0 and N1 each drive two inverters, whose inner
 nets are G0N and G1N. In each NAND the feedback input sits at the top of the n stack, next to the
 output. The schematic keeps the net names R0N, R1N, N0 and N1 and the paper's device names, and
-the extracted netlist keeps them too.
+the extracted netlist keeps the net names in lower case.
+
+The sizes are a first choice, to be set by the sizing loop against post-layout delay, energy and
+area. The NAND and filter pMOS may be at most 0.815 um wide, since the two lines of each half run
+below them in the gate band, and the recipe refuses wider ones. The output stage's first gate is a
+plain inverter of N0 or N1. A NAND of N0 and R0 there would be faster, but it would make the
+request's branch into it untestable for stuck-at-1, since N0 high implies R0 high, which adds to the
+two undetectable faults that the paper's first table allows. No delay, energy or tau of the cell
+has been simulated yet. They come with characterisation and the kit comparison.
 
 Floorplan
 ~~~~~~~~~

@@ -19,26 +19,13 @@ geom::CellLayout draw_inv_x1(const Schematic& schematic, const tech::Rules& rule
     Painter paint(schematic.name, 3, rules, row);
     paint.frame(true);
     const Bands b = bands(paint, mn.width, mp.width);
-    const Coord contact = paint.contact_size(), half_contact = contact / 2;
-    const Coord gate_space = rules.nm("Cnt.f"), enclosure = rules.nm("Cnt.c");
 
     // Drain column as far right as the side clearance allows, under the Y bar
-    const Coord drain_x = paint.width() - row.edge_clearance - enclosure - half_contact;
-    const Coord gate_right = drain_x - half_contact - gate_space, gate_left = gate_right - mn.length;
-    const Coord source_x = gate_left - gate_space - half_contact;
-    const Coord active_left = source_x - half_contact - enclosure, active_right = drain_x + half_contact + enclosure;
-    if (gate_left < row.gate_clearance) throw geom::GeometryError(schematic.name + ": gate too near the cell side");
-
-    paint.active(Box(active_left, b.n_bottom, active_right, b.n_top));
-    paint.active(Box(active_left, b.p_bottom, active_right, b.p_top));
-    paint.poly(Box(gate_left, b.poly_low, gate_right, b.poly_high));
-
-    rail_column(paint, source_x, b.n_contact_low, b.n_contact_high, 0);
-    rail_column(paint, source_x, b.p_contact_low, b.p_contact_high, row.row_height);
+    const SingleGate pair = single_gate(paint, b, mn.length);
+    const Coord gate_left = pair.gate_left, gate_right = pair.gate_right;
+    const Box n_drain = pair.n_drain, p_drain = pair.p_drain;
 
     // Y: one bar over both drain columns, on the rightmost Metal2 track
-    Box n_drain = paint.metal_over(paint.contact_column(drain_x, b.n_drain_low, b.n_contact_high));
-    Box p_drain = paint.metal_over(paint.contact_column(drain_x, b.p_contact_low, b.p_drain_high));
     Box y_bar = pin_bar(paint, 2, row.first_pin_track, row.last_pin_track);
     y_bar = Box(y_bar.left(), n_drain.bottom(), y_bar.right(), p_drain.top());
     if (!y_bar.overlaps(n_drain) || !y_bar.overlaps(p_drain))

@@ -47,6 +47,27 @@ Box gate_contact(Painter& paint, geom::Point centre) {
     return Box::centred(centre, 2 * half, 2 * half);
 }
 
+SingleGate single_gate(Painter& paint, const Bands& b, Coord length) {
+    const auto& row = paint.row();
+    const auto& rules = paint.rules();
+    const Coord half_contact = paint.contact_size() / 2;
+    const Coord gate_space = rules.nm("Cnt.f"), enclosure = rules.nm("Cnt.c");
+    const Coord drain_x = paint.width() - row.edge_clearance - enclosure - half_contact;
+    const Coord gate_right = drain_x - half_contact - gate_space, gate_left = gate_right - length;
+    const Coord source_x = gate_left - gate_space - half_contact;
+    const Coord active_left = source_x - half_contact - enclosure, active_right = drain_x + half_contact + enclosure;
+    if (gate_left < row.gate_clearance) throw geom::GeometryError(paint.name() + ": gate too near the cell side");
+
+    paint.active(Box(active_left, b.n_bottom, active_right, b.n_top));
+    paint.active(Box(active_left, b.p_bottom, active_right, b.p_top));
+    paint.poly(Box(gate_left, b.poly_low, gate_right, b.poly_high));
+    rail_column(paint, source_x, b.n_contact_low, b.n_contact_high, 0);
+    rail_column(paint, source_x, b.p_contact_low, b.p_contact_high, row.row_height);
+    const Box n_drain = paint.metal_over(paint.contact_column(drain_x, b.n_drain_low, b.n_contact_high));
+    const Box p_drain = paint.metal_over(paint.contact_column(drain_x, b.p_contact_low, b.p_drain_high));
+    return {gate_left, gate_right, n_drain, p_drain};
+}
+
 const Transistor& only(const Schematic& schematic, Channel channel, const std::string& gate) {
     const Transistor* found = nullptr;
     for (const auto& d : schematic.devices)

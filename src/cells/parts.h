@@ -31,6 +31,14 @@ Box pin_bar(const Painter& paint, int metal2_track, int low_track, int high_trac
 // A gate contact with its poly pad; the pad is joined to the gate by the caller
 Box gate_contact(Painter& paint, geom::Point centre);
 
+// One n and one p device on a single gate: sources on the rails at the left, drains as far right as the
+// side clearance allows. Draws actives, gate, rail columns and drain columns.
+struct SingleGate {
+    Coord gate_left, gate_right;
+    Box n_drain, p_drain;  // Metal1 over each drain column
+};
+SingleGate single_gate(Painter& paint, const Bands& b, Coord length);
+
 // The one device of a channel on a gate net, with one finger
 const Transistor& only(const Schematic& schematic, Channel channel, const std::string& gate);
 

@@ -67,23 +67,11 @@ geom::CellLayout draw_tie(const Schematic& schematic, const tech::Rules& rules, 
     paint.frame(true);
     const Bands b = bands(paint, n.width, p.width);
     const Coord contact = paint.contact_size(), half_contact = contact / 2;
-    const Coord gate_space = rules.nm("Cnt.f"), enclosure = rules.nm("Cnt.c");
 
     // Columns as in inv_x1, with the drains as far right as the side clearance allows, beside Metal2 track 2
-    const Coord drain_x = paint.width() - row.edge_clearance - enclosure - half_contact;
-    const Coord gate_right = drain_x - half_contact - gate_space, gate_left = gate_right - n.length;
-    const Coord source_x = gate_left - gate_space - half_contact;
-    const Coord active_left = source_x - half_contact - enclosure, active_right = drain_x + half_contact + enclosure;
-    if (gate_left < row.gate_clearance) throw geom::GeometryError(schematic.name + ": gate too near the cell side");
-
-    paint.active(Box(active_left, b.n_bottom, active_right, b.n_top));
-    paint.active(Box(active_left, b.p_bottom, active_right, b.p_top));
-    paint.poly(Box(gate_left, b.poly_low, gate_right, b.poly_high));
-    rail_column(paint, source_x, b.n_contact_low, b.n_contact_high, 0);
-    rail_column(paint, source_x, b.p_contact_low, b.p_contact_high, row.row_height);
-
-    Box n_drain = paint.metal_over(paint.contact_column(drain_x, b.n_drain_low, b.n_contact_high));
-    Box p_drain = paint.metal_over(paint.contact_column(drain_x, b.p_contact_low, b.p_drain_high));
+    const SingleGate pair = single_gate(paint, b, n.length);
+    const Coord gate_left = pair.gate_left, gate_right = pair.gate_right;
+    const Box n_drain = pair.n_drain, p_drain = pair.p_drain;
     const Box& diode_drain = output_low ? p_drain : n_drain;
     const Box& output_drain = output_low ? n_drain : p_drain;
 

@@ -4,7 +4,21 @@
 
 #include <string>
 
+#include "tech/rules.h"
+#include "tech/template.h"
+
 namespace amber::testing {
+
+// The rule file of the kit under PDK_ROOT and the template derived from it, read once
+inline const tech::Rules& kit_rules() {
+    static const auto rules = tech::Rules::for_kit();
+    return rules;
+}
+
+inline const tech::Template& row() {
+    static const auto derived = tech::Template::derive(kit_rules());
+    return derived;
+}
 
 // The message of the Error that action throws; a test failure when it throws none
 template <typename Error, typename Action>

@@ -15,21 +15,14 @@ using geom::Box;
 using geom::Point;
 using geom::PinUse;
 
+using testing::kit_rules;
+using testing::row;
+
 namespace {
 
 using amber::testing::mentions;
 
 std::string source(const std::string& path) { return std::string(AMBER_SOURCE_DIR) + "/" + path; }
-
-const tech::Rules& kit_rules() {
-    static const auto rules = tech::Rules::for_kit();
-    return rules;
-}
-
-const tech::Template& row() {
-    static const auto derived = tech::Template::derive(kit_rules());
-    return derived;
-}
 
 const access::ViaStack& via() {
     static const auto stack = access::ViaStack::from_rules(kit_rules());

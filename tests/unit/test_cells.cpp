@@ -11,17 +11,10 @@
 using namespace amber;
 using cells::Schematic;
 
+using testing::kit_rules;
+using testing::row;
+
 namespace {
-
-const tech::Rules& kit_rules() {
-    static const auto rules = tech::Rules::for_kit();
-    return rules;
-}
-
-const tech::Template& row() {
-    static const auto t = tech::Template::derive(kit_rules());
-    return t;
-}
 
 Schematic committed(const std::string& name) {
     return cells::read_schematic(std::string(AMBER_SOURCE_DIR) + "/cells/" + name + ".spice");

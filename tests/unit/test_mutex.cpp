@@ -13,17 +13,10 @@
 using namespace amber;
 namespace L = tech::layers;
 
+using testing::kit_rules;
+using testing::row;
+
 namespace {
-
-const tech::Rules& kit_rules() {
-    static const auto rules = tech::Rules::for_kit();
-    return rules;
-}
-
-const tech::Template& row() {
-    static const auto t = tech::Template::derive(kit_rules());
-    return t;
-}
 
 std::string committed_text() {
     std::ifstream in(std::string(AMBER_SOURCE_DIR) + "/cells/mutex2_fc.spice");
