@@ -167,3 +167,8 @@ inv_x1 Y, mutex2_fc G0 and G1 take all five pin tracks of the one Metal2 track t
 which is the most that a single track offers. The landings of the inputs meet the ends of their
 bars exactly, so an input bar that lost 5 nm at either end would keep only one point. The test case
 ``access_one_point`` is such a bar.
+
+A planted fault shows that the row can fail. ``tests/faults/mutex2_fc_pin_off_track.patch`` moves
+mutex2_fc's request bars 0.10 um off their Metal2 track, and the ``faults`` check of
+``signoff run signoff/amber.toml`` applies it to a copy of the project, redraws the cells there and
+requires ``pin_access`` to fail. R0 and R1 then have no access point.

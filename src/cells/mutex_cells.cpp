@@ -183,6 +183,9 @@ geom::CellLayout draw_mutex2_fc(const Schematic& schematic, const tech::Rules& r
         throw geom::GeometryError(schematic.name + ": the output stage leaves no room for its inner wire");
     if (node_y - half_contact - logic.n_top < contact_to_active || logic.p_bottom - (node_y + half_contact) < contact_to_active)
         throw geom::GeometryError(schematic.name + ": no room for the node's gate contact");
+    // The node's pad lies beside the filter gate's pad, so it keeps Gat.b below it
+    if (feedback_y - pad_half - (node_y + pad_half) < poly_space)
+        throw geom::GeometryError(schematic.name + ": the node's gate contact comes too near the filter gate's");
 
     // The request's bar takes the Metal2 track between the request and feedback gates
     const Coord request_track_x = row.metal2_track(static_cast<int>((c.stack + c.feedback_gate) / 2 / row.site_width));
