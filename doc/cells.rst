@@ -120,6 +120,10 @@ the gate, beside the diode-connected device, whose drain it joins by one short M
 Metal2 track 2 spans the pin tracks that keep M1.b from that piece. No drain column of a one-finger
 device can be centred on a Metal2 track in three sites, because its source column or its active
 would then come within the side clearance, so the bar covers the right part of the drain column.
+The deck ``tests/cases/tie_op.cir`` gives the operating point of both extracted cells at tt, with
+the kit's models. On this landing's extraction it gave L_HI 10 nV below VDD with NET_LOW at
+50.7 mV, and L_LO at 6.8 nV with NET_HIGH 25.8 mV below VDD. tiehi draws 6.4 pA and tielo
+7.1 pA from VDD.
 
 mutex2_fc
 ---------
