@@ -32,6 +32,11 @@ std::string message_of(Action action) {
     return {};
 }
 
+// A file of tests/cases
+inline std::string case_file(const std::string& name) {
+    return std::string(AMBER_SOURCE_DIR) + "/tests/cases/" + name;
+}
+
 inline bool mentions(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 }  // namespace amber::testing

@@ -21,7 +21,7 @@ std::string failure(Action action) { return amber::testing::message_of<LefError>
 
 using amber::testing::mentions;
 
-std::string case_file(const std::string& name) { return std::string(AMBER_SOURCE_DIR) + "/tests/cases/" + name; }
+using amber::testing::case_file;
 std::string committed(const std::string& cell) { return std::string(AMBER_SOURCE_DIR) + "/lef/" + cell + ".lef"; }
 
 // Header lines 1 to 6, MACRO probe on line 7, SIZE on line 8, the body from line 9

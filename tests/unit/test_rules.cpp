@@ -15,7 +15,7 @@ using amber::tech::Rules;
 
 namespace {
 
-std::string case_file(const std::string& name) { return std::string(AMBER_SOURCE_DIR) + "/tests/cases/" + name; }
+using amber::testing::case_file;
 
 template <typename Action>
 std::string failure(Action action) { return amber::testing::message_of<RuleError>(action); }

@@ -1,5 +1,7 @@
 #include <catch2/catch_test_macros.hpp>
 
+#include "support.h"
+
 #include <string>
 
 #include "tech/template.h"
@@ -7,11 +9,7 @@
 using amber::tech::Rules;
 using amber::tech::Template;
 
-namespace {
-
-std::string case_file(const std::string& name) { return std::string(AMBER_SOURCE_DIR) + "/tests/cases/" + name; }
-
-}  // namespace
+using amber::testing::case_file;
 
 TEST_CASE("template: numbers derived from the kit's rule file", "[template]") {
     const auto t = Template::derive(Rules::for_kit());
