@@ -3,12 +3,14 @@ TOOL := $(BUILD)/bin/amber-arbiter
 VENV := $(BUILD)/venv
 JOBS ?= 2
 CONFIG := signoff/amber.toml
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+LIBS := $(foreach corner,$(CORNERS),$(BUILD)/lib/amber_a8t_$(corner).lib)
 
 # Prints how long a stage took, and fails with it
 stage = start=$$(date +%s); $(2) || { echo "stage $(1) failed after $$(( $$(date +%s) - start )) s"; exit 1; }; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all setup tool cells extract test unit harness signoff clean
+.PHONY: all setup tool cells extract characterise libs test unit harness signoff clean
 
 all: extract
 
@@ -32,16 +34,28 @@ cells: tool
 extract: cells
 	signoff extract $(CONFIG)
 
+# One ngspice session for each corner, both side by side
+characterise: extract
+	@$(call stage,characterise,$(MAKE) --no-print-directory -j 2 libs)
+
+libs: $(LIBS)
+
+$(BUILD)/lib/amber_a8t_%.lib: FORCE
+	@mkdir -p $(BUILD)/lib
+	$(TOOL) characterise --corner $* --run $(BUILD)/characterise/$* --lib $@
+
+FORCE:
+
 test: unit harness signoff
 
 unit: tool
 	MAKEFLAGS= cmake --build $(BUILD)/cmake -j $(JOBS) --target unit_tests
 	@$(call stage,unit,ctest --test-dir $(BUILD)/cmake -j $(JOBS) --output-on-failure)
 
-harness: extract
+harness: characterise
 	@$(call stage,harness,AMBER_BUILD=$(abspath $(BUILD)) $(VENV)/bin/python -m pytest -p no:cacheprovider tests/harness)
 
-signoff: extract
+signoff: characterise
 	@$(call stage,signoff,signoff run $(CONFIG))
 
 clean:

@@ -1,4 +1,6 @@
 #include <algorithm>
+#include <chrono>
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -7,11 +9,13 @@
 #include <vector>
 
 #include "access/access.h"
+#include "characterise/characterise.h"
 #include "cells/painter.h"
 #include "cells/schematic.h"
 #include "gds/gds_writer.h"
 #include "lef/lef_reader.h"
 #include "lef/lef_writer.h"
+#include "liberty/liberty_writer.h"
 #include "tech/rules.h"
 #include "tech/template.h"
 
@@ -33,6 +37,11 @@ const char* kUsage =
     "                                   every recipe, or the subcircuits of FILE) as CELL PIN N x,y ...;\n"
     "                                   exits 1 when a signal pin has fewer than two; --figures prints\n"
     "                                   points = N for each signal pin, for signoff\n"
+    "  characterise --corner NAME [--netlists DIR] [--run DIR] [--lef DIR] [--lib FILE] [CELL...]\n"
+    "                                   one ngspice session over every cell (default: the library) on the\n"
+    "                                   netlists DIR/CELL.spice (default: build/extracted), run in DIR\n"
+    "                                   (default: build/characterise/NAME); prints each cell's mean figures\n"
+    "                                   and writes Liberty to FILE, with areas from DIR/CELL.lef (default: lef)\n"
     "  help                             this text\n";
 
 struct Arguments {
@@ -156,6 +165,60 @@ int command_access(Arguments args) {
     return 1;
 }
 
+int command_characterise(Arguments args) {
+    const std::string corner_name = args.option("--corner", "");
+    if (corner_name.empty()) throw std::runtime_error("--corner is required");
+    characterise::Plan plan;
+    plan.corner = characterise::corner(corner_name);
+    plan.grid = characterise::kit_grid();
+    plan.netlists = args.option("--netlists", (fs::path("build") / "extracted").string());
+    plan.folder = args.option("--run", (fs::path("build") / "characterise" / corner_name).string());
+    const fs::path lef_dir = args.option("--lef", "lef");
+    const std::string lib = args.option("--lib", "");
+    for (const auto& word : args.words)
+        if (!word.empty() && word[0] == '-') throw std::runtime_error("unknown option " + word);
+    plan.cells = args.words;
+    if (plan.cells.empty()) plan.cells = characterise::library_cells();
+
+    const auto start = std::chrono::steady_clock::now();
+    const auto results = characterise::characterise(plan);
+    const auto seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+
+    const auto& grid = plan.grid;
+    std::printf("characterised %zu cells at %s in %.0f s\n", results.size(), corner_name.c_str(), seconds);
+    std::printf("means over timing arcs at %.1f ps and %.1f fF, and over static states:\n", grid.slews[1] * 1e12,
+                grid.loads[1] * 1e15);
+    for (const auto& cell : results) {
+        if (cell.spec->kind == characterise::CellKind::physical) continue;
+        const auto summary = characterise::summarise(cell, 1, 1);
+        if (summary.events)
+            std::printf("  %-14s delay %7.2f ps  transition %7.2f ps  energy %7.3f fJ per transition (%d events)  "
+                        "leakage %8.2f pW (%d states)\n",
+                        cell.spec->name.c_str(), summary.delay * 1e12, summary.transition * 1e12, summary.energy * 1e15,
+                        summary.events, summary.leakage * 1e12, summary.states);
+        else
+            std::printf("  %-14s leakage %8.2f pW (%d states)\n", cell.spec->name.c_str(), summary.leakage * 1e12,
+                        summary.states);
+    }
+
+    if (!lib.empty()) {
+        liberty::LibraryInfo info;
+        info.name = "amber_a8t_" + corner_name;
+        info.origin = "amber-arbiter characterise --corner " + corner_name + " on the netlists of signoff extract";
+        info.corner = plan.corner;
+        info.grid = grid;
+        for (const auto& cell : results) {
+            const auto macro = lef::read_macro((lef_dir / (cell.spec->name + ".lef")).string(), cell.spec->name);
+            info.areas[cell.spec->name] = static_cast<double>(macro.width) * static_cast<double>(macro.height) / 1e6;
+        }
+        const fs::path path = lib;
+        if (path.has_parent_path()) fs::create_directories(path.parent_path());
+        write_text(path, liberty::write_library(info, results));
+        std::printf("wrote %s\n", lib.c_str());
+    }
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -169,6 +232,7 @@ int main(int argc, char** argv) {
         if (command == "template") return command_template();
         if (command == "draw") return command_draw(args);
         if (command == "access") return command_access(args);
+        if (command == "characterise") return command_characterise(args);
         if (command == "help" || command == "--help" || command == "-h") {
             std::cout << kUsage;
             return 0;

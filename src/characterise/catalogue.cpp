@@ -1,0 +1,163 @@
+#include "characterise/catalogue.h"
+
+#include <stdexcept>
+
+namespace amber::characterise {
+
+const char* edge_name(Edge edge) { return edge == Edge::rise ? "rise" : "fall"; }
+
+const StaticState& CellSpec::state(const std::string& when) const {
+    for (const auto& entry : states)
+        if (entry.when == when) return entry;
+    throw std::runtime_error(name + " has no static state " + when);
+}
+
+namespace {
+
+Levels all_low(const std::vector<std::string>& pins) {
+    Levels levels;
+    for (const auto& pin : pins) levels[pin] = false;
+    return levels;
+}
+
+std::string side_text(const std::vector<std::string>& inputs, const std::string& pin, const Levels& levels) {
+    std::string text;
+    for (const auto& other : inputs)
+        if (other != pin) text += " " + other + "=" + (levels.at(other) ? "1" : "0");
+    return text;
+}
+
+}  // namespace
+
+CellSpec combinational_spec(const std::string& name, const std::vector<std::string>& inputs,
+                            const std::map<std::string, std::string>& functions) {
+    CellSpec spec;
+    spec.name = name;
+    spec.kind = inputs.empty() ? CellKind::tie : CellKind::combinational;
+    spec.inputs = inputs;
+    spec.functions = functions;
+    std::map<std::string, Function> parsed;
+    for (const auto& [output, text] : functions) {
+        spec.outputs.push_back(output);
+        parsed.emplace(output, Function::parse(text));
+    }
+
+    const std::size_t count = std::size_t{1} << inputs.size();
+    for (std::size_t code = 0; code < count; ++code) {
+        Levels levels;
+        for (std::size_t i = 0; i < inputs.size(); ++i) levels[inputs[i]] = ((code >> (inputs.size() - 1 - i)) & 1) != 0;
+        spec.states.push_back({inputs.empty() ? std::string() : when_of(inputs, levels), {levels, {}}});
+    }
+
+    for (const auto& pin : inputs) {
+        for (std::size_t code = 0; code < count; ++code) {
+            Levels before;
+            for (std::size_t i = 0; i < inputs.size(); ++i)
+                before[inputs[i]] = ((code >> (inputs.size() - 1 - i)) & 1) != 0;
+            Levels after = before;
+            after[pin] = !before[pin];
+            Event event;
+            for (const auto& output : spec.outputs) {
+                const bool from = parsed.at(output)(before);
+                const bool to = parsed.at(output)(after);
+                if (from != to) event.outputs.push_back({output, to ? Edge::rise : Edge::fall});
+            }
+            if (event.outputs.empty()) continue;
+            event.name = pin + (after[pin] ? " rise," : " fall,") + side_text(inputs, pin, before);
+            event.setup = {before, {}};
+            event.edge = {pin, after[pin]};
+            event.end_state = when_of(inputs, after);
+            spec.events.push_back(event);
+        }
+    }
+    return spec;
+}
+
+// Two requests and two grants; the state is the latch, which a statetable names W0 and W1
+CellSpec mutex_spec(const std::string& name) {
+    CellSpec spec;
+    spec.name = name;
+    spec.kind = CellKind::state;
+    spec.inputs = {"R0", "R1"};
+    spec.outputs = {"G0", "G1"};
+    spec.state_nodes = {"W0", "W1"};
+    // Requests that rise together from rest go to R0, as the functional model's default winner does
+    spec.table_rows = {"L L : - - : L L", "H L : - - : H L", "L H : - - : L H",
+                       "H H : L L : H L", "H H : H L : H L", "H H : L H : L H"};
+    spec.state_functions = {{"G0", "W0"}, {"G1", "W1"}};
+
+    const Levels rest = all_low(spec.inputs);
+    spec.states = {
+        {"!R0&!R1", {rest, {}}},
+        {"R0&!R1", {rest, {{"R0", true}}}},
+        {"!R0&R1", {rest, {{"R1", true}}}},
+        {"R0&R1&G0&!G1", {rest, {{"R0", true}, {"R1", true}}}},
+        {"R0&R1&!G0&G1", {rest, {{"R1", true}, {"R0", true}}}},
+    };
+
+    for (int side = 0; side < 2; ++side) {
+        const std::string request = side == 0 ? "R0" : "R1";
+        const std::string other = side == 0 ? "R1" : "R0";
+        const std::string grant = side == 0 ? "G0" : "G1";
+        const std::string other_grant = side == 0 ? "G1" : "G0";
+        const std::string alone = side == 0 ? "R0&!R1" : "!R0&R1";
+        const std::string handed = side == 0 ? "!R0&R1" : "R0&!R1";
+        spec.events.push_back({request + " rise, " + other + " low", {rest, {}}, {request, true},
+                               {{grant, Edge::rise}}, alone});
+        spec.events.push_back({request + " fall, " + other + " low", {rest, {{request, true}}}, {request, false},
+                               {{grant, Edge::fall}}, "!R0&!R1"});
+        spec.events.push_back({request + " fall, " + other + " waiting", {rest, {{request, true}, {other, true}}},
+                               {request, false}, {{grant, Edge::fall}, {other_grant, Edge::rise}}, handed});
+    }
+    return spec;
+}
+
+const std::vector<std::string>& library_cells() {
+    static const std::vector<std::string> names = {"inv_x1", "nand2_x1", "tiehi", "tielo", "mutex2_fc", "tap", "fill1"};
+    return names;
+}
+
+const CellSpec& cell_spec(const std::string& name) {
+    static const std::map<std::string, CellSpec> specs = [] {
+        std::map<std::string, CellSpec> table;
+        auto add = [&](CellSpec spec) { table.emplace(spec.name, std::move(spec)); };
+        add(combinational_spec("inv_x1", {"A"}, {{"Y", "!A"}}));
+        add(combinational_spec("nand2_x1", {"A", "B"}, {{"Y", "!(A&B)"}}));
+        add(combinational_spec("tiehi", {}, {{"L_HI", "1"}}));
+        add(combinational_spec("tielo", {}, {{"L_LO", "0"}}));
+        add(mutex_spec("mutex2_fc"));
+        for (const char* physical : {"tap", "fill1"}) {
+            CellSpec spec;
+            spec.name = physical;
+            spec.kind = CellKind::physical;
+            add(spec);
+        }
+        add(combinational_spec("sg13g2_inv_1", {"A"}, {{"Y", "!A"}}));
+        add(combinational_spec("sg13g2_nand2_1", {"A", "B"}, {{"Y", "!(A&B)"}}));
+        // Four pMOS in series rise about three times slower than our x1 outputs
+        auto nor4 = combinational_spec("sg13g2_nor4_1", {"A", "B", "C", "D"}, {{"Y", "!(A|B|C|D)"}});
+        nor4.settle_scale = 3;
+        add(nor4);
+        // The tied-NOR4 MUTEX that the interconnect teams build from kit cells today
+        auto kit = mutex_spec("kit_mutex2");
+        const std::map<std::string, std::string> supplies = {{"VDD", "VDD"}, {"VSS", "VSS"}};
+        auto with = [&](std::map<std::string, std::string> nets) {
+            nets.insert(supplies.begin(), supplies.end());
+            return nets;
+        };
+        kit.parts = {
+            {"sg13g2_nand2_1", with({{"A", "R0"}, {"B", "R1N"}, {"Y", "R0N"}})},
+            {"sg13g2_nand2_1", with({{"A", "R1"}, {"B", "R0N"}, {"Y", "R1N"}})},
+            {"sg13g2_nor4_1", with({{"A", "R0N"}, {"B", "R0N"}, {"C", "R0N"}, {"D", "R0N"}, {"Y", "G0"}})},
+            {"sg13g2_nor4_1", with({{"A", "R1N"}, {"B", "R1N"}, {"C", "R1N"}, {"D", "R1N"}, {"Y", "G1"}})},
+        };
+        kit.settle_scale = 3;
+        add(kit);
+        return table;
+    }();
+    const auto found = specs.find(name);
+    if (found == specs.end()) throw std::runtime_error("no characterisation entry for cell " + name);
+    return found->second;
+}
+
+}  // namespace amber::characterise

@@ -1,0 +1,91 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "characterise/catalogue.h"
+#include "characterise/corner.h"
+
+namespace amber::characterise {
+
+// Input transition (20 % to 80 %, s) and output load (F) of the 7 x 7 tables
+struct Grid {
+    std::vector<double> slews;
+    std::vector<double> loads;
+};
+
+// The kit's index ranges, so that our tables sit beside sg13g2_inv_1's
+const Grid& kit_grid();
+
+struct Measured {
+    double delay = 0;       // s, input 50 % to output 50 %
+    double transition = 0;  // s, output 20 % to 80 %
+    double swing = 0;       // V, output end less start
+};
+
+struct EventPoint {
+    std::vector<Measured> outputs;  // as the event lists them
+    double supply_charge = 0;       // C drawn from VDD over the window
+    double input_charge = 0;        // C through the switching input's source, absolute
+    double window = 0;              // s
+    double energy = 0;              // J, internal: less standing current and the loads' charge
+};
+
+struct EventResult {
+    const Event* event = nullptr;
+    std::vector<std::vector<EventPoint>> points;  // [slew][load]
+};
+
+struct StateResult {
+    std::string when;
+    double supply_current = 0;  // A drawn from VDD
+    double power = 0;           // W from every source
+};
+
+struct CellResult {
+    const CellSpec* spec = nullptr;
+    std::vector<StateResult> states;
+    std::vector<EventResult> events;
+
+    const StateResult& state(const std::string& when) const;
+};
+
+struct Plan {
+    Corner corner;
+    Grid grid;
+    std::vector<std::string> cells;
+    std::filesystem::path netlists;  // CELL.spice from signoff extract
+    std::filesystem::path folder;    // the session's own run folder
+};
+
+// Window after an edge for a given load: long enough for a grant into the largest load to settle
+double settle_time(const Corner& corner, const CellSpec& spec, double load);
+
+std::vector<std::string> subckt_ports(const std::filesystem::path& netlist, const std::string& cell);
+
+// Writes the session deck and one fixture per event and static state; returns the deck's name
+std::string write_session(const Plan& plan);
+std::vector<CellResult> read_session(const Plan& plan, const std::string& log);
+std::vector<CellResult> characterise(const Plan& plan);
+
+// One timing group's tables: at each point the side state with the longest delay, as signoff judges it
+struct ArcTables {
+    std::string output;
+    std::string related;
+    Edge edge = Edge::rise;
+    std::vector<std::vector<double>> delay, transition, energy;
+    std::vector<std::vector<std::string>> chosen;  // event names
+};
+
+std::vector<ArcTables> arc_tables(const CellResult& cell);
+
+// Paper's figures: means over timing arcs at one grid point, and over static states
+struct Summary {
+    double delay = 0, transition = 0, energy = 0, leakage = 0;
+    int arcs = 0, events = 0, states = 0;
+};
+
+Summary summarise(const CellResult& cell, std::size_t slew, std::size_t load);
+
+}  // namespace amber::characterise

@@ -1,0 +1,199 @@
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
+
+#include "support.h"
+
+#include <stdexcept>
+#include <string>
+
+#include "characterise/characterise.h"
+#include "characterise/logic.h"
+#include "liberty/liberty_writer.h"
+#include "spice/session.h"
+
+using namespace amber;
+using namespace amber::characterise;
+using amber::testing::mentions;
+using amber::testing::message_of;
+
+namespace {
+
+Plan small_plan(const std::string& cell) {
+    Plan plan;
+    plan.corner = corner("typ_1p20V_25C");
+    plan.grid = {{20e-12}, {1e-15}};
+    plan.cells = {cell};
+    return plan;
+}
+
+// Log lines for inv_x1 on a one-point grid, as the session deck echoes them
+std::string inv_log(const std::string& rise_delay = "2.5E-11", const std::string& rise_end = "1.19") {
+    return "@m cell=inv_x1 state=0 i_vdd=-2.0E-11 i_a=0\n"
+           "@m cell=inv_x1 state=1 i_vdd=-4.0E-11 i_a=-1.0E-12\n"
+           "@m cell=inv_x1 event=0 slew=0 load=0 d0=2.0E-11 t0=3.0E-11 a0=1.2 b0=0.001 q_vdd=-1.0E-16 q_in=-3.0E-15\n"
+           "@m cell=inv_x1 event=1 slew=0 load=0 d0=" + rise_delay + " t0=3.5E-11 a0=0.0 b0=" + rise_end +
+           " q_vdd=-3.0E-15 q_in=3.1E-15\n";
+}
+
+EventResult event_with(const Event& event, double delay, double transition, double energy) {
+    EventResult result;
+    result.event = &event;
+    EventPoint point;
+    point.outputs.assign(event.outputs.size(), Measured{delay, transition, 1.2});
+    point.energy = energy;
+    result.points = {{point}};
+    return result;
+}
+
+}  // namespace
+
+TEST_CASE("Liberty functions evaluate as written") {
+    const auto nand = Function::parse("!(A&B)");
+    CHECK(nand({{"A", false}, {"B", true}}));
+    CHECK_FALSE(nand({{"A", true}, {"B", true}}));
+    const auto postfix = Function::parse("(A B)' + C");
+    CHECK(postfix({{"A", true}, {"B", false}, {"C", false}}));
+    CHECK_FALSE(postfix({{"A", true}, {"B", true}, {"C", false}}));
+    CHECK(Function::parse("1")({}));
+    CHECK(Function::parse("A^B")({{"A", true}, {"B", false}}));
+}
+
+TEST_CASE("A garbled function or a missing level fails") {
+    CHECK(mentions(message_of<std::runtime_error>([] { Function::parse("A&"); }), "ends early"));
+    CHECK(mentions(message_of<std::runtime_error>([] { Function::parse("(A|B"); }), "missing )"));
+    CHECK(mentions(message_of<std::runtime_error>([] { Function::parse("A&#"); }), "unexpected"));
+    CHECK(mentions(message_of<std::runtime_error>([] { Function::parse("A#B"); }), "trailing text"));
+    CHECK(mentions(message_of<std::runtime_error>([] { Function::parse("A&B")({{"A", true}}); }), "no level for B"));
+}
+
+TEST_CASE("A NAND's events are the sensitised input changes") {
+    const auto& spec = cell_spec("nand2_x1");
+    REQUIRE(spec.events.size() == 4);
+    CHECK(spec.states.size() == 4);
+    for (const auto& event : spec.events) {
+        REQUIRE(event.outputs.size() == 1);
+        CHECK(event.outputs[0].edge == (event.edge.level ? Edge::fall : Edge::rise));
+        const auto& other = event.edge.pin == "A" ? "B" : "A";
+        CHECK(event.setup.start.at(other));
+    }
+    CHECK(liberty::timing_sense(spec, "Y", "A") == "negative_unate");
+}
+
+TEST_CASE("The MUTEX's arcs include the hand-over in both directions") {
+    const auto& spec = cell_spec("mutex2_fc");
+    CHECK(spec.events.size() == 6);
+    CHECK(spec.states.size() == 5);
+    int handovers = 0;
+    for (const auto& event : spec.events)
+        if (event.outputs.size() == 2) {
+            ++handovers;
+            CHECK_FALSE(event.edge.level);
+            CHECK(event.outputs[0].edge == Edge::fall);
+            CHECK(event.outputs[1].edge == Edge::rise);
+            CHECK(event.setup.steps.size() == 2);
+        }
+    CHECK(handovers == 2);
+    CHECK(liberty::timing_sense(spec, "G0", "R0") == "positive_unate");
+    CHECK(liberty::timing_sense(spec, "G1", "R0") == "negative_unate");
+}
+
+TEST_CASE("An unknown corner or cell is refused") {
+    CHECK(mentions(message_of<std::runtime_error>([] { corner("nokit"); }), "no corner nokit"));
+    CHECK(mentions(message_of<std::runtime_error>([] { cell_spec("nokit_inv"); }), "nokit_inv"));
+}
+
+TEST_CASE("The session log gives energies less standing current and the load's charge") {
+    const auto plan = small_plan("inv_x1");
+    const auto cells = read_session(plan, inv_log());
+    REQUIRE(cells.size() == 1);
+    const auto& cell = cells[0];
+    CHECK_THAT(cell.state("!A").supply_current, Catch::Matchers::WithinRel(2.0e-11, 1e-9));
+    // A high also draws the input source's gate current
+    CHECK_THAT(cell.state("A").power, Catch::Matchers::WithinRel(1.2 * 4.1e-11, 1e-9));
+    const auto& rise = cell.events[1];
+    REQUIRE(rise.event->outputs[0].edge == Edge::rise);
+    const auto& point = rise.points[0][0];
+    const double window = point.window;
+    const double expected = 1.2 * (3.0e-15 - 2.0e-11 * window - 1e-15 * 1.19);
+    CHECK_THAT(point.energy, Catch::Matchers::WithinRel(expected, 1e-9));
+    CHECK_THAT(point.input_charge, Catch::Matchers::WithinRel(3.1e-15, 1e-9));
+}
+
+TEST_CASE("A failed or garbled measurement names the cell, event and point") {
+    const auto plan = small_plan("inv_x1");
+    const auto failed = message_of<std::runtime_error>([&] { read_session(plan, inv_log("")); });
+    CHECK(mentions(failed, "inv_x1 A fall"));
+    CHECK(mentions(failed, "slew 0, load 0"));
+    CHECK(mentions(failed, "d0 failed"));
+    CHECK(mentions(message_of<std::runtime_error>([&] { read_session(plan, inv_log("2.5E-1x")); }), "unparsed"));
+    CHECK(mentions(message_of<std::runtime_error>([] { spice::records("@m cell=inv_x1 d0\n"); }), "garbled field"));
+    CHECK(mentions(message_of<std::runtime_error>([] { spice::records("@m d0=1 d0=2\n"); }), "given twice"));
+}
+
+TEST_CASE("A missing record or an unsettled output fails") {
+    const auto plan = small_plan("inv_x1");
+    auto log = inv_log();
+    log = log.substr(0, log.rfind("@m"));
+    CHECK(mentions(message_of<std::runtime_error>([&] { read_session(plan, log); }), "no measurement in the log"));
+    CHECK(mentions(message_of<std::runtime_error>([&] { read_session(plan, inv_log("2.5E-11", "1.1")); }),
+                   "not settled"));
+}
+
+TEST_CASE("The table holds the slowest side state, in either order") {
+    const auto& spec = cell_spec("mutex2_fc");
+    const Event* alone = nullptr;
+    const Event* handed = nullptr;
+    for (const auto& event : spec.events)
+        if (event.edge.pin == "R0" && !event.edge.level) (event.outputs.size() == 1 ? alone : handed) = &event;
+    REQUIRE(alone);
+    REQUIRE(handed);
+    for (const bool swapped : {false, true}) {
+        CellResult cell;
+        cell.spec = &spec;
+        auto slow = event_with(*handed, 300e-12, 40e-12, 30e-15);
+        auto fast = event_with(*alone, 200e-12, 90e-12, 10e-15);
+        if (swapped)
+            cell.events = {slow, fast};
+        else
+            cell.events = {fast, slow};
+        const auto tables = arc_tables(cell);
+        const ArcTables* fall = nullptr;
+        for (const auto& arc : tables)
+            if (arc.output == "G0" && arc.related == "R0" && arc.edge == Edge::fall) fall = &arc;
+        REQUIRE(fall);
+        CHECK(fall->delay[0][0] == 300e-12);
+        CHECK(fall->transition[0][0] == 40e-12);
+        CHECK(fall->chosen[0][0] == handed->name);
+        // The hand-over moves two grants, so each carries half of its energy
+        CHECK_THAT(fall->energy[0][0], Catch::Matchers::WithinRel(15e-15, 1e-9));
+    }
+}
+
+TEST_CASE("A netlist without the cell is refused") {
+    CHECK(mentions(message_of<std::runtime_error>(
+                       [] { subckt_ports(amber::testing::case_file("tie_op.cir"), "inv_x1"); }),
+                   "no subcircuit inv_x1"));
+    CHECK(mentions(message_of<std::runtime_error>([] { subckt_ports("/nonexistent/netlist.spice", "inv_x1"); }),
+                   "cannot read"));
+}
+
+TEST_CASE("The Liberty writer gives the MUTEX its statetable and refuses a cell without area") {
+    const auto& spec = cell_spec("tiehi");
+    CellResult cell;
+    cell.spec = &spec;
+    cell.states = {{"", 1e-11, 1.2e-11}};
+    liberty::LibraryInfo info;
+    info.name = "amber_a8t_typ_1p20V_25C";
+    info.origin = "a test";
+    info.corner = corner("typ_1p20V_25C");
+    info.grid = {{20e-12}, {1e-15}};
+    CHECK(mentions(message_of<std::runtime_error>([&] { liberty::write_library(info, {cell}); }), "no area for tiehi"));
+    info.areas["tiehi"] = 3.2;
+    const auto text = liberty::write_library(info, {cell});
+    CHECK(mentions(text, "function : \"1\";"));
+    CHECK(mentions(text, "cell_leakage_power : 12;"));
+
+    const auto& mutex = cell_spec("mutex2_fc");
+    CHECK(mutex.table_rows.size() == 6);
+    CHECK(mutex.state_functions.at("G1") == "W1");
+}
