@@ -188,6 +188,9 @@ int command_characterise(Arguments args) {
     std::printf("characterised %zu cells at %s in %.0f s\n", results.size(), corner_name.c_str(), seconds);
     std::printf("means over timing arcs at %.1f ps and %.1f fF, and over static states:\n", grid.slews[1] * 1e12,
                 grid.loads[1] * 1e15);
+    std::string table = "cell,corner,slew_ps,load_ff,delay_ps,transition_ps,energy_fj,leakage_pw,arcs,events,states\n";
+    std::string events = "cell,corner,event,slew_ps,load_ff,energy_fj,delays_ps\n";
+    char line[512];
     for (const auto& cell : results) {
         if (cell.spec->kind == characterise::CellKind::physical) continue;
         const auto summary = characterise::summarise(cell, 1, 1);
@@ -199,7 +202,26 @@ int command_characterise(Arguments args) {
         else
             std::printf("  %-14s leakage %8.2f pW (%d states)\n", cell.spec->name.c_str(), summary.leakage * 1e12,
                         summary.states);
+        std::snprintf(line, sizeof line, "%s,%s,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%d,%d,%d\n", cell.spec->name.c_str(),
+                      corner_name.c_str(), grid.slews[1] * 1e12, grid.loads[1] * 1e15, summary.delay * 1e12,
+                      summary.transition * 1e12, summary.energy * 1e15, summary.leakage * 1e12, summary.arcs,
+                      summary.events, summary.states);
+        table += line;
+        for (const auto& event : cell.events) {
+            const auto& point = event.points[1][1];
+            std::string delays;
+            for (const auto& output : point.outputs) {
+                std::snprintf(line, sizeof line, "%s%.6g", delays.empty() ? "" : " ", output.delay * 1e12);
+                delays += line;
+            }
+            std::snprintf(line, sizeof line, "%s,%s,%s,%.6g,%.6g,%.6g,%s\n", cell.spec->name.c_str(), corner_name.c_str(),
+                          event.event->name.c_str(), grid.slews[1] * 1e12, grid.loads[1] * 1e15, point.energy * 1e15,
+                          delays.c_str());
+            events += line;
+        }
     }
+    write_text(plan.folder / "summary.csv", table);
+    write_text(plan.folder / "events.csv", events);
 
     if (!lib.empty()) {
         liberty::LibraryInfo info;

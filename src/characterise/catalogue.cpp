@@ -23,8 +23,8 @@ Levels all_low(const std::vector<std::string>& pins) {
 std::string side_text(const std::vector<std::string>& inputs, const std::string& pin, const Levels& levels) {
     std::string text;
     for (const auto& other : inputs)
-        if (other != pin) text += " " + other + "=" + (levels.at(other) ? "1" : "0");
-    return text;
+        if (other != pin) text += (text.empty() ? "" : " ") + other + "=" + (levels.at(other) ? "1" : "0");
+    return text.empty() ? text : " (" + text + ")";
 }
 
 }  // namespace
@@ -63,7 +63,7 @@ CellSpec combinational_spec(const std::string& name, const std::vector<std::stri
                 if (from != to) event.outputs.push_back({output, to ? Edge::rise : Edge::fall});
             }
             if (event.outputs.empty()) continue;
-            event.name = pin + (after[pin] ? " rise," : " fall,") + side_text(inputs, pin, before);
+            event.name = pin + (after[pin] ? " rise" : " fall") + side_text(inputs, pin, before);
             event.setup = {before, {}};
             event.edge = {pin, after[pin]};
             event.end_state = when_of(inputs, after);
@@ -102,11 +102,11 @@ CellSpec mutex_spec(const std::string& name) {
         const std::string other_grant = side == 0 ? "G1" : "G0";
         const std::string alone = side == 0 ? "R0&!R1" : "!R0&R1";
         const std::string handed = side == 0 ? "!R0&R1" : "R0&!R1";
-        spec.events.push_back({request + " rise, " + other + " low", {rest, {}}, {request, true},
+        spec.events.push_back({request + " rise (" + other + " low)", {rest, {}}, {request, true},
                                {{grant, Edge::rise}}, alone});
-        spec.events.push_back({request + " fall, " + other + " low", {rest, {{request, true}}}, {request, false},
+        spec.events.push_back({request + " fall (" + other + " low)", {rest, {{request, true}}}, {request, false},
                                {{grant, Edge::fall}}, "!R0&!R1"});
-        spec.events.push_back({request + " fall, " + other + " waiting", {rest, {{request, true}, {other, true}}},
+        spec.events.push_back({request + " fall (" + other + " waiting)", {rest, {{request, true}, {other, true}}},
                                {request, false}, {{grant, Edge::fall}, {other_grant, Edge::rise}}, handed});
     }
     return spec;

@@ -122,7 +122,7 @@ TEST_CASE("The session log gives energies less standing current and the load's c
 TEST_CASE("A failed or garbled measurement names the cell, event and point") {
     const auto plan = small_plan("inv_x1");
     const auto failed = message_of<std::runtime_error>([&] { read_session(plan, inv_log("")); });
-    CHECK(mentions(failed, "inv_x1 A fall"));
+    CHECK(mentions(failed, "inv_x1 A fall at"));
     CHECK(mentions(failed, "slew 0, load 0"));
     CHECK(mentions(failed, "d0 failed"));
     CHECK(mentions(message_of<std::runtime_error>([&] { read_session(plan, inv_log("2.5E-1x")); }), "unparsed"));
