@@ -221,7 +221,7 @@ Functional models
 The Verilog model of each MUTEX answers requests that rise in the same time step from rest with
 exactly one grant, and the winner is selected by the macro ``AMBER_MUTEX_WINNER`` (0 by default).
 The harness test ``test_mutex_verilog.py`` runs mutex2_fc's model in Icarus Verilog for both
-winners. In signoff's logic vectors for mutex2_fc the step that raises both requests together is
-marked ``?`` and lasts 10 ns, since the extracted cell's balance offset picks the winner, and the
-hand-over after it is judged. The Liberty statetable, which is still to come, must state the same
-entry. This is case S2 of the design review.
+winners. The Liberty statetable states the same entry, with R0 as the winner. signoff's logic
+vectors for mutex2_fc never raise both requests together, since the extracted cell's balance offset
+picks the winner then, so that entry is compared with the transistors by no check. This is case S2
+of the design review.

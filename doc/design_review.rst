@@ -37,7 +37,11 @@ not built yet names the part, and stays open in ``signoff/pending`` under that p
        static states is five orders too high.
      - serious
      - Mean leakage over the normal-mode states only. The test-mode current is its own figure.
-     - Not built yet: comes with characterisation and mutex2_dft.
+       Energy subtracts the end state's standing current.
+     - The characteriser subtracts the end state's standing current from each event's energy (unit
+       test ``The session log gives energies less standing current and the load's charge``). Every
+       state of the cells drawn so far is a normal-mode state; the split into normal-mode and
+       test-mode states comes with mutex2_dft (``release:cell:mutex2_dft``).
    * - R4
      - Under a layout fault signoff probes only nets labelled in the top cell, so a fault bench
        that reads an inner filter input is voided.
@@ -50,7 +54,9 @@ not built yet names the part, and stays open in ``signoff/pending`` under that p
        to the other request low is missing.
      - serious
      - Request-fall arcs hold both side states, at the slower one.
-     - Not built yet: comes with Liberty (``release:views:liberty_tt_ss``).
+     - mutex2_fc's Liberty: the R0 to G0 fall table takes, at each point, the slower of R1 low and
+       R1 waiting (unit test ``The table holds the slowest side state, in either order``), and the
+       ``arcs`` check of ``signoff run signoff/amber.toml`` finds no missing arc at either corner.
    * - R6
      - The flow inserts no antenna diode without a violation and fills with the first master of
        each width, so ``antenna`` and ``decap_x4`` would never be placed.
@@ -62,8 +68,9 @@ not built yet names the part, and stays open in ``signoff/pending`` under that p
      - serious
      - Time step and window scale with slew and load. The kit reference set runs outside CI. CI
        prints each stage's time.
-     - Stage times are printed by ``.ci/run`` and ``make test`` now. The time step comes with
-       characterisation.
+     - Stage times are printed by ``.ci/run`` and ``make test``. The characteriser's window and
+       step scale with slew and load; ``make characterise`` prints its stage time (see the
+       characterisation document for the run).
    * - R8
      - The rule file has no ``M2_`` keys, since Metal2 to Metal5 share ``Mn_``, so a query by the
        deck's name fails.
@@ -112,9 +119,10 @@ not built yet names the part, and stays open in ``signoff/pending`` under that p
      - Simultaneous requests from rest give exactly one grant in the Verilog model, with a
        selectable winner, and the statetable states the matching entry. A vector raises both
        requests together and hands over afterwards.
-     - mutex2_fc's model: harness test ``test_mutex_verilog.py`` (both winners, in Icarus Verilog)
-       and the logic vectors in ``signoff/amber.toml``. The statetable comes with Liberty
-       (``release:views:verilog``).
+     - mutex2_fc's model: harness test ``test_mutex_verilog.py`` (both winners, in Icarus
+       Verilog). The statetable of both Liberty files has the entry ``H H : L L : H L``, the same
+       default winner. signoff's logic vectors never raise both requests together (see T3), so
+       no check compares that entry with the transistors.
    * - T1
      - U5 and U6 of minimum size switch 17 to 19 mV below the latch's metastable level against a
        sigma Vt of 28 mV, and 7 of 30 mismatch seeds put a filter input above 0.5 VDD at the
@@ -137,10 +145,12 @@ not built yet names the part, and stays open in ``signoff/pending`` under that p
        a redraw or another corner can flip it, so a vector judged against a chosen winner fails at
        random.
      - serious
-     - The vector that raises both requests is marked ``?`` with a step of at least 10 ns, and the
-       hand-over after it is judged.
-     - mutex2_fc: its ``[[cell]]`` vectors in ``signoff/amber.toml``, which the ``logic`` check of
-       ``signoff run signoff/amber.toml`` passes at both corners. mutex2_dft follows with its cell.
+     - The plan marked the vector that raises both requests ``?``. The characterisation issue
+       asks instead that the requests never rise together in the vectors, and that is what they
+       do now.
+     - mutex2_fc: its ``[[cell]]`` vectors in ``signoff/amber.toml`` withdraw each request once as
+       winner and once as loser, and the ``logic`` check of ``signoff run signoff/amber.toml``
+       passes at both corners. mutex2_dft follows with its cell.
    * - T4
      - 30 samples that each bisect the balance offset down to 1e-18 s take 15 to 38 minutes on
        one core, beyond the CI budget.

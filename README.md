@@ -4,7 +4,8 @@ amber-arbiter is a cell library for IHP SG13G2 and the C++17 tool that draws it.
 two-way mutual exclusion elements (MUTEXes) for asynchronous on-chip interconnect and the few cells
 that a block needs around them, on the `amber_a8t` template: rows of 3.36 um, eight Metal1 tracks of
 0.42 um, on a site of 0.48 um. The tool reads the kit's rule values at run time, draws every cell from
-its hand-written schematic in `cells/`, and writes GDS and LEF.
+its hand-written schematic in `cells/`, and writes GDS and LEF. It characterises the extracted cells in
+ngspice and writes Liberty at the specification's two corners.
 
 Drawn so far: `inv_x1`, `nand2_x1`, `tiehi`, `tielo`, `mutex2_fc`, `tap` and `fill1`. What is still open stands in
 `signoff/pending`, one row an item.
@@ -16,8 +17,9 @@ Two commands do all set-up on a fresh machine and run everything:
 ```
 make          # installs what is missing, builds build/bin/amber-arbiter, draws every cell,
               # extracts it and writes the views into build/
-make test     # the above, then the unit tests (ctest), the pytest harness and `signoff run` whole,
-              # whose planted faults redraw the cells in a copy of the project
+make test     # the above, then the unit tests (ctest), characterisation at both corners into
+              # build/lib, the pytest harness and `signoff run` whole, whose planted faults redraw
+              # the cells in a copy of the project
 ```
 
 `make setup` (called by both) installs the Debian packages `cmake`, `g++`, `make`, `catch2` and
@@ -43,6 +45,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 |---|---|
 | `amber-arbiter template` | prints the template's numbers and the tap distance derived from LU.a and LU.b |
 | `amber-arbiter draw [--cells DIR] [--out DIR] [CELL...]` | draws cells into `OUT/gds` and `OUT/lef` |
+| `amber-arbiter characterise --corner NAME [--netlists DIR] [--run DIR] [--lef DIR] [--lib FILE] [CELL...]` | one ngspice session over every cell's arcs, grid points and static states on `build/extracted`; prints each cell's mean figures and writes Liberty (see the Characterisation document); `make characterise` runs both corners side by side |
 | `amber-arbiter access [--lef DIR] [--figures] [--netlist FILE \| CELL...]` | prints each pin's Metal2 access points from `DIR/CELL.lef` (default `build/lef`) and exits 1 when a signal pin has fewer than two; `--figures` prints `points = N` for the `access` bench (see the Pin access document) |
 
 ## Layout of the repository
@@ -51,10 +54,11 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 |---|---|
 | `src/geom`, `src/tech`, `src/gds`, `src/lef` | geometry core, rule file and template, GDS and LEF writers, LEF reader |
 | `src/access` | Metal2 access points of each pin |
+| `src/spice`, `src/characterise`, `src/liberty` | ngspice sessions and their measurements, the cells' arcs and states, the Liberty writer |
 | `src/cells` | schematic reader and one recipe per cell |
 | `cells` | schematics and functional Verilog |
-| `lef` | committed LEF, compared with the rebuilt one by signoff |
+| `lef`, `lib` | committed LEF and Liberty, compared with the rebuilt ones by signoff |
 | `signoff` | configuration, locked limits, locked pending list |
 | `tests` | Catch2 unit tests, pytest harness, `cases` (our inputs), `fixtures` (taken from elsewhere), `faults` (planted test bugs) |
 | `scripts` | set-up, and the staggered-tap arrangement for the kit's DRC |
-| `doc` | template, cells, pin access and the design review's result |
+| `doc` | template, cells, pin access, characterisation and the design review's result |
