@@ -1,0 +1,441 @@
+/* Case of the Liberty reader and the verilog command: a typical corner laid out as the characteriser writes it,
+   with made-up table entries that differ from one another */
+library (amber_a8t_typ_1p20V_25C) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  operating_conditions (typ_1p20V_25C) {
+    process : 1;
+    temperature : 25;
+    voltage : 1.2;
+  }
+  default_operating_conditions : typ_1p20V_25C;
+  lu_table_template (delay_7x7) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  power_lut_template (power_7x7) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  cell (inv_x1) {
+    area : 4.8384;
+    cell_leakage_power : 52;
+    leakage_power () { value : 61; when : "A"; }
+    leakage_power () { value : 43; when : "!A"; }
+    pin (A) { direction : input; capacitance : 0.0021; }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.01901, 0.10637, 0.16721, 0.26783, 0.43631, 0.71711, 1.18511", \
+"0.03539, 0.12275, 0.18359, 0.28421, 0.45269, 0.73349, 1.20149", \
+"0.05164, 0.13900, 0.19984, 0.30046, 0.46894, 0.74974, 1.21774", \
+"0.08427, 0.17163, 0.23247, 0.33309, 0.50157, 0.78237, 1.25037", \
+"0.14967, 0.23703, 0.29787, 0.39849, 0.56697, 0.84777, 1.31577", \
+"0.28033, 0.36769, 0.42853, 0.52915, 0.69763, 0.97843, 1.44643", \
+"0.54165, 0.62901, 0.68985, 0.79047, 0.95895, 1.23975, 1.70775" );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.02431, 0.17663, 0.28271, 0.45815, 0.75191, 1.24151, 2.05751", \
+"0.05161, 0.20393, 0.31001, 0.48545, 0.77921, 1.26881, 2.08481", \
+"0.07870, 0.23102, 0.33710, 0.51254, 0.80630, 1.29590, 2.11190", \
+"0.13309, 0.28541, 0.39149, 0.56693, 0.86069, 1.35029, 2.16629", \
+"0.24208, 0.39440, 0.50048, 0.67592, 0.96968, 1.45928, 2.27528", \
+"0.45985, 0.61217, 0.71825, 0.89369, 1.18745, 1.67705, 2.49305", \
+"0.89539, 1.04771, 1.15379, 1.32923, 1.62299, 2.11259, 2.92859" );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.01516, 0.07340, 0.11396, 0.18104, 0.29336, 0.48056, 0.79256", \
+"0.02842, 0.08666, 0.12722, 0.19430, 0.30662, 0.49382, 0.80582", \
+"0.04158, 0.09982, 0.14038, 0.20746, 0.31978, 0.50698, 0.81898", \
+"0.06800, 0.12624, 0.16680, 0.23388, 0.34620, 0.53340, 0.84540", \
+"0.12094, 0.17918, 0.21974, 0.28682, 0.39914, 0.58634, 0.89834", \
+"0.22671, 0.28495, 0.32551, 0.39259, 0.50491, 0.69211, 1.00411", \
+"0.43826, 0.49650, 0.53706, 0.60414, 0.71646, 0.90366, 1.21566" );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.01891, 0.12419, 0.19751, 0.31877, 0.52181, 0.86021, 1.42421", \
+"0.04075, 0.14603, 0.21935, 0.34061, 0.54365, 0.88205, 1.44605", \
+"0.06242, 0.16770, 0.24102, 0.36228, 0.56532, 0.90372, 1.46772", \
+"0.10593, 0.21121, 0.28453, 0.40579, 0.60883, 0.94723, 1.51123", \
+"0.19312, 0.29840, 0.37172, 0.49298, 0.69602, 1.03442, 1.59842", \
+"0.36734, 0.47262, 0.54594, 0.66720, 0.87024, 1.20864, 1.77264", \
+"0.71577, 0.82105, 0.89437, 1.01563, 1.21867, 1.55707, 2.12107" );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_7x7) {
+          values ( \
+"0.00210, 0.00240, 0.00270, 0.00300, 0.00330, 0.00360, 0.00390", \
+"0.00250, 0.00280, 0.00310, 0.00340, 0.00370, 0.00400, 0.00430", \
+"0.00290, 0.00320, 0.00350, 0.00380, 0.00410, 0.00440, 0.00470", \
+"0.00330, 0.00360, 0.00390, 0.00420, 0.00450, 0.00480, 0.00510", \
+"0.00370, 0.00400, 0.00430, 0.00460, 0.00490, 0.00520, 0.00550", \
+"0.00410, 0.00440, 0.00470, 0.00500, 0.00530, 0.00560, 0.00590", \
+"0.00450, 0.00480, 0.00510, 0.00540, 0.00570, 0.00600, 0.00630" );
+        }
+        fall_power (power_7x7) {
+          values ( \
+"0.00170, 0.00200, 0.00230, 0.00260, 0.00290, 0.00320, 0.00350", \
+"0.00200, 0.00230, 0.00260, 0.00290, 0.00320, 0.00350, 0.00380", \
+"0.00230, 0.00260, 0.00290, 0.00320, 0.00350, 0.00380, 0.00410", \
+"0.00260, 0.00290, 0.00320, 0.00350, 0.00380, 0.00410, 0.00440", \
+"0.00290, 0.00320, 0.00350, 0.00380, 0.00410, 0.00440, 0.00470", \
+"0.00320, 0.00350, 0.00380, 0.00410, 0.00440, 0.00470, 0.00500", \
+"0.00350, 0.00380, 0.00410, 0.00440, 0.00470, 0.00500, 0.00530" );
+        }
+      }
+    }
+  }
+  cell (nand2_x1) {
+    area : 6.4512;
+    cell_leakage_power : 71;
+    pin (A) { direction : input; capacitance : 0.0023; }
+    pin (B) { direction : input; capacitance : 0.0024; }
+    pin (Y) {
+      direction : output;
+      function : "!(A & B)";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.02091, 0.10827, 0.16911, 0.26973, 0.43821, 0.71901, 1.18701", \
+"0.03729, 0.12465, 0.18549, 0.28611, 0.45459, 0.73539, 1.20339", \
+"0.05354, 0.14090, 0.20174, 0.30236, 0.47084, 0.75164, 1.21964", \
+"0.08617, 0.17353, 0.23437, 0.33499, 0.50347, 0.78427, 1.25227", \
+"0.15157, 0.23893, 0.29977, 0.40039, 0.56887, 0.84967, 1.31767", \
+"0.28223, 0.36959, 0.43043, 0.53105, 0.69953, 0.98033, 1.44833", \
+"0.54355, 0.63091, 0.69175, 0.79237, 0.96085, 1.24165, 1.70965" );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.02431, 0.17663, 0.28271, 0.45815, 0.75191, 1.24151, 2.05751", \
+"0.05161, 0.20393, 0.31001, 0.48545, 0.77921, 1.26881, 2.08481", \
+"0.07870, 0.23102, 0.33710, 0.51254, 0.80630, 1.29590, 2.11190", \
+"0.13309, 0.28541, 0.39149, 0.56693, 0.86069, 1.35029, 2.16629", \
+"0.24208, 0.39440, 0.50048, 0.67592, 0.96968, 1.45928, 2.27528", \
+"0.45985, 0.61217, 0.71825, 0.89369, 1.18745, 1.67705, 2.49305", \
+"0.89539, 1.04771, 1.15379, 1.32923, 1.62299, 2.11259, 2.92859" );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.02146, 0.07970, 0.12026, 0.18734, 0.29966, 0.48686, 0.79886", \
+"0.03472, 0.09296, 0.13352, 0.20060, 0.31292, 0.50012, 0.81212", \
+"0.04788, 0.10612, 0.14668, 0.21376, 0.32608, 0.51328, 0.82528", \
+"0.07430, 0.13254, 0.17310, 0.24018, 0.35250, 0.53970, 0.85170", \
+"0.12724, 0.18548, 0.22604, 0.29312, 0.40544, 0.59264, 0.90464", \
+"0.23301, 0.29125, 0.33181, 0.39889, 0.51121, 0.69841, 1.01041", \
+"0.44456, 0.50280, 0.54336, 0.61044, 0.72276, 0.90996, 1.22196" );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.01891, 0.12419, 0.19751, 0.31877, 0.52181, 0.86021, 1.42421", \
+"0.04075, 0.14603, 0.21935, 0.34061, 0.54365, 0.88205, 1.44605", \
+"0.06242, 0.16770, 0.24102, 0.36228, 0.56532, 0.90372, 1.46772", \
+"0.10593, 0.21121, 0.28453, 0.40579, 0.60883, 0.94723, 1.51123", \
+"0.19312, 0.29840, 0.37172, 0.49298, 0.69602, 1.03442, 1.59842", \
+"0.36734, 0.47262, 0.54594, 0.66720, 0.87024, 1.20864, 1.77264", \
+"0.71577, 0.82105, 0.89437, 1.01563, 1.21867, 1.55707, 2.12107" );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.02161, 0.10897, 0.16981, 0.27043, 0.43891, 0.71971, 1.18771", \
+"0.03799, 0.12535, 0.18619, 0.28681, 0.45529, 0.73609, 1.20409", \
+"0.05424, 0.14160, 0.20244, 0.30306, 0.47154, 0.75234, 1.22034", \
+"0.08687, 0.17423, 0.23507, 0.33569, 0.50417, 0.78497, 1.25297", \
+"0.15227, 0.23963, 0.30047, 0.40109, 0.56957, 0.85037, 1.31837", \
+"0.28293, 0.37029, 0.43113, 0.53175, 0.70023, 0.98103, 1.44903", \
+"0.54425, 0.63161, 0.69245, 0.79307, 0.96155, 1.24235, 1.71035" );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.02431, 0.17663, 0.28271, 0.45815, 0.75191, 1.24151, 2.05751", \
+"0.05161, 0.20393, 0.31001, 0.48545, 0.77921, 1.26881, 2.08481", \
+"0.07870, 0.23102, 0.33710, 0.51254, 0.80630, 1.29590, 2.11190", \
+"0.13309, 0.28541, 0.39149, 0.56693, 0.86069, 1.35029, 2.16629", \
+"0.24208, 0.39440, 0.50048, 0.67592, 0.96968, 1.45928, 2.27528", \
+"0.45985, 0.61217, 0.71825, 0.89369, 1.18745, 1.67705, 2.49305", \
+"0.89539, 1.04771, 1.15379, 1.32923, 1.62299, 2.11259, 2.92859" );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.02066, 0.07890, 0.11946, 0.18654, 0.29886, 0.48606, 0.79806", \
+"0.03392, 0.09216, 0.13272, 0.19980, 0.31212, 0.49932, 0.81132", \
+"0.04708, 0.10532, 0.14588, 0.21296, 0.32528, 0.51248, 0.82448", \
+"0.07350, 0.13174, 0.17230, 0.23938, 0.35170, 0.53890, 0.85090", \
+"0.12644, 0.18468, 0.22524, 0.29232, 0.40464, 0.59184, 0.90384", \
+"0.23221, 0.29045, 0.33101, 0.39809, 0.51041, 0.69761, 1.00961", \
+"0.44376, 0.50200, 0.54256, 0.60964, 0.72196, 0.90916, 1.22116" );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.01891, 0.12419, 0.19751, 0.31877, 0.52181, 0.86021, 1.42421", \
+"0.04075, 0.14603, 0.21935, 0.34061, 0.54365, 0.88205, 1.44605", \
+"0.06242, 0.16770, 0.24102, 0.36228, 0.56532, 0.90372, 1.46772", \
+"0.10593, 0.21121, 0.28453, 0.40579, 0.60883, 0.94723, 1.51123", \
+"0.19312, 0.29840, 0.37172, 0.49298, 0.69602, 1.03442, 1.59842", \
+"0.36734, 0.47262, 0.54594, 0.66720, 0.87024, 1.20864, 1.77264", \
+"0.71577, 0.82105, 0.89437, 1.01563, 1.21867, 1.55707, 2.12107" );
+        }
+      }
+    }
+  }
+  cell (tiehi) {
+    area : 4.8384;
+    cell_leakage_power : 12;
+    pin (L_HI) { direction : output; function : "1"; }
+  }
+  cell (tielo) {
+    area : 4.8384;
+    cell_leakage_power : 11;
+    pin (L_LO) { direction : output; function : "0"; }
+  }
+  cell (mutex2_fc) {
+    area : 25.8048;
+    cell_leakage_power : 104;
+    statetable ("R0 R1", "W0 W1") {
+      table : "L L : - - : L L, \
+               H L : - - : H L, \
+               L H : - - : L H, \
+               H H : L L : H L, \
+               H H : H L : H L, \
+               H H : L H : L H";
+    }
+    pin (W0) { direction : internal; internal_node : "W0"; }
+    pin (W1) { direction : internal; internal_node : "W1"; }
+    pin (R0) { direction : input; capacitance : 0.0022; }
+    pin (R1) { direction : input; capacitance : 0.0022; }
+    pin (G0) {
+      direction : output;
+      state_function : "W0";
+      timing () {
+        related_pin : "R0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.04911, 0.13647, 0.19731, 0.29793, 0.46641, 0.74721, 1.21521", \
+"0.06549, 0.15285, 0.21369, 0.31431, 0.48279, 0.76359, 1.23159", \
+"0.08174, 0.16910, 0.22994, 0.33056, 0.49904, 0.77984, 1.24784", \
+"0.11437, 0.20173, 0.26257, 0.36319, 0.53167, 0.81247, 1.28047", \
+"0.17977, 0.26713, 0.32797, 0.42859, 0.59707, 0.87787, 1.34587", \
+"0.31043, 0.39779, 0.45863, 0.55925, 0.72773, 1.00853, 1.47653", \
+"0.57175, 0.65911, 0.71995, 0.82057, 0.98905, 1.26985, 1.73785" );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.02431, 0.17663, 0.28271, 0.45815, 0.75191, 1.24151, 2.05751", \
+"0.05161, 0.20393, 0.31001, 0.48545, 0.77921, 1.26881, 2.08481", \
+"0.07870, 0.23102, 0.33710, 0.51254, 0.80630, 1.29590, 2.11190", \
+"0.13309, 0.28541, 0.39149, 0.56693, 0.86069, 1.35029, 2.16629", \
+"0.24208, 0.39440, 0.50048, 0.67592, 0.96968, 1.45928, 2.27528", \
+"0.45985, 0.61217, 0.71825, 0.89369, 1.18745, 1.67705, 2.49305", \
+"0.89539, 1.04771, 1.15379, 1.32923, 1.62299, 2.11259, 2.92859" );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.03446, 0.09270, 0.13326, 0.20034, 0.31266, 0.49986, 0.81186", \
+"0.04772, 0.10596, 0.14652, 0.21360, 0.32592, 0.51312, 0.82512", \
+"0.06088, 0.11912, 0.15968, 0.22676, 0.33908, 0.52628, 0.83828", \
+"0.08730, 0.14554, 0.18610, 0.25318, 0.36550, 0.55270, 0.86470", \
+"0.14024, 0.19848, 0.23904, 0.30612, 0.41844, 0.60564, 0.91764", \
+"0.24601, 0.30425, 0.34481, 0.41189, 0.52421, 0.71141, 1.02341", \
+"0.45756, 0.51580, 0.55636, 0.62344, 0.73576, 0.92296, 1.23496" );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.01891, 0.12419, 0.19751, 0.31877, 0.52181, 0.86021, 1.42421", \
+"0.04075, 0.14603, 0.21935, 0.34061, 0.54365, 0.88205, 1.44605", \
+"0.06242, 0.16770, 0.24102, 0.36228, 0.56532, 0.90372, 1.46772", \
+"0.10593, 0.21121, 0.28453, 0.40579, 0.60883, 0.94723, 1.51123", \
+"0.19312, 0.29840, 0.37172, 0.49298, 0.69602, 1.03442, 1.59842", \
+"0.36734, 0.47262, 0.54594, 0.66720, 0.87024, 1.20864, 1.77264", \
+"0.71577, 0.82105, 0.89437, 1.01563, 1.21867, 1.55707, 2.12107" );
+        }
+      }
+      timing () {
+        related_pin : "R1";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.05958, 0.12902, 0.17738, 0.25736, 0.39128, 0.61448, 0.98648", \
+"0.07752, 0.14696, 0.19532, 0.27530, 0.40922, 0.63242, 1.00442", \
+"0.09532, 0.16476, 0.21312, 0.29310, 0.42702, 0.65022, 1.02222", \
+"0.13106, 0.20050, 0.24886, 0.32884, 0.46276, 0.68596, 1.05796", \
+"0.20268, 0.27212, 0.32048, 0.40046, 0.53438, 0.75758, 1.12958", \
+"0.34579, 0.41523, 0.46359, 0.54357, 0.67749, 0.90069, 1.27269", \
+"0.63200, 0.70144, 0.74980, 0.82978, 0.96370, 1.18690, 1.55890" );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.02467, 0.15683, 0.24887, 0.40109, 0.65597, 1.08077, 1.78877", \
+"0.04885, 0.18101, 0.27305, 0.42527, 0.68015, 1.10495, 1.81295", \
+"0.07284, 0.20500, 0.29704, 0.44926, 0.70414, 1.12894, 1.83694", \
+"0.12101, 0.25317, 0.34521, 0.49743, 0.75231, 1.17711, 1.88511", \
+"0.21755, 0.34971, 0.44175, 0.59397, 0.84885, 1.27365, 1.98165", \
+"0.41043, 0.54259, 0.63463, 0.78685, 1.04173, 1.46653, 2.17453", \
+"0.79619, 0.92835, 1.02039, 1.17261, 1.42749, 1.85229, 2.56029" );
+        }
+      }
+    }
+    pin (G1) {
+      direction : output;
+      state_function : "W1";
+      timing () {
+        related_pin : "R1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.04971, 0.13707, 0.19791, 0.29853, 0.46701, 0.74781, 1.21581", \
+"0.06609, 0.15345, 0.21429, 0.31491, 0.48339, 0.76419, 1.23219", \
+"0.08234, 0.16970, 0.23054, 0.33116, 0.49964, 0.78044, 1.24844", \
+"0.11497, 0.20233, 0.26317, 0.36379, 0.53227, 0.81307, 1.28107", \
+"0.18037, 0.26773, 0.32857, 0.42919, 0.59767, 0.87847, 1.34647", \
+"0.31103, 0.39839, 0.45923, 0.55985, 0.72833, 1.00913, 1.47713", \
+"0.57235, 0.65971, 0.72055, 0.82117, 0.98965, 1.27045, 1.73845" );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.02431, 0.17663, 0.28271, 0.45815, 0.75191, 1.24151, 2.05751", \
+"0.05161, 0.20393, 0.31001, 0.48545, 0.77921, 1.26881, 2.08481", \
+"0.07870, 0.23102, 0.33710, 0.51254, 0.80630, 1.29590, 2.11190", \
+"0.13309, 0.28541, 0.39149, 0.56693, 0.86069, 1.35029, 2.16629", \
+"0.24208, 0.39440, 0.50048, 0.67592, 0.96968, 1.45928, 2.27528", \
+"0.45985, 0.61217, 0.71825, 0.89369, 1.18745, 1.67705, 2.49305", \
+"0.89539, 1.04771, 1.15379, 1.32923, 1.62299, 2.11259, 2.92859" );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.03486, 0.09310, 0.13366, 0.20074, 0.31306, 0.50026, 0.81226", \
+"0.04812, 0.10636, 0.14692, 0.21400, 0.32632, 0.51352, 0.82552", \
+"0.06128, 0.11952, 0.16008, 0.22716, 0.33948, 0.52668, 0.83868", \
+"0.08770, 0.14594, 0.18650, 0.25358, 0.36590, 0.55310, 0.86510", \
+"0.14064, 0.19888, 0.23944, 0.30652, 0.41884, 0.60604, 0.91804", \
+"0.24641, 0.30465, 0.34521, 0.41229, 0.52461, 0.71181, 1.02381", \
+"0.45796, 0.51620, 0.55676, 0.62384, 0.73616, 0.92336, 1.23536" );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.01891, 0.12419, 0.19751, 0.31877, 0.52181, 0.86021, 1.42421", \
+"0.04075, 0.14603, 0.21935, 0.34061, 0.54365, 0.88205, 1.44605", \
+"0.06242, 0.16770, 0.24102, 0.36228, 0.56532, 0.90372, 1.46772", \
+"0.10593, 0.21121, 0.28453, 0.40579, 0.60883, 0.94723, 1.51123", \
+"0.19312, 0.29840, 0.37172, 0.49298, 0.69602, 1.03442, 1.59842", \
+"0.36734, 0.47262, 0.54594, 0.66720, 0.87024, 1.20864, 1.77264", \
+"0.71577, 0.82105, 0.89437, 1.01563, 1.21867, 1.55707, 2.12107" );
+        }
+      }
+      timing () {
+        related_pin : "R0";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.06048, 0.12992, 0.17828, 0.25826, 0.39218, 0.61538, 0.98738", \
+"0.07842, 0.14786, 0.19622, 0.27620, 0.41012, 0.63332, 1.00532", \
+"0.09622, 0.16566, 0.21402, 0.29400, 0.42792, 0.65112, 1.02312", \
+"0.13196, 0.20140, 0.24976, 0.32974, 0.46366, 0.68686, 1.05886", \
+"0.20358, 0.27302, 0.32138, 0.40136, 0.53528, 0.75848, 1.13048", \
+"0.34669, 0.41613, 0.46449, 0.54447, 0.67839, 0.90159, 1.27359", \
+"0.63290, 0.70234, 0.75070, 0.83068, 0.96460, 1.18780, 1.55980" );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.02467, 0.15683, 0.24887, 0.40109, 0.65597, 1.08077, 1.78877", \
+"0.04885, 0.18101, 0.27305, 0.42527, 0.68015, 1.10495, 1.81295", \
+"0.07284, 0.20500, 0.29704, 0.44926, 0.70414, 1.12894, 1.83694", \
+"0.12101, 0.25317, 0.34521, 0.49743, 0.75231, 1.17711, 1.88511", \
+"0.21755, 0.34971, 0.44175, 0.59397, 0.84885, 1.27365, 1.98165", \
+"0.41043, 0.54259, 0.63463, 0.78685, 1.04173, 1.46653, 2.17453", \
+"0.79619, 0.92835, 1.02039, 1.17261, 1.42749, 1.85229, 2.56029" );
+        }
+      }
+    }
+  }
+}
