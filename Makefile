@@ -5,12 +5,13 @@ JOBS ?= 2
 CONFIG := signoff/amber.toml
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 LIBS := $(foreach corner,$(CORNERS),$(BUILD)/lib/amber_a8t_$(corner).lib)
+LIBERTY_TYP := lib/amber_a8t_typ_1p20V_25C.lib
 
 # Prints how long a stage took, and fails with it
 stage = start=$$(date +%s); $(2) || { echo "stage $(1) failed after $$(( $$(date +%s) - start )) s"; exit 1; }; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all setup tool cells extract characterise libs test unit harness signoff clean
+.PHONY: all setup tool cells extract characterise libs verilog test unit harness signoff clean
 
 all: extract
 
@@ -45,6 +46,10 @@ $(BUILD)/lib/amber_a8t_%.lib: FORCE
 	$(TOOL) characterise --corner $* --run $(BUILD)/characterise/$* --lib $@
 
 FORCE:
+
+# The committed verilog/amber_a8t.v is a copy of this file
+verilog: tool
+	$(TOOL) verilog --cells cells --liberty $(LIBERTY_TYP) --out $(BUILD)/verilog/amber_a8t.v
 
 test: unit harness signoff
 

@@ -1,13 +1,11 @@
 """The functional Verilog of the MUTEX cells, run in Icarus Verilog: one grant at a time, and a selectable
-winner for requests that rise in the same time step (case S2 of the design review)."""
-
-import shutil
-import subprocess
-from pathlib import Path
+winner for requests that rise in the same time step (case S2 of the design review). Both the hand-written
+model and the library file that `amber-arbiter verilog` writes from it, with its path delays, are run."""
 
 import pytest
 
-REPOSITORY = Path(__file__).resolve().parents[2]
+from icarus import REPOSITORY, case_view, simulate
+
 CELLS = ["mutex2_fc"]
 
 # Each request is driven from its own process, so that the model cannot rely on the order of events
@@ -42,30 +40,25 @@ endmodule
 """
 
 
-def simulate(cell, winner, folder):
-    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
-    if not iverilog or not vvp:
-        pytest.fail("iverilog and vvp must be on PATH")
-    bench = folder / "bench.v"
-    bench.write_text(BENCH.format(cell=cell))
-    binary = folder / f"{cell}_{winner}.vvp"
-    subprocess.run([iverilog, f"-DAMBER_MUTEX_WINNER={winner}", "-o", str(binary), str(bench),
-                    str(REPOSITORY / "cells" / f"{cell}.v")], check=True, capture_output=True, text=True)
-    run = subprocess.run([vvp, "-n", str(binary)], check=True, capture_output=True, text=True)
+def grants(cell, winner, source, folder):
+    models = [REPOSITORY / "cells" / f"{cell}.v"] if source == "hand-written" else [case_view(folder)]
+    output = simulate(BENCH.format(cell=cell), models, folder, f"{cell}_{winner}",
+                      defines=[f"AMBER_MUTEX_WINNER={winner}"], specify=source == "library")
     steps = {}
-    for line in run.stdout.splitlines():
+    for line in output.splitlines():
         parts = line.split()
         if len(parts) == 3 and parts[1].startswith("G0=") and parts[2].startswith("G1="):
             steps[parts[0]] = (int(parts[1][3:]), int(parts[2][3:]))
     if len(steps) != 7:
-        pytest.fail(f"expected seven steps from the bench, read {len(steps)}:\n{run.stdout}")
+        pytest.fail(f"expected seven steps from the bench, read {len(steps)}:\n{output}")
     return steps
 
 
+@pytest.mark.parametrize("source", ["hand-written", "library"])
 @pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("winner", [0, 1])
-def test_one_grant_and_selectable_winner(cell, winner, tmp_path):
-    steps = simulate(cell, winner, tmp_path)
+def test_one_grant_and_selectable_winner(cell, winner, source, tmp_path):
+    steps = grants(cell, winner, source, tmp_path)
     assert steps["r0"] == (1, 0)
     assert steps["r0r1"] == (1, 0), "a later request must not take the grant"
     assert steps["handover"] == (0, 1)

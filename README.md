@@ -25,13 +25,17 @@ make test     # the above, then the unit tests (ctest), the pytest harness and `
 KLayout's Python module from `tests/requirements.txt`. Catch2 v3 and nlohmann-json are the Debian
 packages of those names, as planned.
 
+`make verilog` writes the Verilog view, `build/verilog/amber_a8t.v`, from the typical Liberty file
+`lib/amber_a8t_typ_1p20V_25C.lib`, and the committed `verilog/amber_a8t.v` is a copy of it. Neither
+the Liberty file nor the committed view exists yet.
+
 ## Tools the project needs
 
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, logic and every specification row |
 | KLayout, Magic, Netgen, ngspice | run by `signoff`, and KLayout's Python module by the harness |
-| Icarus Verilog (`iverilog`, `vvp`) | the harness's test of the MUTEX's functional Verilog |
+| Icarus Verilog (`iverilog`, `vvp`) | the harness's tests of the functional Verilog and of the Verilog view |
 | the IHP SG13G2 kit under `$PDK_ROOT` | rule values, device models and decks, read where they lie |
 
 `signoff run signoff/amber.toml` judges the library. Its last line decides: only `SIGNOFF PASS` is
@@ -44,6 +48,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | `amber-arbiter template` | prints the template's numbers and the tap distance derived from LU.a and LU.b |
 | `amber-arbiter draw [--cells DIR] [--out DIR] [CELL...]` | draws cells into `OUT/gds` and `OUT/lef` |
 | `amber-arbiter access [--lef DIR] [--figures] [--netlist FILE \| CELL...]` | prints each pin's Metal2 access points from `DIR/CELL.lef` (default `build/lef`) and exits 1 when a signal pin has fewer than two; `--figures` prints `points = N` for the `access` bench (see the Pin access document) |
+| `amber-arbiter verilog [--cells DIR] [--liberty FILE] [--out FILE]` | writes the Verilog view: the functional model of every cell but `tap` and `fill1` from `DIR/CELL.v` with a `specify` block of path delays from the Liberty file (default `lib/amber_a8t_typ_1p20V_25C.lib`), as one file (default `build/verilog/amber_a8t.v`); exits 1 on a Liberty file it cannot read, naming the line and column (see the Characterisation document) |
 
 ## Layout of the repository
 
@@ -51,10 +56,11 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 |---|---|
 | `src/geom`, `src/tech`, `src/gds`, `src/lef` | geometry core, rule file and template, GDS and LEF writers, LEF reader |
 | `src/access` | Metal2 access points of each pin |
+| `src/liberty`, `src/verilog` | Liberty reader, Verilog view writer |
 | `src/cells` | schematic reader and one recipe per cell |
 | `cells` | schematics and functional Verilog |
 | `lef` | committed LEF, compared with the rebuilt one by signoff |
 | `signoff` | configuration, locked limits, locked pending list |
 | `tests` | Catch2 unit tests, pytest harness, `cases` (our inputs), `fixtures` (taken from elsewhere), `faults` (planted test bugs) |
 | `scripts` | set-up, and the staggered-tap arrangement for the kit's DRC |
-| `doc` | template, cells, pin access and the design review's result |
+| `doc` | template, cells, pin access, characterisation and the design review's result |
