@@ -26,8 +26,7 @@ KLayout's Python module from `tests/requirements.txt`. Catch2 v3 and nlohmann-js
 packages of those names, as planned.
 
 `make verilog` writes the Verilog view, `build/verilog/amber_a8t.v`, from the typical Liberty file
-`lib/amber_a8t_typ_1p20V_25C.lib`, and the committed `verilog/amber_a8t.v` is a copy of it. Neither
-the Liberty file nor the committed view exists yet.
+`lib/amber_a8t_typ_1p20V_25C.lib`, and the committed `verilog/amber_a8t.v` is a copy of it.
 
 ## Tools the project needs
 
@@ -60,6 +59,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | `src/cells` | schematic reader and one recipe per cell |
 | `cells` | schematics and functional Verilog |
 | `lef` | committed LEF, compared with the rebuilt one by signoff |
+| `verilog` | committed Verilog view, written by `make verilog` |
 | `signoff` | configuration, locked limits, locked pending list |
 | `tests` | Catch2 unit tests, pytest harness, `cases` (our inputs), `fixtures` (taken from elsewhere), `faults` (planted test bugs) |
 | `scripts` | set-up, and the staggered-tap arrangement for the kit's DRC |
