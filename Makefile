@@ -10,7 +10,7 @@ LIBS := $(foreach corner,$(CORNERS),$(BUILD)/lib/amber_a8t_$(corner).lib)
 stage = start=$$(date +%s); $(2) || { echo "stage $(1) failed after $$(( $$(date +%s) - start )) s"; exit 1; }; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all setup tool cells extract characterise libs test unit harness signoff clean
+.PHONY: all setup tool cells extract characterise libs verilog test unit harness signoff clean
 
 all: extract
 
@@ -46,16 +46,20 @@ $(BUILD)/lib/amber_a8t_%.lib: FORCE
 
 FORCE:
 
+# The committed verilog/amber_a8t.v is a copy of this file, written from the typical Liberty just built
+verilog: characterise
+	$(TOOL) verilog --cells cells --liberty $(BUILD)/lib/amber_a8t_typ_1p20V_25C.lib --out $(BUILD)/verilog/amber_a8t.v
+
 test: unit harness signoff
 
 unit: tool
 	MAKEFLAGS= cmake --build $(BUILD)/cmake -j $(JOBS) --target unit_tests
 	@$(call stage,unit,ctest --test-dir $(BUILD)/cmake -j $(JOBS) --output-on-failure)
 
-harness: characterise
+harness: verilog
 	@$(call stage,harness,AMBER_BUILD=$(abspath $(BUILD)) $(VENV)/bin/python -m pytest -p no:cacheprovider tests/harness)
 
-signoff: characterise
+signoff: verilog
 	@$(call stage,signoff,signoff run $(CONFIG))
 
 clean:

@@ -27,13 +27,16 @@ make test     # the above, then the unit tests (ctest), characterisation at both
 KLayout's Python module from `tests/requirements.txt`. Catch2 v3 and nlohmann-json are the Debian
 packages of those names, as planned.
 
+`make verilog` writes the Verilog view, `build/verilog/amber_a8t.v`, from the typical Liberty file
+`lib/amber_a8t_typ_1p20V_25C.lib`, and the committed `verilog/amber_a8t.v` is a copy of it.
+
 ## Tools the project needs
 
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, logic and every specification row |
 | KLayout, Magic, Netgen, ngspice | run by `signoff`, and KLayout's Python module by the harness |
-| Icarus Verilog (`iverilog`, `vvp`) | the harness's test of the MUTEX's functional Verilog |
+| Icarus Verilog (`iverilog`, `vvp`) | the harness's tests of the functional Verilog and of the Verilog view |
 | the IHP SG13G2 kit under `$PDK_ROOT` | rule values, device models and decks, read where they lie |
 
 `signoff run signoff/amber.toml` judges the library. Its last line decides: only `SIGNOFF PASS` is
@@ -47,6 +50,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | `amber-arbiter draw [--cells DIR] [--out DIR] [CELL...]` | draws cells into `OUT/gds` and `OUT/lef` |
 | `amber-arbiter characterise --corner NAME [--netlists DIR] [--run DIR] [--lef DIR] [--lib FILE] [CELL...]` | one ngspice session over every cell's arcs, grid points and static states on `build/extracted`; prints each cell's mean figures and writes Liberty (see the Characterisation document); `make characterise` runs both corners side by side |
 | `amber-arbiter access [--lef DIR] [--figures] [--netlist FILE \| CELL...]` | prints each pin's Metal2 access points from `DIR/CELL.lef` (default `build/lef`) and exits 1 when a signal pin has fewer than two; `--figures` prints `points = N` for the `access` bench (see the Pin access document) |
+| `amber-arbiter verilog [--cells DIR] [--liberty FILE] [--out FILE]` | writes the Verilog view: the functional model of every cell but `tap` and `fill1` from `DIR/CELL.v` with a `specify` block of path delays from the Liberty file (default `lib/amber_a8t_typ_1p20V_25C.lib`), as one file (default `build/verilog/amber_a8t.v`); exits 1 on a Liberty file it cannot read, naming the line and column (see the Characterisation document) |
 
 ## Layout of the repository
 
@@ -54,10 +58,12 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 |---|---|
 | `src/geom`, `src/tech`, `src/gds`, `src/lef` | geometry core, rule file and template, GDS and LEF writers, LEF reader |
 | `src/access` | Metal2 access points of each pin |
-| `src/spice`, `src/characterise`, `src/liberty` | ngspice sessions and their measurements, the cells' arcs and states, the Liberty writer |
+| `src/spice`, `src/characterise` | ngspice sessions and their measurements, the cells' arcs and states |
+| `src/liberty`, `src/verilog` | Liberty writer and reader, Verilog view writer |
 | `src/cells` | schematic reader and one recipe per cell |
 | `cells` | schematics and functional Verilog |
 | `lef`, `lib` | committed LEF and Liberty, compared with the rebuilt ones by signoff |
+| `verilog` | committed Verilog view, written by `make verilog` |
 | `signoff` | configuration, locked limits, locked pending list |
 | `tests` | Catch2 unit tests, pytest harness, `cases` (our inputs), `fixtures` (taken from elsewhere), `faults` (planted test bugs) |
 | `scripts` | set-up, and the staggered-tap arrangement for the kit's DRC |
