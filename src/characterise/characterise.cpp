@@ -34,8 +34,12 @@ namespace {
 constexpr double kLead = 50e-12;        // rest before the first change
 constexpr double kSetupRamp = 50e-12;   // full swing of a set-up step
 constexpr double kFullSwing = 1 / 0.6;  // a straight ramp's full time over its 20 % to 80 % time
-constexpr double kHold = 2e-9;          // static state held before its current is read
+// A static state is held this long before its current is read, since the inner node of an off stack can take
+// microseconds to leak to its level after the last edge
+constexpr double kHold = 50e-6;
 constexpr double kSettled = 0.02;       // share of VDD an output may lack at the window's end
+constexpr double kSettledCurrent = 0.01;  // change of a static state's current over the hold's second half
+constexpr double kCurrentFloor = 1e-13;
 
 std::string lower(std::string text) {
     for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
@@ -226,11 +230,13 @@ std::string write_session(const Plan& plan) {
             const double settle = settle_time(plan.corner, spec, plan.grid.loads.front());
             const double hold = kLead + static_cast<double>(state.sequence.steps.size()) * settle + kHold;
             control << "source " << state_file(spec, s) << "\n";
-            control << "tran " << number(hold / 400) << " " << number(hold) << "\n";
-            control << "meas tran i_vdd avg i(vvdd) from=" << number(hold - kHold / 2) << " to=" << number(hold) << "\n";
-            std::string fields = "i_vdd=$&i_vdd";
+            control << "tran " << number(kHold / 1000) << " " << number(hold) << "\n";
+            control << "meas tran i_vdd avg i(vvdd) from=" << number(hold - kHold / 10) << " to=" << number(hold) << "\n";
+            control << "meas tran i_early avg i(vvdd) from=" << number(hold - kHold / 2) << " to="
+                    << number(hold - kHold / 4) << "\n";
+            std::string fields = "i_vdd=$&i_vdd i_early=$&i_early";
             for (const auto& pin : spec.inputs) {
-                control << "meas tran i_" << lower(pin) << " avg i(v" << lower(pin) << ") from=" << number(hold - kHold / 2)
+                control << "meas tran i_" << lower(pin) << " avg i(v" << lower(pin) << ") from=" << number(hold - kHold / 10)
                         << " to=" << number(hold) << "\n";
                 fields += " i_" + lower(pin) + "=$&i_" + lower(pin);
             }
@@ -324,6 +330,10 @@ std::vector<CellResult> read_session(const Plan& plan, const std::string& log) {
             StateResult entry;
             entry.when = state.when;
             entry.supply_current = -value("i_vdd");
+            const double early = -value("i_early");
+            if (std::fabs(early - entry.supply_current) > kSettledCurrent * std::fabs(entry.supply_current) + kCurrentFloor)
+                throw std::runtime_error(where + ": supply current not settled (" + number(early) + " A, then " +
+                                         number(entry.supply_current) + " A)");
             entry.power = vdd * entry.supply_current;
             Levels levels = state.sequence.start;
             for (const auto& step : state.sequence.steps) levels[step.pin] = step.level;

@@ -28,8 +28,8 @@ Plan small_plan(const std::string& cell) {
 
 // Log lines for inv_x1 on a one-point grid, as the session deck echoes them
 std::string inv_log(const std::string& rise_delay = "2.5E-11", const std::string& rise_end = "1.19") {
-    return "@m cell=inv_x1 state=0 i_vdd=-2.0E-11 i_a=0\n"
-           "@m cell=inv_x1 state=1 i_vdd=-4.0E-11 i_a=-1.0E-12\n"
+    return "@m cell=inv_x1 state=0 i_vdd=-2.0E-11 i_early=-2.01E-11 i_a=0\n"
+           "@m cell=inv_x1 state=1 i_vdd=-4.0E-11 i_early=-4.0E-11 i_a=-1.0E-12\n"
            "@m cell=inv_x1 event=0 slew=0 load=0 d0=2.0E-11 t0=3.0E-11 a0=1.2 b0=0.001 q_vdd=-1.0E-16 q_in=-3.0E-15\n"
            "@m cell=inv_x1 event=1 slew=0 load=0 d0=" + rise_delay + " t0=3.5E-11 a0=0.0 b0=" + rise_end +
            " q_vdd=-3.0E-15 q_in=3.1E-15\n";
@@ -137,6 +137,18 @@ TEST_CASE("A missing record or an unsettled output fails") {
     CHECK(mentions(message_of<std::runtime_error>([&] { read_session(plan, log); }), "no measurement in the log"));
     CHECK(mentions(message_of<std::runtime_error>([&] { read_session(plan, inv_log("2.5E-11", "1.1")); }),
                    "not settled"));
+}
+
+TEST_CASE("A static state whose current still moves fails") {
+    const auto plan = small_plan("inv_x1");
+    auto log = inv_log();
+    const auto at = log.find("i_early=-2.01E-11");
+    REQUIRE(at != std::string::npos);
+    // 1 % of 20 pA plus the 0.1 pA floor is 0.3 pA: 20.29 pA passes and 20.31 pA fails
+    CHECK_NOTHROW(read_session(plan, log.replace(at, 17, "i_early=-2.029E-11")));
+    log = inv_log();
+    CHECK(mentions(message_of<std::runtime_error>([&] { read_session(plan, log.replace(at, 17, "i_early=-2.031E-11")); }),
+                   "inv_x1 static state !A: supply current not settled"));
 }
 
 TEST_CASE("The table holds the slowest side state, in either order") {
