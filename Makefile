@@ -5,6 +5,8 @@ JOBS ?= 2
 CONFIG := signoff/amber.toml
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 LIBS := $(foreach corner,$(CORNERS),$(BUILD)/lib/amber_a8t_$(corner).lib)
+# Kit cells that the vs_kit_fc bench drives, loads and compares with
+KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor4_1 sg13g2_buf_2
 
 # Prints how long a stage took, and fails with it
 stage = start=$$(date +%s); $(2) || { echo "stage $(1) failed after $$(( $$(date +%s) - start )) s"; exit 1; }; \
@@ -33,6 +35,7 @@ cells: tool
 
 extract: cells
 	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) $(KIT_CELLS)
 
 # One ngspice session for each corner, both side by side
 characterise: extract
