@@ -141,8 +141,8 @@ area. The NAND and filter pMOS may be at most 0.815 um wide, since the two lines
 below them in the gate band, and the recipe refuses wider ones. The output stage's first gate is a
 plain inverter of N0 or N1. A NAND of N0 and R0 there would be faster, but it would make the
 request's branch into it untestable for stuck-at-1, since N0 high implies R0 high, which adds to the
-two undetectable faults that the paper's first table allows. No delay, energy or tau of the cell
-has been simulated yet. They come with characterisation and the kit comparison.
+two undetectable faults that the paper's first table allows. The cell's delay, energy and leakage
+against the kit's MUTEX are given below. Its tau has not been simulated yet.
 
 Floorplan
 ~~~~~~~~~
@@ -205,6 +205,82 @@ to 99.3 ohm each, and the largest single piece in either is 30.7 ohm. Against th
 constant, and equal on both sides, so it does not move the balance offset. Case X01 of the
 review, one contact of two missing in a drain column, stays unseen either way and is listed in
 ``signoff/pending``.
+
+Against the kit MUTEX
+~~~~~~~~~~~~~~~~~~~~~
+
+The bench ``benches/vs_kit_fc.sp`` runs mutex2_fc and the kit's tied-NOR4 MUTEX side by side in one
+ngspice run for the rows fc_tpd_vs_kit, fc_ept_vs_kit and fc_leak_vs_kit. The kit MUTEX is two
+sg13g2_nand2_1 and two sg13g2_nor4_1 with all four inputs tied. Each request comes from an
+sg13g2_buf_2 driven by a straight ramp, each grant drives four sg13g2_inv_1, and each MUTEX has a
+supply of its own, so that its energy is measured apart from the drivers and loads. Every cell is
+signoff's extraction.
+
+The requests take both MUTEXes through each request alone and through both hand-overs, one event a
+step. That gives six arcs, the input events that move a grant, and eight delays, since a hand-over
+moves both grants. A delay runs from 50 % of the request to 50 % of the grant, and each crossing must
+fall within its own event's step or the run is void. The energy of an arc is VDD times the charge from
+the MUTEX's supply over its step, less the standing current of the state it ends in, and it includes
+the charge of the load. Leakage is VDD times the supply current in each of the five static states (both
+requests low, one high, both high with either grant), averaged over the states. It is taken from
+copies of each MUTEX held in one state from the start of the run, because after an event the inner
+nodes of the NAND and NOR stacks take microseconds to settle. The copies carry the same loads, whose
+gate current adds about 80 pA at tt to each state with a grant high, alike in both cells.
+
+The harness test ``test_vs_kit_fc.py`` simulates each MUTEX alone with the same drivers, loads and
+requests, takes its delays and energies from the waveforms, and must agree with the bench closely
+enough to catch a factor of 2 or a delay taken from the wrong edge. It also checks that signoff voids
+the bench when a measure finds no edge in its step or names a node that does not exist.
+
+``signoff run signoff/amber.toml --only spec`` on commit 60ef434 gave these means.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - figure
+     - mutex2_fc
+     - kit MUTEX
+     - ratio
+   * - typ_1p20V_25C
+     - delay (ps)
+     - 216.4
+     - 228.7
+     - 0.9460
+   * - typ_1p20V_25C
+     - energy of an arc (fJ)
+     - 31.54
+     - 35.05
+     - 0.8999
+   * - typ_1p20V_25C
+     - leakage (pW)
+     - 391.5
+     - 481.2
+     - 0.8136
+   * - slow_1p08V_125C
+     - delay (ps)
+     - 348.1
+     - 358.0
+     - 0.9722
+   * - slow_1p08V_125C
+     - energy of an arc (fJ)
+     - 25.06
+     - 27.61
+     - 0.9079
+   * - slow_1p08V_125C
+     - leakage (pW)
+     - 1686
+     - 1559
+     - 1.0815
+
+Delay and energy meet their rows at both corners, and leakage misses its row at slow_1p08V_125C. The
+state with both requests low costs it. There mutex2_fc draws 1.46 nA against the kit's 0.63 nA, while
+in the other four states it draws 3 to 4 % less than the kit. With both requests low every off device
+of the kit MUTEX sits in a stack, the NAND's nMOS pair or the NOR4's chain of four pMOS. Each half of
+mutex2_fc adds three single off devices across the full supply, the filter pMOS and the nMOS and pMOS
+of its two output inverters. The grants of mutex2_fc rise faster than the kit's (220 ps against
+335 ps at tt), and they fall slower (on average 172 ps against 87 ps), because the kit's grant falls through one
+NOR4 stage of four parallel nMOS.
 
 Rules for cells not yet drawn
 -----------------------------

@@ -59,6 +59,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | `cells` | schematics and functional Verilog |
 | `lef`, `lib` | committed LEF and Liberty, compared with the rebuilt ones by signoff |
 | `signoff` | configuration, locked limits, locked pending list |
+| `benches` | ngspice decks of the specification's benches |
 | `tests` | Catch2 unit tests, pytest harness, `cases` (our inputs), `fixtures` (taken from elsewhere), `faults` (planted test bugs) |
 | `scripts` | set-up, and the staggered-tap arrangement for the kit's DRC |
 | `doc` | template, cells, pin access, characterisation and the design review's result |
