@@ -1,0 +1,8 @@
+* mutex2_fc static state !R0&R1
+* Models, extracted netlist, temperature, vdd and tolerances come from corner.inc, which the test writes.
+.include corner.inc
+xdut r0 r1 g0 g1 vdd 0 mutex2_fc
+vvdd vdd 0 {vdd}
+vr0 r0 0 0
+vr1 r1 0 {vdd}
+.end

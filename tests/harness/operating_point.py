@@ -1,0 +1,354 @@
+"""Operating points of the extracted cells in their static states, and the figures that the characteriser wrote,
+for the checks of the mean energy and leakage figures."""
+
+import functools
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+REPOSITORY = Path(__file__).resolve().parents[2]
+STATE_DECKS = REPOSITORY / "tests" / "cases" / "static_states"
+
+# The specification's locked corners: MOS corner section, VDD in volts, temperature in degrees C
+CORNERS = {
+    "typ_1p20V_25C": ("tt", 1.20, 25),
+    "slow_1p08V_125C": ("ss", 1.08, 125),
+}
+
+SUPPLIES = {"vdd", "vss"}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)")
+PRINTED = re.compile(r"^(\S+) = (\S+)$")
+TERMINALS = "dgsb"
+
+# PSP gives the intrinsic capacitance matrix (cdd, cdg, ...) without the overlap and junction parts, which
+# it reports on their own as two-terminal capacitances
+TWO_TERMINAL = (("g", "s", "cgsol"), ("g", "d", "cgdol"), ("s", "b", "cjs"), ("d", "b", "cjd"))
+DEVICE_VALUES = [f"c{a}{b}" for a in TERMINALS for b in TERMINALS] + [name for _, _, name in TWO_TERMINAL]
+
+
+class FigureError(Exception):
+    """An input that is missing or cannot be read, or a simulation that did not give what was asked."""
+
+
+def build_folder():
+    return Path(os.environ.get("AMBER_BUILD", REPOSITORY / "build"))
+
+
+def required(path, made_by):
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path} does not exist; run {made_by} first")
+    return path
+
+
+def value_of(text, where):
+    match = VALUE.fullmatch(text.strip())
+    if not match:
+        raise FigureError(f"{where}: '{text}' is not a number")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def pdk_file(*parts):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise FigureError("PDK_ROOT is not set")
+    return required(Path(root, "ihp-sg13g2", "libs.tech", "ngspice", *parts), "nothing (the kit must be installed)")
+
+
+# Netlists
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    terminals: dict  # d, g, s and b to a lower-case node
+
+    def vector(self, value):
+        return f"@n.xdut.{self.name.lower()}.n{self.model}[{value}]"
+
+
+@dataclass
+class Extracted:
+    ports: list
+    devices: list = field(default_factory=list)
+    wiring: list = field(default_factory=list)  # (node, node, farads), nodes in lower case
+
+    def nodes(self):
+        """Every node but the supplies, ports included."""
+        found = set(self.ports)
+        for device in self.devices:
+            found.update(device.terminals.values())
+        for a, b, _ in self.wiring:
+            found.update((a, b))
+        return found - SUPPLIES
+
+
+def read_extracted(path, cell):
+    """Devices and wiring capacitors of one cell as signoff extract writes it, with nodes in lower case."""
+    path = required(path, "signoff extract")
+    netlist = None
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        where = f"{path}:{number}"
+        head = words[0].lower()
+        if head == ".subckt":
+            if len(words) < 2 or words[1] != cell:
+                raise FigureError(f"{where}: expected the subcircuit {cell}")
+            netlist = Extracted(ports=[word.lower() for word in words[2:]])
+        elif head.startswith(".ends"):
+            break
+        elif netlist is None:
+            raise FigureError(f"{where}: element before .subckt {cell}")
+        elif head.startswith("x"):
+            if len(words) < 6 or any("=" in word for word in words[1:6]):
+                raise FigureError(f"{where}: a device needs four nodes and a model")
+            netlist.devices.append(Device(words[0], words[5], dict(zip(TERMINALS, (w.lower() for w in words[1:5])))))
+        elif head.startswith("c"):
+            if len(words) != 4:
+                raise FigureError(f"{where}: a capacitor needs two nodes and a value")
+            netlist.wiring.append((words[1].lower(), words[2].lower(), value_of(words[3], where)))
+        else:
+            raise FigureError(f"{where}: unexpected line '{line.strip()}'")
+    if netlist is None:
+        raise FigureError(f"{path} has no subcircuit {cell}")
+    if not netlist.devices:
+        raise FigureError(f"{path} holds no device")
+    return netlist
+
+
+def schematic_nets(path, cell):
+    """Nets of the cell's schematic in lower case, the supplies left out."""
+    path = required(path, "nothing (the schematic is committed)")
+    nets, inside, found = set(), False, False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
+            if inside:
+                nets.update(word.lower() for word in words[2:])
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words[0][0] in "Xx":
+            if len(words) < 6:
+                raise FigureError(f"{path}: device {words[0]} needs four nodes and a model")
+            nets.update(word.lower() for word in words[1:5])
+    if not found:
+        raise FigureError(f"{path} has no subcircuit {cell}")
+    return nets - SUPPLIES
+
+
+# Operating points
+
+
+@dataclass
+class State:
+    when: str
+    voltages: dict = field(default_factory=dict)  # lower-case node to volts
+    currents: dict = field(default_factory=dict)  # lower-case source to amperes, as ngspice signs them
+    capacitances: dict = field(default_factory=dict)  # (lower-case device, value name) to farads
+
+    def power(self, vdd, inputs):
+        """Power from every source: VDD and each input held high."""
+        total = -vdd * self.currents["vvdd"]
+        for pin in inputs:
+            if self.voltages[pin] > vdd / 2:
+                total += -self.voltages[pin] * self.currents["v" + pin]
+        return total
+
+
+def state_decks(cell):
+    """The cell's static-state decks by `when`; each deck's first line names the cell and the state."""
+    decks = {}
+    for deck in sorted(STATE_DECKS.glob(f"{cell}.*.cir")):
+        lines = deck.read_text().splitlines()
+        match = re.fullmatch(rf"\* {re.escape(cell)} static state (\S+)", lines[0].strip() if lines else "")
+        if not match:
+            raise FigureError(f"{deck}: the first line must be '* {cell} static state WHEN'")
+        if match.group(1) in decks:
+            raise FigureError(f"{deck}: state {match.group(1)} has a deck already")
+        decks[match.group(1)] = deck
+    if not decks:
+        raise FigureError(f"no static-state deck for {cell} in {STATE_DECKS}")
+    return decks
+
+
+def corner_lines(corner, netlist):
+    process, vdd, temperature = CORNERS[corner]
+    models = pdk_file("models", "cornerMOSlv.lib")
+    # Leakage currents are picoamperes, below the default absolute tolerance and gmin
+    return (f"* {corner}, written by tests/harness/operating_point.py\n.lib {models} mos_{process}\n"
+            f".include {netlist}\n.temp {temperature}\n.param vdd={vdd}\n"
+            f".option abstol=1e-16 gmin=1e-15 reltol=1e-4\n")
+
+
+def spiceinit():
+    return f"set num_threads=1\nset ngbehavior=hsa\nosdi '{pdk_file('osdi', 'psp103.osdi')}'\n"
+
+
+def sources(inputs):
+    return ["vvdd"] + ["v" + pin for pin in inputs]
+
+
+def state_prints(netlist, inputs, when):
+    """Control lines that print one operating point for parse_session."""
+    lines = [f"echo \"@state {when}\""]
+    lines += [f"print v({node if node in netlist.ports else 'xdut.' + node})" for node in sorted(netlist.nodes())]
+    lines += [f"print i({source})" for source in sources(inputs)]
+    lines += [f"print {device.vector(value)}" for device in netlist.devices for value in DEVICE_VALUES]
+    return lines + ["echo \"@done\""]
+
+
+def session_deck(netlist, decks, inputs):
+    lines = ["* operating point of each static state, written by tests/harness/operating_point.py", ".control"]
+    for when, deck in decks.items():
+        lines += [f"source {deck}", "op", *state_prints(netlist, inputs, when), "destroy all", "remove"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def parse_session(log, netlist, whens, inputs):
+    """States by `when` from the session's log; a state, node, current or capacitance not printed fails."""
+    states, current = {}, None
+    for number, line in enumerate(log.splitlines(), start=1):
+        line = line.strip()
+        if line.startswith("@state "):
+            when = line.split(maxsplit=1)[1]
+            if when in states:
+                raise FigureError(f"ngspice log line {number}: state {when} given twice")
+            current = states[when] = State(when)
+            continue
+        if line == "@done":
+            current = None
+            continue
+        match = PRINTED.match(line)
+        if not match or current is None:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise FigureError(f"ngspice log line {number}: '{text}' is not a number") from None
+        if name.startswith("v("):
+            current.voltages[name[2:-1].removeprefix("xdut.")] = value
+        elif name.startswith("i("):
+            current.currents[name[2:-1]] = value
+        elif name.startswith("@"):
+            found = re.fullmatch(r"@n\.xdut\.([^.]+)\.\S+\[(\w+)\]", name)
+            if not found:
+                raise FigureError(f"ngspice log line {number}: unexpected vector {name}")
+            current.capacitances[found.groups()] = value
+    missing = sorted(set(whens) - set(states))
+    if missing:
+        raise FigureError(f"ngspice gave no operating point for {', '.join(missing)}")
+    for state in states.values():
+        lacking = [f"v({node})" for node in netlist.nodes() if node not in state.voltages]
+        lacking += [f"i({source})" for source in sources(inputs) if source not in state.currents]
+        lacking += [device.vector(value) for device in netlist.devices for value in DEVICE_VALUES
+                    if (device.name.lower(), value) not in state.capacitances]
+        if lacking:
+            raise FigureError(f"state {state.when}: ngspice printed no {', '.join(sorted(lacking)[:4])}")
+    return states
+
+
+def extracted_netlist(cell):
+    path = required(build_folder() / "extracted" / f"{cell}.spice", "signoff extract").resolve()
+    return path, read_extracted(path, cell)
+
+
+def run_session(folder, corner, netlist_path, deck):
+    """Runs ngspice on the session deck in the folder, beside the corner's include; returns the log."""
+    if corner not in CORNERS:
+        raise FigureError(f"no corner {corner}")
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise FigureError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "corner.inc").write_text(corner_lines(corner, netlist_path))
+    (folder / "session.sp").write_text(deck)
+    try:
+        run = subprocess.run([ngspice, "-b", "session.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    except subprocess.TimeoutExpired:
+        raise FigureError(f"ngspice took over 120 s in {folder}") from None
+    log = run.stdout + run.stderr
+    (folder / "session.out").write_text(log)
+    if run.returncode != 0:
+        raise FigureError(f"ngspice failed in {folder}, see session.out")
+    for line in log.splitlines():
+        if any(fatal in line.lower() for fatal in ("error", "singular matrix", "timestep too small", "no convergence",
+                                                    "aborted", "could not find")):
+            raise FigureError(f"ngspice in {folder}: {line.strip()}")
+    return log
+
+
+@functools.cache
+def operating_points(cell, corner, inputs):
+    """The extracted netlist, and each static state of the cell at the corner by `when`; the session's folder is
+    build/figure_checks/CELL/CORNER."""
+    netlist_path, netlist = extracted_netlist(cell)
+    decks = state_decks(cell)
+    folder = build_folder() / "figure_checks" / cell / corner
+    log = run_session(folder, corner, netlist_path, session_deck(netlist, decks, inputs))
+    return netlist, parse_session(log, netlist, decks, inputs)
+
+
+def check_levels(states, levels, vdd):
+    """Messages for each pin of each state that is not within a tenth of VDD of its logic level."""
+    found = []
+    for when, pins in levels.items():
+        for pin, level in pins.items():
+            volts = states[when].voltages[pin]
+            if abs(volts - level * vdd) > 0.1 * vdd:
+                found.append(f"{when}: {pin} at {volts:.3f} V, not {'high' if level else 'low'}")
+    return found
+
+
+# The characteriser's figures
+
+
+def read_table(path, made_by):
+    """Rows of a comma-separated table with a header line; a row of another length fails."""
+    path = required(path, made_by)
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise FigureError(f"{path} is empty")
+    head = lines[0].split(",")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split(",")
+        if len(words) != len(head):
+            raise FigureError(f"{path}:{number}: {len(words)} fields, the header has {len(head)}")
+        rows.append(dict(zip(head, words), line=number))
+    return path, rows
+
+
+def summary_row(corner, cell):
+    path, rows = read_table(build_folder() / "characterise" / corner / "summary.csv", "make characterise")
+    found = [row for row in rows if row["cell"] == cell]
+    if len(found) != 1:
+        raise FigureError(f"{path}: {len(found)} rows for {cell}, expected one")
+    return path, found[0]
+
+
+def event_rows(corner, cell):
+    path, rows = read_table(build_folder() / "characterise" / corner / "events.csv", "make characterise")
+    found = [row for row in rows if row.get("cell") == cell]
+    if not found:
+        raise FigureError(f"{path}: no event of {cell}")
+    return path, found
+
+
+def number(path, row, key):
+    if key not in row:
+        raise FigureError(f"{path}: no column {key}")
+    return value_of(row[key], f"{path}:{row['line']}")
