@@ -10,7 +10,7 @@ LIBS := $(foreach corner,$(CORNERS),$(BUILD)/lib/amber_a8t_$(corner).lib)
 stage = start=$$(date +%s); $(2) || { echo "stage $(1) failed after $$(( $$(date +%s) - start )) s"; exit 1; }; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all setup tool cells extract characterise libs test unit harness signoff clean
+.PHONY: all setup tool cells extract characterise libs results result-runs test unit harness signoff clean
 
 all: extract
 
@@ -45,6 +45,30 @@ $(BUILD)/lib/amber_a8t_%.lib: FORCE
 	$(TOOL) characterise --corner $* --run $(BUILD)/characterise/$* --lib $@
 
 FORCE:
+
+# Our cells beside the kit's, at both corners: not part of CI
+KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor4_1
+RESULT_CELLS := inv_x1 nand2_x1 tiehi tielo mutex2_fc $(KIT_CELLS) kit_mutex2
+RESULT_RUNS := $(foreach corner,$(CORNERS),$(BUILD)/results/$(corner)/run.txt)
+
+results: extract
+	signoff extract $(CONFIG) $(KIT_CELLS)
+	@$(call stage,results,$(MAKE) --no-print-directory -j 2 result-runs)
+	$(TOOL) results --runs $(BUILD)/results --out doc/results.rst
+
+result-runs: $(RESULT_RUNS)
+
+# The run record is written only once the session has passed, so a failed session leaves none behind
+$(BUILD)/results/%/run.txt: FORCE
+	@rm -rf $(@D) && mkdir -p $(@D)
+	@started="$$(date -u '+%Y-%m-%d %H:%M:%S UTC')"; \
+	command="$(TOOL) characterise --corner $* --run $(@D) $(RESULT_CELLS)"; \
+	version="$$(ngspice --version | sed -n 's/^\*\* \(ngspice-[^ ]*\) .*/\1/p')"; \
+	echo "$$command"; \
+	$$command > $(@D)/characterise.out 2>&1 || { cat $(@D)/characterise.out; exit 1; }; \
+	cat $(@D)/characterise.out; \
+	printf 'command = %s\nstarted = %s\nfinished = %s\nngspice = %s\n' "$$command" "$$started" \
+		"$$(date -u '+%Y-%m-%d %H:%M:%S UTC')" "$$version" > $@
 
 test: unit harness signoff
 

@@ -10,6 +10,7 @@
 
 #include "access/access.h"
 #include "characterise/characterise.h"
+#include "characterise/results.h"
 #include "cells/painter.h"
 #include "cells/schematic.h"
 #include "gds/gds_writer.h"
@@ -42,6 +43,11 @@ const char* kUsage =
     "                                   netlists DIR/CELL.spice (default: build/extracted), run in DIR\n"
     "                                   (default: build/characterise/NAME); prints each cell's mean figures\n"
     "                                   and writes Liberty to FILE, with areas from DIR/CELL.lef (default: lef)\n"
+    "  results [--runs DIR] [--lef DIR] [--kit-lef FILE] [--out FILE]\n"
+    "                                   writes the results document (default: doc/results.rst) from\n"
+    "                                   DIR/CORNER/summary.csv and run.txt (default: build/results), with our\n"
+    "                                   areas from DIR/CELL.lef (default: lef) and the kit's from FILE\n"
+    "                                   (default: the kit's standard-cell LEF under PDK_ROOT)\n"
     "  help                             this text\n";
 
 struct Arguments {
@@ -241,6 +247,25 @@ int command_characterise(Arguments args) {
     return 0;
 }
 
+int command_results(Arguments args) {
+    const fs::path runs = args.option("--runs", (fs::path("build") / "results").string());
+    const fs::path lef_dir = args.option("--lef", "lef");
+    const std::string kit_lef = args.option("--kit-lef", "");
+    const fs::path out = args.option("--out", (fs::path("doc") / "results.rst").string());
+    if (!args.words.empty()) throw std::runtime_error("unknown argument " + args.words.front());
+    fs::path kit = kit_lef;
+    if (kit.empty()) {
+        const char* root = std::getenv("PDK_ROOT");
+        if (!root || !*root) throw std::runtime_error("PDK_ROOT is not set, and no --kit-lef is given");
+        kit = fs::path(root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef";
+    }
+    const auto text = characterise::results_document(characterise::gather_results(runs, lef_dir, kit));
+    if (out.has_parent_path()) fs::create_directories(out.parent_path());
+    write_text(out, text);
+    std::printf("wrote %s\n", out.string().c_str());
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -255,6 +280,7 @@ int main(int argc, char** argv) {
         if (command == "draw") return command_draw(args);
         if (command == "access") return command_access(args);
         if (command == "characterise") return command_characterise(args);
+        if (command == "results") return command_results(args);
         if (command == "help" || command == "--help" || command == "-h") {
             std::cout << kUsage;
             return 0;

@@ -20,6 +20,10 @@ make test     # the above, then the unit tests (ctest), the pytest harness and `
               # whose planted faults redraw the cells in a copy of the project
 ```
 
+`make results`, which CI does not run, characterises our cells and the kit's sg13g2_inv_1,
+sg13g2_nand2_1, sg13g2_nor4_1 and tied-NOR4 MUTEX at both corners, one ngspice session per corner with
+the two side by side, and writes `doc/results.rst` from them. It takes a few minutes on two cores.
+
 `make setup` (called by both) installs the Debian packages `cmake`, `g++`, `make`, `catch2` and
 `nlohmann-json3-dev` where they are missing, and a Python venv in `build/venv` with pytest and
 KLayout's Python module from `tests/requirements.txt`. Catch2 v3 and nlohmann-json are the Debian
@@ -44,6 +48,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | `amber-arbiter template` | prints the template's numbers and the tap distance derived from LU.a and LU.b |
 | `amber-arbiter draw [--cells DIR] [--out DIR] [CELL...]` | draws cells into `OUT/gds` and `OUT/lef` |
 | `amber-arbiter access [--lef DIR] [--figures] [--netlist FILE \| CELL...]` | prints each pin's Metal2 access points from `DIR/CELL.lef` (default `build/lef`) and exits 1 when a signal pin has fewer than two; `--figures` prints `points = N` for the `access` bench (see the Pin access document) |
+| `amber-arbiter results [--runs DIR] [--lef DIR] [--kit-lef FILE] [--out FILE]` | writes the Results document from the sessions of `make results` (default `build/results`), with areas from our LEF and the kit's |
 
 ## Layout of the repository
 
@@ -57,4 +62,4 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | `signoff` | configuration, locked limits, locked pending list |
 | `tests` | Catch2 unit tests, pytest harness, `cases` (our inputs), `fixtures` (taken from elsewhere), `faults` (planted test bugs) |
 | `scripts` | set-up, and the staggered-tap arrangement for the kit's DRC |
-| `doc` | template, cells, pin access and the design review's result |
+| `doc` | template, cells, pin access, the design review's result and the results beside the kit's cells |
