@@ -5,14 +5,14 @@ JOBS ?= 2
 CONFIG := signoff/amber.toml
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 LIBS := $(foreach corner,$(CORNERS),$(BUILD)/lib/amber_a8t_$(corner).lib)
-# Kit cells that the vs_kit_fc bench drives, loads and compares with
+# Kit cells that the vs_kit_fc bench and make results compare with, drive and load
 KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor4_1 sg13g2_buf_2
 
 # Prints how long a stage took, and fails with it
 stage = start=$$(date +%s); $(2) || { echo "stage $(1) failed after $$(( $$(date +%s) - start )) s"; exit 1; }; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all setup tool cells extract characterise libs verilog test unit harness signoff clean
+.PHONY: all setup tool cells extract characterise libs verilog results result-runs test unit harness signoff clean
 
 all: extract
 
@@ -52,6 +52,28 @@ FORCE:
 # The committed verilog/amber_a8t.v is a copy of this file, written from the typical Liberty just built
 verilog: characterise
 	$(TOOL) verilog --cells cells --liberty $(BUILD)/lib/amber_a8t_typ_1p20V_25C.lib --out $(BUILD)/verilog/amber_a8t.v
+
+# Our cells beside the kit's, at both corners: not part of CI
+RESULT_CELLS := inv_x1 nand2_x1 tiehi tielo mutex2_fc sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor4_1 kit_mutex2
+RESULT_RUNS := $(foreach corner,$(CORNERS),$(BUILD)/results/$(corner)/run.txt)
+
+results: extract
+	@$(call stage,results,$(MAKE) --no-print-directory -j 2 result-runs)
+	$(TOOL) results --runs $(BUILD)/results --out doc/results.rst
+
+result-runs: $(RESULT_RUNS)
+
+# The run record is written only once the session has passed, so a failed session leaves none behind
+$(BUILD)/results/%/run.txt: FORCE
+	@rm -rf $(@D) && mkdir -p $(@D)
+	@started="$$(date -u '+%Y-%m-%d %H:%M:%S UTC')"; \
+	command="$(TOOL) characterise --corner $* --run $(@D) $(RESULT_CELLS)"; \
+	version="$$(ngspice --version | sed -n 's/^\*\* \(ngspice-[^ ]*\) .*/\1/p')"; \
+	echo "$$command"; \
+	$$command > $(@D)/characterise.out 2>&1 || { cat $(@D)/characterise.out; exit 1; }; \
+	cat $(@D)/characterise.out; \
+	printf 'command = %s\nstarted = %s\nfinished = %s\nngspice = %s\n' "$$command" "$$started" \
+		"$$(date -u '+%Y-%m-%d %H:%M:%S UTC')" "$$version" > $@
 
 test: unit harness signoff
 

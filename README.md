@@ -22,6 +22,10 @@ make test     # the above, then the unit tests (ctest), characterisation at both
               # the cells in a copy of the project
 ```
 
+`make results`, which CI does not run, characterises our cells and the kit's sg13g2_inv_1,
+sg13g2_nand2_1, sg13g2_nor4_1 and tied-NOR4 MUTEX at both corners, one ngspice session per corner with
+the two side by side, and writes `doc/results.rst` from them. It takes a few minutes on two cores.
+
 `make setup` (called by both) installs the Debian packages `cmake`, `g++`, `make`, `catch2` and
 `nlohmann-json3-dev` where they are missing, and a Python venv in `build/venv` with pytest and
 KLayout's Python module from `tests/requirements.txt`. Catch2 v3 and nlohmann-json are the Debian
@@ -51,6 +55,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | `amber-arbiter characterise --corner NAME [--netlists DIR] [--run DIR] [--lef DIR] [--lib FILE] [CELL...]` | one ngspice session over every cell's arcs, grid points and static states on `build/extracted`; prints each cell's mean figures and writes Liberty (see the Characterisation document); `make characterise` runs both corners side by side |
 | `amber-arbiter access [--lef DIR] [--figures] [--netlist FILE \| CELL...]` | prints each pin's Metal2 access points from `DIR/CELL.lef` (default `build/lef`) and exits 1 when a signal pin has fewer than two; `--figures` prints `points = N` for the `access` bench (see the Pin access document) |
 | `amber-arbiter verilog [--cells DIR] [--liberty FILE] [--out FILE]` | writes the Verilog view: the functional model of every cell but `tap` and `fill1` from `DIR/CELL.v` with a `specify` block of path delays from the Liberty file (default `lib/amber_a8t_typ_1p20V_25C.lib`), as one file (default `build/verilog/amber_a8t.v`); exits 1 on a Liberty file it cannot read, naming the line and column (see the Characterisation document) |
+| `amber-arbiter results [--runs DIR] [--lef DIR] [--kit-lef FILE] [--out FILE]` | writes the Results document from the sessions of `make results` (default `build/results`), with areas from our LEF and the kit's |
 
 ## Layout of the repository
 
@@ -68,4 +73,4 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | `benches` | ngspice decks of the specification's benches |
 | `tests` | Catch2 unit tests, pytest harness, `cases` (our inputs), `fixtures` (taken from elsewhere), `faults` (planted test bugs) |
 | `scripts` | set-up, and the staggered-tap arrangement for the kit's DRC |
-| `doc` | template, cells, pin access, characterisation and the design review's result |
+| `doc` | template, cells, pin access, characterisation, the design review's result and the results beside the kit's cells |
