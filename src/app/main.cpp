@@ -282,6 +282,9 @@ int command_verilog(Arguments args) {
     if (out.has_parent_path()) fs::create_directories(out.parent_path());
     write_text(out, text);
     std::cout << "wrote " << out.generic_string() << ": " << models.size() << " models\n";
+    return 0;
+}
+
 int command_results(Arguments args) {
     const fs::path runs = args.option("--runs", (fs::path("build") / "results").string());
     const fs::path lef_dir = args.option("--lef", "lef");

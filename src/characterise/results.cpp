@@ -322,10 +322,9 @@ std::string results_document(const ResultsInput& input) {
            "input change measured, which covers each timing arc under each state of the other inputs. Energy\n"
            "per transition is the energy drawn from VDD over the window of an input change, less the standing\n"
            "current's part and the charge that a rising output leaves on its load, averaged over the input\n"
-           "changes. Leakage is the static power drawn\n"
-           "from the supply and the inputs, averaged over the static states. Areas are LEF sizes, ours from\n"
-           "the committed LEF and the kit's from its standard-cell LEF, and kit_mutex2's is the sum of its\n"
-           "four parts.\n\n";
+           "changes. Leakage is the static power drawn from the supply and the inputs, averaged over the\n"
+           "static states. Areas are LEF sizes, ours from the committed LEF and the kit's from its\n"
+           "standard-cell LEF, and kit_mutex2's is the sum of its four parts.\n\n";
 
     for (const auto& corner : input.corners) {
         const auto& entry = characterise::corner(corner.corner);
