@@ -143,7 +143,7 @@ tolerance let the time step grow across the hand-over's sharp output edge: the 2
 G0 rising, with R1 falling in 640.8 ps into 1 fF at tt, was 19.7 ps with it, against 17.9 ps with
 ``trtol=0.15`` and the same with ``reltol=1e-5``, where signoff's ``arcs`` check allows 2 ps. We
 ran the whole tt session once more with ``reltol=1e-5``, ``trtol=0.05`` and a quarter of the time
-step, which took 243 s against 91 s. No delay or transition of inv_x1, nand2_x1 or mutex2_fc moved
+step, which took 243 s against 91 s with the 2 ns hold of static states that the tool then used. No delay or transition of inv_x1, nand2_x1 or mutex2_fc moved
 by more than 1.7 %, the largest being a 17.8 ps transition at the smallest load.
 
 Verilog view
@@ -174,7 +174,8 @@ Results
 -------
 
 ``make characterise`` on this machine gave the following means at 96.6 ps and 23.4 fF. Each corner
-took 91 s on one core, with both corners running side by side.
+took 88 s on one core, with both corners running side by side, and 79 to 81 s in the last CI run on
+a clean clone.
 
 .. list-table::
    :header-rows: 1
