@@ -141,10 +141,11 @@ the settling time. Every output that changes must end within 2 % of its rail, or
 The fixtures use the gear method with ``reltol=1e-4`` and ``trtol=0.15``. The default truncation
 tolerance let the time step grow across the hand-over's sharp output edge: the 20 % to 80 % time of
 G0 rising, with R1 falling in 640.8 ps into 1 fF at tt, was 19.7 ps with it, against 17.9 ps with
-``trtol=0.15`` and the same with ``reltol=1e-5``, where signoff's ``arcs`` check allows 2 ps. We
-ran the whole tt session once more with ``reltol=1e-5``, ``trtol=0.05`` and a quarter of the time
-step, which took 243 s against 91 s with the 2 ns hold of static states that the tool then used. No delay or transition of inv_x1, nand2_x1 or mutex2_fc moved
-by more than 1.7 %, the largest being a 17.8 ps transition at the smallest load.
+``trtol=0.15`` and the same with ``reltol=1e-5``, where signoff's ``arcs`` check allows 2 ps. We ran
+the whole tt session once more with ``reltol=1e-5``, ``trtol=0.05`` and a quarter of the time step,
+which took 243 s against 91 s with the 2 ns hold of static states that the tool then used. No delay
+or transition of inv_x1, nand2_x1 or mutex2_fc moved by more than 1.7 %, the largest being a 17.8 ps
+transition at the smallest load.
 
 Verilog view
 ------------
