@@ -6,12 +6,6 @@ namespace amber::characterise {
 
 const char* edge_name(Edge edge) { return edge == Edge::rise ? "rise" : "fall"; }
 
-const StaticState& CellSpec::state(const std::string& when) const {
-    for (const auto& entry : states)
-        if (entry.when == when) return entry;
-    throw std::runtime_error(name + " has no static state " + when);
-}
-
 namespace {
 
 Levels all_low(const std::vector<std::string>& pins) {

@@ -64,8 +64,6 @@ struct CellSpec {
     std::vector<StaticState> states;
     std::vector<Instance> parts;  // a cell built of other cells' netlists, as the kit MUTEX is
     double settle_scale = 1;      // for cells with a weaker output than an x1 inverter's
-
-    const StaticState& state(const std::string& when) const;
 };
 
 // The library's cells in the order of signoff's [library] list, and the kit cells compared with them

@@ -121,18 +121,6 @@ struct Window {
     double edge = 0, stop = 0, step = 0, settle = 0;
 };
 
-double measured_value(const spice::Record& record, const std::string& key, const std::string& where) {
-    const auto found = record.fields.find(key);
-    if (found == record.fields.end())
-        throw std::runtime_error(where + ": no measurement " + key + " in log line " + std::to_string(record.line));
-    try {
-        return spice::parse_number(found->second);
-    } catch (const std::exception&) {
-        throw std::runtime_error(where + ": measurement " + key + " failed or is unparsed (\"" + found->second +
-                                 "\") in log line " + std::to_string(record.line));
-    }
-}
-
 Window window_of(const Plan& plan, const CellSpec& spec, const Event& event, double slew, double load) {
     Window window;
     window.settle = settle_time(plan.corner, spec, load);
@@ -326,7 +314,7 @@ std::vector<CellResult> read_session(const Plan& plan, const std::string& log) {
                                          ": no measurement in the log");
             const auto& record = *found_state->second;
             const auto where = name + " static state " + state.when;
-            const auto value = [&](const std::string& key) { return measured_value(record, key, where); };
+            const auto value = [&](const std::string& key) { return record.number(key, where); };
             StateResult entry;
             entry.when = state.when;
             entry.supply_current = -value("i_vdd");
@@ -356,7 +344,7 @@ std::vector<CellResult> read_session(const Plan& plan, const std::string& log) {
                     const auto found_point = points.find(key);
                     if (found_point == points.end()) throw std::runtime_error(where + ": no measurement in the log");
                     const auto& record = *found_point->second;
-                    const auto value = [&](const std::string& key) { return measured_value(record, key, where); };
+                    const auto value = [&](const std::string& key) { return record.number(key, where); };
                     const double load = plan.grid.loads[j];
                     const auto window = window_of(plan, spec, event, plan.grid.slews[i], load);
                     EventPoint point;

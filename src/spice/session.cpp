@@ -17,12 +17,14 @@ const std::string& Record::field(const std::string& key) const {
     return found->second;
 }
 
-double Record::number(const std::string& key) const {
-    const auto& text = field(key);
+double Record::number(const std::string& key, const std::string& where) const {
+    const auto found = fields.find(key);
+    if (found == fields.end())
+        throw std::runtime_error(where + ": no measurement " + key + " in log line " + std::to_string(line));
     try {
-        return parse_number(text);
+        return parse_number(found->second);
     } catch (const std::exception&) {
-        throw std::runtime_error(label() + ": measurement " + key + " failed or is unparsed (\"" + text +
+        throw std::runtime_error(where + ": measurement " + key + " failed or is unparsed (\"" + found->second +
                                  "\") in log line " + std::to_string(line));
     }
 }

@@ -13,7 +13,8 @@ struct Record {
     int line = 0;
 
     const std::string& field(const std::string& key) const;
-    double number(const std::string& key) const;  // throws naming the key and the record
+    // A measured value; a missing, failed or unparsed one throws naming WHERE, the key and the log line
+    double number(const std::string& key, const std::string& where) const;
     std::string label() const;                     // cell, event or state, and point, for messages
 };
 
