@@ -12,7 +12,7 @@ KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor4_1 sg13g2_buf_2
 stage = start=$$(date +%s); $(2) || { echo "stage $(1) failed after $$(( $$(date +%s) - start )) s"; exit 1; }; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all setup tool cells extract characterise libs verilog results result-runs test unit harness signoff clean
+.PHONY: all setup tool cells extract characterise libs verilog results result-runs block platform test unit harness signoff clean
 
 all: extract
 
@@ -75,16 +75,44 @@ $(BUILD)/results/%/run.txt: FORCE
 	printf 'command = %s\nstarted = %s\nfinished = %s\nngspice = %s\n' "$$command" "$$started" \
 		"$$(date -u '+%Y-%m-%d %H:%M:%S UTC')" "$$version" > $@
 
+# The routed block arbiter_bank. OpenROAD-flow-scripts reads the platform in flow/platform, which takes
+# the kit's files from $(PLATFORM_BUILD), where the rules below put them.
+BLOCK := $(BUILD)/block
+PLATFORM_BUILD := $(BLOCK)/platform
+KIT := $(PDK_ROOT)/ihp-sg13g2
+BLOCK_RESULTS := $(BLOCK)/run/results/amber_a8t/arbiter_bank/base
+FLOW := MAKEFLAGS= $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/flow/arbiter_bank/config.mk AMBER_ROOT=$(CURDIR) \
+	AMBER_PLATFORM=$(abspath $(PLATFORM_BUILD)) WORK_HOME=$(abspath $(BLOCK))/run NUM_CORES=$(JOBS)
+
+block: platform
+	@rm -rf $(BLOCK)/run $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds
+	@$(call stage,block,$(FLOW) finish > $(BLOCK)/flow.out 2>&1 || { tail -n 40 $(BLOCK)/flow.out; false; })
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK)/
+
+platform: cells
+	@mkdir -p $(PLATFORM_BUILD)
+	sed '/^END LIBRARY/d' $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef > $(PLATFORM_BUILD)/amber_a8t_tech.lef
+	sed -n '/^SITE/,/^END amber_a8t/p' $(BUILD)/lef/amber_a8t_site.lef >> $(PLATFORM_BUILD)/amber_a8t_tech.lef
+	echo 'END LIBRARY' >> $(PLATFORM_BUILD)/amber_a8t_tech.lef
+	{ sed -n '1,/^END UNITS/p' $(BUILD)/lef/amber_a8t_site.lef; \
+	  for lef in $(filter-out %/amber_a8t_site.lef,$(sort $(wildcard $(BUILD)/lef/*.lef))); do \
+	    sed -n '/^MACRO/,/^END LIBRARY/p' $$lef | sed '/^END LIBRARY/d'; done; \
+	  echo 'END LIBRARY'; } > $(PLATFORM_BUILD)/amber_a8t.lef
+	cp $(KIT)/libs.tech/klayout/tech/sg13g2.map $(PLATFORM_BUILD)/
+	sed 's|<map-file>sg13g2.map</map-file>|<map-file>$(abspath $(PLATFORM_BUILD))/sg13g2.map</map-file>|' \
+		$(KIT)/libs.tech/klayout/tech/sg13g2.lyt > $(PLATFORM_BUILD)/sg13g2.lyt
+
 test: unit harness signoff
 
 unit: tool
 	MAKEFLAGS= cmake --build $(BUILD)/cmake -j $(JOBS) --target unit_tests
 	@$(call stage,unit,ctest --test-dir $(BUILD)/cmake -j $(JOBS) --output-on-failure)
 
-harness: verilog
+harness: verilog block
 	@$(call stage,harness,AMBER_BUILD=$(abspath $(BUILD)) $(VENV)/bin/python -m pytest -p no:cacheprovider tests/harness)
 
-signoff: verilog
+signoff: verilog block
 	@$(call stage,signoff,signoff run $(CONFIG))
 
 clean:
