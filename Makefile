@@ -88,7 +88,7 @@ FLOW := MAKEFLAGS= $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
 block: platform
 	@rm -rf $(BLOCK)/run $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds
 	@$(call stage,block,$(FLOW) finish > $(BLOCK)/flow.out 2>&1 || { tail -n 40 $(BLOCK)/flow.out; false; })
-	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK)/
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.def $(BLOCK)/
 
 platform: cells
 	@mkdir -p $(PLATFORM_BUILD)

@@ -11,3 +11,8 @@ export CORE_ASPECT_RATIO = 0.2
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.6
 export OR_SEED = 1
+
+# Every request enters through its own buffer already
+export DONT_BUFFER_PORTS = 1
+
+export PRE_FLOORPLAN_TCL = $(AMBER_ROOT)/flow/arbiter_bank/keep.tcl

@@ -17,11 +17,8 @@ export DONT_USE_CELLS = tap fill1
 export TIEHI_CELL_AND_PORT = tiehi L_HI
 export TIELO_CELL_AND_PORT = tielo L_LO
 
-# The library has no buffer yet, so neither synthesis nor placement may add one
-export SYNTH_INSBUF = 0
-export DONT_BUFFER_PORTS = 1
-
-export ABC_DRIVER_CELL = inv_x1
+export MIN_BUF_CELL_AND_PORTS = buf_x2 A X
+export ABC_DRIVER_CELL = buf_x2
 export ABC_LOAD_IN_FF = 6.0
 
 export MIN_ROUTING_LAYER = Metal2
