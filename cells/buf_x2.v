@@ -1,0 +1,5 @@
+module buf_x2 (A, X);
+  input A;
+  output X;
+  assign X = A;
+endmodule
