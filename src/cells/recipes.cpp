@@ -6,6 +6,7 @@ geom::CellLayout draw_tap(const Schematic&, const tech::Rules&, const tech::Temp
 geom::CellLayout draw_fill1(const Schematic&, const tech::Rules&, const tech::Template&);
 geom::CellLayout draw_inv_x1(const Schematic&, const tech::Rules&, const tech::Template&);
 geom::CellLayout draw_nand2_x1(const Schematic&, const tech::Rules&, const tech::Template&);
+geom::CellLayout draw_buf_x2(const Schematic&, const tech::Rules&, const tech::Template&);
 geom::CellLayout draw_tiehi(const Schematic&, const tech::Rules&, const tech::Template&);
 geom::CellLayout draw_tielo(const Schematic&, const tech::Rules&, const tech::Template&);
 geom::CellLayout draw_mutex2_fc(const Schematic&, const tech::Rules&, const tech::Template&);
@@ -14,6 +15,7 @@ const std::vector<RecipeEntry>& recipes() {
     static const std::vector<RecipeEntry> all{
         {"inv_x1", draw_inv_x1, "CORE"},
         {"nand2_x1", draw_nand2_x1, "CORE"},
+        {"buf_x2", draw_buf_x2, "CORE"},
         {"tiehi", draw_tiehi, "CORE"},
         {"tielo", draw_tielo, "CORE"},
         {"mutex2_fc", draw_mutex2_fc, "CORE"},

@@ -40,7 +40,7 @@ TEST_CASE("schematic: devices, ports and sizes", "[schematic]") {
 }
 
 TEST_CASE("schematic: the committed cells read", "[schematic]") {
-    for (const char* name : {"inv_x1", "nand2_x1", "tap", "fill1"}) {
+    for (const char* name : {"inv_x1", "nand2_x1", "buf_x2", "tap", "fill1"}) {
         INFO(name);
         const auto s = read_schematic(std::string(AMBER_SOURCE_DIR) + "/cells/" + name + ".spice");
         CHECK(s.name == name);
