@@ -107,7 +107,7 @@ CellSpec mutex_spec(const std::string& name) {
 }
 
 const std::vector<std::string>& library_cells() {
-    static const std::vector<std::string> names = {"inv_x1", "nand2_x1", "tiehi", "tielo", "mutex2_fc", "tap", "fill1"};
+    static const std::vector<std::string> names = {"inv_x1", "nand2_x1", "buf_x2", "tiehi", "tielo", "mutex2_fc", "tap", "fill1"};
     return names;
 }
 
@@ -117,6 +117,7 @@ const CellSpec& cell_spec(const std::string& name) {
         auto add = [&](CellSpec spec) { table.emplace(spec.name, std::move(spec)); };
         add(combinational_spec("inv_x1", {"A"}, {{"Y", "!A"}}));
         add(combinational_spec("nand2_x1", {"A", "B"}, {{"Y", "!(A&B)"}}));
+        add(combinational_spec("buf_x2", {"A"}, {{"X", "A"}}));
         add(combinational_spec("tiehi", {}, {{"L_HI", "1"}}));
         add(combinational_spec("tielo", {}, {{"L_LO", "0"}}));
         add(mutex_spec("mutex2_fc"));

@@ -240,6 +240,93 @@ library (amber_a8t_typ_1p20V_25C) {
       }
     }
   }
+  cell (buf_x2) {
+    area : 8.064;
+    cell_leakage_power : 96;
+    leakage_power () { value : 104; when : "A"; }
+    leakage_power () { value : 88; when : "!A"; }
+    pin (A) { direction : input; capacitance : 0.0022; }
+    pin (X) {
+      direction : output;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.05115, 0.09438, 0.12449, 0.17428, 0.25766, 0.39662, 0.62822", \
+"0.06753, 0.11076, 0.14087, 0.19066, 0.27404, 0.41300, 0.64460", \
+"0.08378, 0.12701, 0.15712, 0.20691, 0.29029, 0.42925, 0.66085", \
+"0.11641, 0.15965, 0.18975, 0.23955, 0.32292, 0.46188, 0.69348", \
+"0.18181, 0.22504, 0.25515, 0.30494, 0.38832, 0.52728, 0.75888", \
+"0.31247, 0.35570, 0.38581, 0.43560, 0.51898, 0.65794, 0.88954", \
+"0.57379, 0.61703, 0.64713, 0.69693, 0.78030, 0.91926, 1.15086" );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.02224, 0.10311, 0.15942, 0.25256, 0.40851, 0.66843, 1.10163", \
+"0.02770, 0.10857, 0.16488, 0.25802, 0.41397, 0.67389, 1.10709", \
+"0.03312, 0.11398, 0.17030, 0.26344, 0.41939, 0.67931, 1.11251", \
+"0.04400, 0.12486, 0.18118, 0.27432, 0.43027, 0.69019, 1.12339", \
+"0.06580, 0.14666, 0.20298, 0.29611, 0.45207, 0.71199, 1.14519", \
+"0.10935, 0.19021, 0.24653, 0.33967, 0.49562, 0.75554, 1.18874", \
+"0.19646, 0.27732, 0.33364, 0.42678, 0.58273, 0.84265, 1.27585" );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.05838, 0.09130, 0.11424, 0.15216, 0.21567, 0.32151, 0.49791", \
+"0.07866, 0.11158, 0.13452, 0.17244, 0.23595, 0.34179, 0.51819", \
+"0.09878, 0.13171, 0.15464, 0.19257, 0.25607, 0.36191, 0.53831", \
+"0.13918, 0.17211, 0.19504, 0.23297, 0.29647, 0.40231, 0.57871", \
+"0.22015, 0.25308, 0.27601, 0.31393, 0.37744, 0.48328, 0.65968", \
+"0.38192, 0.41485, 0.43778, 0.47571, 0.53921, 0.64505, 0.82145", \
+"0.70546, 0.73839, 0.76132, 0.79925, 0.86275, 0.96859, 1.14499" );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.01770, 0.07549, 0.11574, 0.18230, 0.29376, 0.47952, 0.78912", \
+"0.02160, 0.07939, 0.11964, 0.18620, 0.29766, 0.48342, 0.79302", \
+"0.02547, 0.08326, 0.12351, 0.19007, 0.30153, 0.48729, 0.79689", \
+"0.03324, 0.09103, 0.13128, 0.19784, 0.30930, 0.49506, 0.80466", \
+"0.04881, 0.10660, 0.14685, 0.21341, 0.32487, 0.51063, 0.82023", \
+"0.07992, 0.13771, 0.17796, 0.24452, 0.35598, 0.54174, 0.85134", \
+"0.14214, 0.19993, 0.24018, 0.30674, 0.41820, 0.60396, 0.91356" );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_7x7) {
+          values ( \
+"0.00616, 0.00620, 0.00623, 0.00627, 0.00634, 0.00647, 0.00667", \
+"0.00632, 0.00636, 0.00639, 0.00643, 0.00651, 0.00663, 0.00683", \
+"0.00649, 0.00653, 0.00655, 0.00660, 0.00667, 0.00679, 0.00700", \
+"0.00681, 0.00685, 0.00688, 0.00692, 0.00700, 0.00712, 0.00732", \
+"0.00747, 0.00751, 0.00753, 0.00758, 0.00765, 0.00777, 0.00798", \
+"0.00877, 0.00881, 0.00884, 0.00888, 0.00896, 0.00908, 0.00928", \
+"0.01139, 0.01143, 0.01145, 0.01150, 0.01157, 0.01169, 0.01190" );
+        }
+        fall_power (power_7x7) {
+          values ( \
+"0.00591, 0.00594, 0.00596, 0.00599, 0.00605, 0.00614, 0.00630", \
+"0.00605, 0.00608, 0.00610, 0.00614, 0.00619, 0.00629, 0.00644", \
+"0.00620, 0.00623, 0.00625, 0.00628, 0.00634, 0.00643, 0.00659", \
+"0.00650, 0.00653, 0.00655, 0.00658, 0.00664, 0.00673, 0.00689", \
+"0.00709, 0.00712, 0.00714, 0.00717, 0.00723, 0.00732, 0.00748", \
+"0.00827, 0.00830, 0.00832, 0.00835, 0.00841, 0.00850, 0.00866", \
+"0.01064, 0.01066, 0.01068, 0.01072, 0.01077, 0.01087, 0.01102" );
+        }
+      }
+    }
+  }
   cell (tiehi) {
     area : 4.8384;
     cell_leakage_power : 12;

@@ -79,6 +79,18 @@ TEST_CASE("A NAND's events are the sensitised input changes") {
     CHECK(liberty::timing_sense(spec, "Y", "A") == "negative_unate");
 }
 
+TEST_CASE("A buffer's events follow its input") {
+    const auto& spec = cell_spec("buf_x2");
+    REQUIRE(spec.events.size() == 2);
+    CHECK(spec.states.size() == 2);
+    for (const auto& event : spec.events) {
+        REQUIRE(event.outputs.size() == 1);
+        CHECK(event.outputs[0].pin == "X");
+        CHECK(event.outputs[0].edge == (event.edge.level ? Edge::rise : Edge::fall));
+    }
+    CHECK(liberty::timing_sense(spec, "X", "A") == "positive_unate");
+}
+
 TEST_CASE("The MUTEX's arcs include the hand-over in both directions") {
     const auto& spec = cell_spec("mutex2_fc");
     CHECK(spec.events.size() == 6);

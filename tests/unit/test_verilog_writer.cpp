@@ -64,7 +64,7 @@ std::string model_failure(const std::string& text, const std::string& cell) {
 
 std::vector<amber::verilog::Model> committed_models() {
     std::vector<amber::verilog::Model> models;
-    for (const std::string cell : {"inv_x1", "nand2_x1", "tiehi", "tielo", "mutex2_fc"})
+    for (const std::string cell : {"inv_x1", "nand2_x1", "buf_x2", "tiehi", "tielo", "mutex2_fc"})
         models.push_back(amber::verilog::read_model(std::string(AMBER_SOURCE_DIR) + "/cells/" + cell + ".v", cell));
     return models;
 }
@@ -187,6 +187,7 @@ TEST_CASE("verilog: the library file from the case Liberty and the committed mod
     CHECK(text.rfind("// first line\n`timescale 1ns/1ps\n\nmodule inv_x1 (A, Y);\n", 0) == 0);
     CHECK(mentions(text, "    (A => Y) = (0.12275, 0.08666);\n  endspecify\nendmodule\n"));
     CHECK(mentions(text, "    (A => Y) = (0.12465, 0.09296);\n    (B => Y) = (0.12535, 0.09216);\n"));
+    CHECK(mentions(text, "  assign X = A;\n  specify\n    (A => X) = (0.11076, 0.11158);\n  endspecify\nendmodule\n"));
     CHECK(mentions(text, "  assign L_HI = 1'b1;\nendmodule\n"));
     CHECK(mentions(text, "    (R0 => G0) = (0.15285, 0.10596);\n"
                          "    (negedge R1 => (G0 : 1'b1)) = 0.14696;\n"
