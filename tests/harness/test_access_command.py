@@ -22,12 +22,13 @@ def access(*words):
 
 
 def test_committed_cells_pass_with_one_line_a_pin():
-    done = access("--lef", "lef", "inv_x1", "nand2_x1", "tap", "fill1")
+    done = access("--lef", "lef", "inv_x1", "nand2_x1", "buf_x2", "tap", "fill1")
     assert done.returncode == 0, done.stderr
     lines = done.stdout.splitlines()
     assert [line.split()[:2] for line in lines] == [
         ["inv_x1", "A"], ["inv_x1", "Y"], ["inv_x1", "VDD"], ["inv_x1", "VSS"],
         ["nand2_x1", "A"], ["nand2_x1", "B"], ["nand2_x1", "Y"], ["nand2_x1", "VDD"], ["nand2_x1", "VSS"],
+        ["buf_x2", "A"], ["buf_x2", "X"], ["buf_x2", "VDD"], ["buf_x2", "VSS"],
         ["tap", "VDD"], ["tap", "VSS"], ["fill1", "VDD"], ["fill1", "VSS"],
     ]
     for line in lines:
