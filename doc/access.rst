@@ -138,6 +138,14 @@ pin track and are left out of the table. tap and fill1 have no signal pin.
      - Y
      - 4
      - 0.720,0.840 0.720,1.260 0.720,1.680 0.720,2.100
+   * - buf_x2
+     - A
+     - 2
+     - 0.240,1.260 0.240,1.680
+   * - buf_x2
+     - X
+     - 4
+     - 1.680,0.840 1.680,1.260 1.680,1.680 1.680,2.100
    * - tiehi
      - L_HI
      - 3

@@ -26,6 +26,11 @@ Drawn cells
      - 4
      - 6.45
      - n 0.65 in series, p 1.00 in parallel
+   * - buf_x2
+     - X = A
+     - 5
+     - 8.06
+     - first inverter n 0.65, p 1.00; output stage two of each in parallel
    * - tiehi
      - L_HI = 1
      - 3
@@ -53,8 +58,8 @@ Drawn cells
      - none
 
 The areas are the LEF sizes, which the ``lvs`` check of ``signoff run signoff/amber.toml`` reports
-as ``CELL.area_um2``. inv_x1 and nand2_x1 meet the specification's area goals, which follow the
-kit's sg13g2_inv_1 and sg13g2_nand2_1. mutex2_fc meets its goal of 27.1 um2.
+as ``CELL.area_um2``. inv_x1, nand2_x1 and buf_x2 meet the specification's area goals, which follow
+the kit's sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_buf_2. mutex2_fc meets its goal of 27.1 um2.
 
 Pins
 ----
@@ -86,6 +91,14 @@ Pins
      - Y
      - output
      - Metal2 track 1, pin tracks 2 to 5
+   * - buf_x2
+     - A
+     - input
+     - Metal2 track 0, pin tracks 3 and 4
+   * - buf_x2
+     - X
+     - output
+     - Metal2 track 3, pin tracks 2 to 5
    * - tiehi
      - L_HI
      - output
@@ -124,6 +137,34 @@ The deck ``tests/cases/tie_op.cir`` gives the operating point of both extracted 
 the kit's models. On this landing's extraction it gave L_HI 10 nV below VDD with NET_LOW at
 50.7 mV, and L_LO at 6.8 nV with NET_HIGH 25.8 mV below VDD. tiehi draws 6.4 pA and tielo
 7.1 pA from VDD.
+
+buf_x2
+------
+
+buf_x2 is two inverters in series. The first, MNA and MPA, drives the inner net XN, and XN drives X
+through two fingers of each channel in parallel, MN1 and MN2, MP1 and MP2. The first inverter has
+the sizes of inv_x1 and the output stage twice those, so the first inverter drives a fan-out of two.
+The kit's sg13g2_buf_2 has a first stage of nearly the same size (n 0.64 um, p 1.00 um) and an
+output stage of n 1.48 um and p 2.24 um, on its 3.78 um row and 9.07 um2. A's capacitance in the
+committed typical Liberty is 3.16 fF against inv_x1's 2.81 fF. Most of the difference is the
+extracted 0.26 fF between A and XN, which counts twice, as XN swings against A. The delay, energy
+and leakage of buf_x2 at both corners are given in the Characterisation document.
+
+Each band holds one active with three gates. The columns from the left are XN, gate A, supply, the
+first finger, X, the second finger and supply, so the first inverter shares its supply column with
+the first finger, and the two fingers share the X column. At the contacted pitch of 0.51 um the
+active is 1.83 um long and fits the five sites with 0.21 um to spare, and the last supply column
+stands as far right as the side clearance allows. As each band is one active, every device of a
+channel has one width, and the recipe refuses a schematic whose devices differ.
+
+A's gate contact sits on Metal2 track 0 at pin track 3, as in inv_x1, and reaches gate A on a poly
+line under XN's strap. The strap runs M1.b right of the A bar and joins XN's two drain columns. A
+line on pin track 4 joins it to the contact of the output gates, whose pad keeps Gat.b from gate A
+and meets the first finger, and a poly line joins the two finger gates under the X bar. The X column
+lies 0.12 um left of Metal2 track 3, where the bar sits, so that bar and column side by side are
+0.305 um wide, just over M1.e's width. The bar therefore overlaps the n drain column over 0.235 um
+of its height and the p drain column over 0.21 um, as nand2_x1's Y bar does, and no part of X is a
+wide line. That limit on the overlap keeps pin track 6 out of the bar.
 
 mutex2_fc
 ---------

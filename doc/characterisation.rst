@@ -175,8 +175,9 @@ Results
 -------
 
 ``make characterise`` on this machine gave the following means at 96.6 ps and 23.4 fF. Each corner
-took 88 s on one core, with both corners running side by side, and 79 to 81 s in the last CI run on
-a clean clone.
+took 104 s on one core, with both corners running side by side. Before buf_x2 was added, the same
+figures of the other cells took 88 s a corner here and 79 to 81 s in the last CI run on a clean
+clone.
 
 .. list-table::
    :header-rows: 1
@@ -203,6 +204,13 @@ a clean clone.
      - 2.378
      - 64.8
      - 4, 4
+   * - buf_x2
+     - tt
+     - 118.0
+     - 55.7
+     - 8.109
+     - 153.7
+     - 2, 2
    * - tiehi
      - tt
      -
@@ -238,6 +246,13 @@ a clean clone.
      - 1.982
      - 274.9
      - 4, 4
+   * - buf_x2
+     - ss
+     - 167.0
+     - 88.6
+     - 6.559
+     - 802.9
+     - 2, 2
    * - tiehi
      - ss
      -
