@@ -155,6 +155,8 @@ std::string write_library(const LibraryInfo& info, const std::vector<CellResult>
             for (const auto& arc : arcs)
                 if (arc.output == pin && std::find(related.begin(), related.end(), arc.related) == related.end())
                     related.push_back(arc.related);
+            // The largest characterised load, so that the resizer keeps every net within the tables
+            if (!related.empty()) out << "      max_capacitance : " << format(info.grid.loads.back() / 1e-12) << ";\n";
             for (const auto& input : related) {
                 out << "      timing () {\n        related_pin : \"" << input << "\";\n        timing_sense : "
                     << timing_sense(spec, pin, input) << ";\n        timing_type : combinational;\n";

@@ -221,3 +221,24 @@ TEST_CASE("The Liberty writer gives the MUTEX its statetable and refuses a cell 
     CHECK(mutex.table_rows.size() == 6);
     CHECK(mutex.state_functions.at("G1") == "W1");
 }
+
+TEST_CASE("A timed output's largest load is its max_capacitance, and a tie output has none") {
+    auto plan = small_plan("inv_x1");
+    plan.grid = {{20e-12}, {1e-15}};
+    const auto cells = read_session(plan, inv_log());
+    liberty::LibraryInfo info;
+    info.name = "amber_a8t_typ_1p20V_25C";
+    info.origin = "a test";
+    info.corner = plan.corner;
+    info.grid = {{20e-12}, {1e-15}};
+    info.areas["inv_x1"] = 4.8384;
+    const auto timed = liberty::write_library(info, cells);
+    CHECK(mentions(timed, "direction : output;\n      function : \"!A\";\n      max_capacitance : 0.001;"));
+
+    const auto& spec = cell_spec("tiehi");
+    CellResult tie;
+    tie.spec = &spec;
+    tie.states = {{"", 1e-11, 1.2e-11}};
+    info.areas["tiehi"] = 4.8384;
+    CHECK_FALSE(mentions(liberty::write_library(info, {tie}), "max_capacitance"));
+}
