@@ -62,7 +62,8 @@ not built yet names the part, and stays open in ``signoff/pending`` under that p
        each width, so ``antenna`` and ``decap_x4`` would never be placed.
      - serious
      - The block instantiates both, marked dont_touch.
-     - Not built yet: comes with the block (``release:block:arbiter_bank``).
+     - The block is routed, and its request buffers show that dont_touch holds. ``antenna`` and
+       ``decap_x4`` are not drawn yet, so they are not in it (``release:block:arbiter_bank``).
    * - R7
      - A fixed 1 ps step makes characterisation and its checks overrun the 60 minute CI budget.
      - serious

@@ -133,8 +133,11 @@ pSD.j. Taps side by side share their pSD.
 
 LU.a and LU.b allow 20 um from any active to a tie of its well. A tap serves the cells on both of
 its sides, so taps stand at most 2 x 20 um less the tap's width and one site on each side apart,
-which is 38.08 um. ``amber-arbiter template`` derives this figure from the rule file, and the
-block's tap placement is to use the same figure.
+which is 38.08 um. ``amber-arbiter template`` derives this figure from the rule file. The routed
+block places its taps by the same figure, with a tap at each end of every row, and the kit's
+latch-up rules LU.a and LU.b find no violation in it (see the block document). The harness test
+``test_block_taps.py`` checks that the figure in ``flow/platform/tapcell.tcl`` and in this document
+is the one the tool derives, and that no two taps of a row in the routed block lie further apart.
 
 Staggered taps
 ~~~~~~~~~~~~~~

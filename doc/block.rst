@@ -1,0 +1,156 @@
+The routed block arbiter_bank
+=============================
+
+A cell library is only worth what routes. ``arbiter_bank`` is a small block of the kind that our
+users build: eight two-way MUTEX channels with their request buffers, a test-mode decode and a
+constant identification word. OpenROAD-flow-scripts places and routes it on the ``amber_a8t``
+template with every row cell drawn so far, and the ``routed`` check of
+``signoff run signoff/amber.toml`` runs the kit's DRC and LVS on the result. The block shows that the
+cells abut, tap and route in a real placement, which is the main risk of a template 0.42 um lower
+than the kit's.
+
+Design
+------
+
+Each channel ``lane[i]`` takes its two requests through a ``buf_x2`` each into a ``mutex2_fc``,
+whose grants leave the block. The decode drives the four M lines, which are low (test mode) for the
+group that ``test_select`` names while ``test_enable`` is high. Until ``mutex2_dft`` exists, no
+channel has an M input, so the M lines leave the block at ports. ``bank_id`` is a constant word by
+which a test controller tells banks apart. It is the block's only constant, and synthesis drives it
+from ``tiehi`` and ``tielo``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - width
+     - function
+   * - ``r0``, ``r1``
+     - input
+     - 8
+     - requests of each channel
+   * - ``g0``, ``g1``
+     - output
+     - 8
+     - grants of each channel
+   * - ``test_enable``
+     - input
+     - 1
+     - test mode for the selected group
+   * - ``test_select``
+     - input
+     - 2
+     - group of two channels under test
+   * - ``m``
+     - output
+     - 4
+     - M of each group, low in test mode
+   * - ``bank_id``
+     - output
+     - 4
+     - constant 1001
+   * - ``VDD``, ``VSS``
+     - supply
+     - 1
+     - TopMetal1 straps
+
+The RTL is ``flow/arbiter_bank/arbiter_bank.v``. It instantiates the MUTEXes and the buffers by
+name and leaves the decode and the constant to synthesis, which maps only to our Liberty. The
+request buffers are marked dont_touch, so that the resizer cannot remove or resize one request's
+path without the other's. The block has no clock. The constraints bound every path from an input to
+an output by 2 ns, and the flow meets that bound with no repair.
+
+Platform
+--------
+
+``flow/platform`` is a platform of OpenROAD-flow-scripts that lies outside ``$FLOW_HOME``. Nothing
+in it is copied from the kit's platform. ``make block`` puts the kit files that the tools read into
+``build/block/platform``: the kit's technology LEF with the ``amber_a8t`` site added, our cell LEF
+files merged into one library, and the kit's KLayout technology and layer map, which the GDS merge
+reads. The Liberty files are the committed ones in ``lib/``, and the GDS files are the cells as
+drawn in ``build/gds``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - setting
+     - file
+   * - tracks
+     - Metal1, Metal3 and Metal5 along the rows every 0.42 um from the row origin; Metal2 and
+       Metal4 across them every 0.48 um through the site centres
+     - ``make_tracks.tcl``
+   * - taps
+     - ``tap`` at both ends of every row and within each row at most 38.08 um apart
+     - ``tapcell.tcl``
+   * - power grid
+     - Metal1 follow-pins 0.30 um wide on the cell rails, and TopMetal1 straps 1.64 um wide every
+       19.68 um, joined to them by via stacks
+     - ``pdn.tcl``
+   * - fill
+     - ``fill1``
+     - ``config.mk``
+   * - wires
+     - resistance and capacitance of Metal3 (signals) and Metal4 from the technology LEF
+     - ``setRC.tcl``
+   * - routing
+     - signals on Metal2 to Metal5
+     - ``config.mk``
+   * - route guard
+     - the flow stops unless detailed routing leaves no violation
+     - ``route_clean.tcl``
+
+``tapcell`` puts the taps of an inner row twice its ``-distance`` apart, offset by half that
+spacing from the rows above and below, so ``tapcell.tcl`` gives it half of the template's tap
+distance. The end taps (``-endcap_master tap``) tie each row's ends, so no point of a row lies more than
+half the tap distance from a tap of its own row. The route guard reads the detailed router's
+violation report, which lists every violation that remains, and stops the flow when the report is
+missing or not empty.
+
+Normal operation
+----------------
+
+``make block`` draws the cells, prepares ``build/block/platform``, runs the flow from synthesis to
+the final GDS in ``build/block/run``, and copies ``6_final.odb``, ``6_final.gds`` and
+``6_final.def`` to ``build/block``. ``[routed]`` in ``signoff/amber.toml`` points at the first two.
+``make test`` and ``make signoff`` build the block first, and CI prints the stage's time.
+
+Results
+-------
+
+The figures below come from ``make block`` on two cores in this repository's build of 2026-12-20,
+and from ``signoff run signoff/amber.toml --only routed`` on its result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - result
+   * - die
+     - 81.78 um by 22.76 um, core 73.44 um by 10.08 um in three rows
+   * - instances
+     - 8 ``mutex2_fc``, 16 ``buf_x2``, 6 ``nand2_x1``, 4 ``inv_x1``, 2 ``tiehi``, 2 ``tielo``,
+       13 ``tap`` and 177 ``fill1``
+   * - cell area
+     - 455 um2, 61 % of the core with the taps
+   * - detailed routing
+     - no violation after the last iteration
+   * - kit DRC
+     - no violation, latch-up rules LU.a and LU.b included
+   * - LVS
+     - 309 devices, circuits match uniquely
+   * - stage time
+     - 41 s
+
+The block holds two instances each of ``tiehi`` and ``tielo``, because ``bank_id`` has two ones and
+two zeros and the flow gives every load of a constant its own tie cell.
+
+Cells not yet in the block
+--------------------------
+
+``mutex2_dft``, ``spare``, ``antenna``, ``decap_x4``, ``fill2`` and ``fill4`` are not drawn yet. Once
+they are, half of the channels take ``mutex2_dft`` with its M input from the decode, and ``spare``,
+``antenna`` and ``decap_x4`` are instantiated and marked dont_touch, since the flow inserts antenna
+diodes only on a violation and its filler takes one master of each width (finding R6 of the design
+review). Until then ``release:block:arbiter_bank`` stays in ``signoff/pending``.

@@ -18,8 +18,8 @@ Two commands do all set-up on a fresh machine and run everything:
 make          # installs what is missing, builds build/bin/amber-arbiter, draws every cell,
               # extracts it and writes the views into build/
 make test     # the above, then the unit tests (ctest), characterisation at both corners into
-              # build/lib, the pytest harness and `signoff run` whole, whose planted faults redraw
-              # the cells in a copy of the project
+              # build/lib, the routed block, the pytest harness and `signoff run` whole, whose
+              # planted faults redraw the cells in a copy of the project
 ```
 
 `make results`, which CI does not run, characterises our cells and the kit's sg13g2_inv_1,
@@ -31,6 +31,11 @@ the two side by side, and writes `doc/results.rst` from them. It takes a few min
 KLayout's Python module from `tests/requirements.txt`. Catch2 v3 and nlohmann-json are the Debian
 packages of those names, as planned.
 
+`make block` places and routes the block `arbiter_bank` with OpenROAD-flow-scripts from
+`$FLOW_HOME` and the project's platform in `flow/platform`, and leaves `6_final.odb`, `6_final.gds` and
+`6_final.def` in `build/block`, where the `routed` check of `signoff` finds them. It takes under a
+minute on two cores. `make test` runs it before the harness (see the block document).
+
 `make verilog` writes the Verilog view, `build/verilog/amber_a8t.v`, from the typical Liberty file
 `lib/amber_a8t_typ_1p20V_25C.lib`, and the committed `verilog/amber_a8t.v` is a copy of it.
 
@@ -40,6 +45,8 @@ packages of those names, as planned.
 |---|---|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, logic and every specification row |
 | KLayout, Magic, Netgen, ngspice | run by `signoff`, and KLayout's Python module by the harness |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, with OpenROAD, Yosys and KLayout | `make block` |
+| `tclsh` | the harness's test of the flow's route guard |
 | Icarus Verilog (`iverilog`, `vvp`) | the harness's tests of the functional Verilog and of the Verilog view |
 | the IHP SG13G2 kit under `$PDK_ROOT` | rule values, device models and decks, read where they lie |
 
@@ -71,6 +78,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | `verilog` | committed Verilog view, written by `make verilog` |
 | `signoff` | configuration, locked limits, locked pending list |
 | `benches` | ngspice decks of the specification's benches |
+| `flow/platform`, `flow/arbiter_bank` | the OpenROAD-flow-scripts platform of the template, and the routed block's RTL, constraints and configuration |
 | `tests` | Catch2 unit tests, pytest harness, `cases` (our inputs), `fixtures` (taken from elsewhere), `faults` (planted test bugs) |
 | `scripts` | set-up, and the staggered-tap arrangement for the kit's DRC |
-| `doc` | template, cells, pin access, characterisation, the design review's result and the results beside the kit's cells |
+| `doc` | template, cells, pin access, characterisation, the routed block, the design review's result and the results beside the kit's cells |
