@@ -172,3 +172,82 @@ A planted fault shows that the row can fail. ``tests/faults/mutex2_fc_pin_off_tr
 mutex2_fc's request bars 0.10 um off their Metal2 track, and the ``faults`` check of
 ``signoff run signoff/amber.toml`` applies it to a copy of the project, redraws the cells there and
 requires ``pin_access`` to fail. R0 and R1 then have no access point.
+
+Against OpenROAD's pin access
+-----------------------------
+
+OpenROAD's detailed router finds its own access points before it routes, and the log of the routed
+block gives only their totals over all pins. ``flow/access/pin_access.tcl`` asks the router for the
+points of one pin at a time. It reads the technology and cell LEF that ``make platform`` puts in
+``build/block/platform``, places one instance of the cell in N orientation at the origin of a row of
+``amber_a8t`` sites, makes the platform's tracks, sets the routing layers to Metal2 to Metal5 as the
+block flow does, and runs ``pin_access``. Only the pin asked for has a net, since the router passes
+over pins without one. The script reads the points that the router stored back from the database and
+prints them as ``amber-arbiter access`` does.
+
+.. code-block:: sh
+
+   AMBER_PLATFORM=build/block/platform ACCESS_CELL=mutex2_fc ACCESS_PIN=R0 ACCESS_VIA_IN_PIN=1 \
+       openroad -no_init -no_splash -exit flow/access/pin_access.tcl
+
+The router generates candidates kind by kind, first the crossings of a Metal2 track with a Metal1
+track, then half-track, centred and enclosure-aligned points, and it stops after the first kind that
+leaves the pin with the number that ``-min_access_points`` asks for. The script asks for one, so a pin
+that has a crossing gets crossings only. The router takes every Metal1 track that crosses the pin, not
+only tracks 2 to 6, but no pin of mutex2_fc reaches another. A crossing counts when one of the kit's
+Via1 definitions that the router tries there, with a short Metal2 wire leaving it, lies inside the
+cell and passes the router's own rule checks against the cell's shapes, minimum area left out. The
+count printed is the router's ``#stdCellValidViaAp``, which must equal the number of points listed,
+with ``#stdCellPinCnt`` at 1.
+
+By default the Via1's Metal1 may overhang the pin, since the router draws that metal as part of its
+route, and the block flow keeps the default. With ``ACCESS_VIA_IN_PIN=1`` the script passes
+``-via_in_pin_bottom_layer Metal1 -via_in_pin_top_layer Metal1``, and the router then rejects such a
+via, as our landing rule does. Within 0.48 um of the cell's left or right side, three Metal1 widths,
+the router measures the overhang only across the track, however. On the test case
+``access_one_point`` it keeps 0.240,1.680, where the upright landing overhangs the bar's end by 5 nm
+and ours has no point. The same bar in the middle of a cell five sites wide,
+``access_one_point_inner``, keeps the one point that ours keeps.
+
+The counts for mutex2_fc follow. With via in pin the router finds the same points as our tool, those
+listed under the counts of the drawn cells above. With the block flow's setting it also takes one
+point on the horizontal arm of each request bar. The arm is 0.16 um tall and either landing at least
+0.21 um, so the Via1's Metal1 overhangs it above and below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - ``amber-arbiter access``
+     - OpenROAD, via in pin
+     - OpenROAD, flow setting
+     - points found by the flow setting only (um)
+   * - R0
+     - 2
+     - 2
+     - 3
+     - 2.640,1.260
+   * - R1
+     - 2
+     - 2
+     - 3
+     - 5.040,1.260
+   * - G0
+     - 5
+     - 5
+     - 5
+     - none
+   * - G1
+     - 5
+     - 5
+     - 5
+     - none
+
+The figures come from the command above, run for each pin in both settings with OpenROAD 26Q2 on the
+LEF that ``make platform`` built from commit 8925507, and from ``build/bin/amber-arbiter access
+mutex2_fc`` on the same build. ``tests/harness/test_access_openroad.py`` repeats both. It requires
+equal points with via in pin, and with the flow setting it requires our points to be among the
+router's and every further point to lie on both tracks where the pin's Metal1 is less tall than a
+landing. It also holds the two ``access_one_point`` cases to the behaviour above, and it fails when
+``openroad`` is missing, when the script fails or prints no line for the pin, and when a count is
+missing or disagrees with the points listed.
