@@ -26,10 +26,11 @@ make test     # the above, then the unit tests (ctest), characterisation at both
 sg13g2_nand2_1, sg13g2_nor4_1 and tied-NOR4 MUTEX at both corners, one ngspice session per corner with
 the two side by side, and writes `doc/results.rst` from them. It takes a few minutes on two cores.
 
-`make setup` (called by both) installs the Debian packages `cmake`, `g++`, `make`, `catch2` and
-`nlohmann-json3-dev` where they are missing, and a Python venv in `build/venv` with pytest and
-KLayout's Python module from `tests/requirements.txt`. Catch2 v3 and nlohmann-json are the Debian
-packages of those names, as planned.
+`make setup` (called by both) installs the Debian packages `cmake`, `g++`, `make`, `catch2`,
+`nlohmann-json3-dev` and `tcl` where they are missing, and a Python venv in `build/venv` with pytest
+and KLayout's Python module from `tests/requirements.txt`. Catch2 v3 and nlohmann-json are the Debian
+packages of those names, as planned. It stops when a tool of the machine that the project needs is
+missing.
 
 `make block` places and routes the block `arbiter_bank` with OpenROAD-flow-scripts from
 `$FLOW_HOME` and the project's platform in `flow/platform`, and leaves `6_final.odb`, `6_final.gds` and
