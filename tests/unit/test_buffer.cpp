@@ -2,8 +2,6 @@
 
 #include "support.h"
 
-#include <fstream>
-#include <sstream>
 #include <string>
 #include <utility>
 #include <vector>
@@ -16,31 +14,15 @@ using namespace amber;
 namespace L = tech::layers;
 
 using testing::kit_rules;
+using testing::layer;
 using testing::mentions;
 using testing::row;
+using testing::with;
 
 namespace {
 
-std::string committed_text() {
-    std::ifstream in(std::string(AMBER_SOURCE_DIR) + "/cells/buf_x2.spice");
-    REQUIRE(in);
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
 geom::CellLayout draw_text(const std::string& text) {
     return cells::recipe("buf_x2").draw(cells::parse_schematic(text, "case.spice"), kit_rules(), row());
-}
-
-// The text with one device line's parameter replaced
-std::string with(std::string text, const std::string& device, const std::string& from, const std::string& to) {
-    const auto line = text.find("\n" + device + " ");
-    REQUIRE(line != std::string::npos);
-    const auto at = text.find(from, line);
-    REQUIRE(at != std::string::npos);
-    REQUIRE(at < text.find('\n', line + 1));
-    return text.replace(at, from.size(), to);
 }
 
 std::string with_widths(std::string text, const std::string& n, const std::string& p) {
@@ -51,13 +33,6 @@ std::string with_widths(std::string text, const std::string& n, const std::strin
 
 std::string refusal(const std::string& text) {
     return testing::message_of<cells::SchematicError>([&] { draw_text(text); });
-}
-
-geom::Region layer(const geom::CellLayout& cell, const geom::Layer& which) {
-    geom::Region region;
-    if (auto found = cell.shapes.find(which); found != cell.shapes.end())
-        for (const auto& polygon : found->second) region.insert(polygon);
-    return region;
 }
 
 // Pin tracks at which a Via1 landing, upright, lies inside the pin's Metal1 on one of the cell's Metal2 tracks
@@ -87,14 +62,14 @@ TEST_CASE("buf_x2: five sites, with the schematic's widths in one active per ban
         for (const auto& box : actives) (box.top() < row().well_edge ? found.first : found.second) = box.height();
         return found;
     };
-    const auto cell = draw_text(committed_text());
+    const auto cell = draw_text(testing::schematic_text("buf_x2"));
     CHECK(cell.outline.width() == 5 * row().site_width);
     CHECK(heights(cell) == std::pair<geom::Coord, geom::Coord>{650, 1000});
-    CHECK(heights(draw_text(with_widths(committed_text(), "0.50u", "0.80u"))) == std::pair<geom::Coord, geom::Coord>{500, 800});
+    CHECK(heights(draw_text(with_widths(testing::schematic_text("buf_x2"), "0.50u", "0.80u"))) == std::pair<geom::Coord, geom::Coord>{500, 800});
 }
 
 TEST_CASE("buf_x2: three gates of the schematic's length cross each active", "[buffer]") {
-    std::string text = committed_text();
+    std::string text = testing::schematic_text("buf_x2");
     for (const std::string device : {"XMNA", "XMPA", "XMN1", "XMN2", "XMP1", "XMP2"}) text = with(text, device, "l=0.13u", "l=0.15u");
     const auto gates = (layer(draw_text(text), L::GatPoly) & layer(draw_text(text), L::Activ)).boxes();
     CHECK(gates.size() == 6);
@@ -102,7 +77,7 @@ TEST_CASE("buf_x2: three gates of the schematic's length cross each active", "[b
 }
 
 TEST_CASE("buf_x2: A and X offer Via1 landings on Metal2 and pin tracks", "[buffer]") {
-    const auto cell = draw_text(committed_text());
+    const auto cell = draw_text(testing::schematic_text("buf_x2"));
     const auto a = landings(cell, "A");
     const auto x = landings(cell, "X");
     CHECK(a == std::vector<geom::Point>{{240, 1260}, {240, 1680}});
@@ -112,7 +87,7 @@ TEST_CASE("buf_x2: A and X offer Via1 landings on Metal2 and pin tracks", "[buff
 TEST_CASE("buf_x2: no Metal1 is wider than M1.e's width", "[buffer]") {
     const auto& rules = kit_rules();
     const geom::Coord half = rules.nm("M1.e.width") / 2;
-    const auto metal = layer(draw_text(committed_text()), L::Metal1).merged();
+    const auto metal = layer(draw_text(testing::schematic_text("buf_x2")), L::Metal1).merged();
     CHECK(metal.sized(-half).empty());
     // The X bar beside its drain columns is just wider than that, over less than that height
     const geom::Region rails(std::vector<geom::Box>{{0, -half, 5 * row().site_width, half},
@@ -121,23 +96,23 @@ TEST_CASE("buf_x2: no Metal1 is wider than M1.e's width", "[buffer]") {
 }
 
 TEST_CASE("buf_x2: devices at the template's band widths are drawn, and just past them refused", "[buffer]") {
-    CHECK_NOTHROW(draw_text(with_widths(committed_text(), "0.66u", "1.00u")));
+    CHECK_NOTHROW(draw_text(with_widths(testing::schematic_text("buf_x2"), "0.66u", "1.00u")));
     for (const auto& [n, p] : {std::pair<std::string, std::string>{"0.665u", "1.00u"}, {"0.66u", "1.005u"}}) {
         INFO(n << " " << p);
-        const auto message = testing::message_of<geom::GeometryError>([&] { draw_text(with_widths(committed_text(), n, p)); });
+        const auto message = testing::message_of<geom::GeometryError>([&] { draw_text(with_widths(testing::schematic_text("buf_x2"), n, p)); });
         CHECK(mentions(message, "wider than one finger"));
     }
 }
 
 TEST_CASE("buf_x2: the inner net is read from the schematic", "[buffer]") {
-    std::string text = committed_text();
+    std::string text = testing::schematic_text("buf_x2");
     for (auto at = text.find("XN "); at != std::string::npos; at = text.find("XN ", at)) text.replace(at, 3, "NET1 ");
     const auto cell = draw_text(text);
     CHECK(landings(cell, "X").size() == 4);
 }
 
 TEST_CASE("buf_x2: a schematic of another shape is refused, naming its file", "[buffer]") {
-    const std::string text = committed_text();
+    const std::string text = testing::schematic_text("buf_x2");
     CHECK_NOTHROW(draw_text(text));
 
     SECTION("swapped ports") {

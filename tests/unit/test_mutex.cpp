@@ -2,8 +2,6 @@
 
 #include "support.h"
 
-#include <fstream>
-#include <sstream>
 #include <string>
 
 #include "cells/painter.h"
@@ -14,49 +12,27 @@ using namespace amber;
 namespace L = tech::layers;
 
 using testing::kit_rules;
+using testing::layer;
 using testing::row;
+using testing::with;
 
 namespace {
-
-std::string committed_text() {
-    std::ifstream in(std::string(AMBER_SOURCE_DIR) + "/cells/mutex2_fc.spice");
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 geom::CellLayout draw_text(const std::string& text) {
     const auto schematic = cells::parse_schematic(text, "case.spice");
     return cells::recipe("mutex2_fc").draw(schematic, kit_rules(), row());
 }
 
-// The text with one device line's parameter replaced
-std::string with(std::string text, const std::string& device, const std::string& from, const std::string& to) {
-    const auto line = text.find("\n" + device + " ");
-    REQUIRE(line != std::string::npos);
-    const auto at = text.find(from, line);
-    REQUIRE(at != std::string::npos);
-    REQUIRE(at < text.find('\n', line + 1));
-    return text.replace(at, from.size(), to);
-}
-
-geom::Region layer(const geom::CellLayout& cell, const geom::Layer& which) {
-    geom::Region region;
-    if (auto found = cell.shapes.find(which); found != cell.shapes.end())
-        for (const auto& polygon : found->second) region.insert(polygon);
-    return region;
-}
-
 }  // namespace
 
 TEST_CASE("mutex2_fc: the halves mirror each other except where R0N and R1N cross", "[mutex]") {
-    const auto cell = draw_text(committed_text());
+    const auto cell = draw_text(testing::schematic_text("mutex2_fc"));
     const geom::Coord width = cell.outline.width();
     REQUIRE(width == 16 * row().site_width);
     const geom::Transform mirror(geom::Orientation::FN, {width, 0});
 
     // The crossing lies between the two feedback gates, which stand 0.39 um from the output columns at the centre
-    const auto& feedback = cells::parse_schematic(committed_text(), "committed").device("XU1NB");
+    const auto& feedback = cells::parse_schematic(testing::schematic_text("mutex2_fc"), "committed").device("XU1NB");
     const geom::Coord reach = 2 * 80 + 180 + 50 + 255 + feedback.length / 2;  // Cnt.a + M1.b + M1.c1 + half a break
     const geom::Box crossing(width / 2 - reach, 0, width / 2 + reach, row().row_height);
     for (const auto& [which, polygons] : cell.shapes) {
@@ -71,7 +47,7 @@ TEST_CASE("mutex2_fc: the halves mirror each other except where R0N and R1N cros
 }
 
 TEST_CASE("mutex2_fc: the crossing differs between the halves only in height", "[mutex]") {
-    const auto cell = draw_text(committed_text());
+    const auto cell = draw_text(testing::schematic_text("mutex2_fc"));
     const auto contacts = layer(cell, L::Cont);
     const geom::Coord centre = cell.outline.width() / 2;
     // Contacts of the crossing pads lie within a contact's width of the centre line
@@ -84,7 +60,7 @@ TEST_CASE("mutex2_fc: the crossing differs between the halves only in height", "
 }
 
 TEST_CASE("mutex2_fc: requests and grants sit on Metal2 tracks", "[mutex]") {
-    const auto cell = draw_text(committed_text());
+    const auto cell = draw_text(testing::schematic_text("mutex2_fc"));
     for (const std::string name : {"R0", "R1", "G0", "G1"}) {
         INFO(name);
         const auto* pin = cell.pin(name);
@@ -96,7 +72,7 @@ TEST_CASE("mutex2_fc: requests and grants sit on Metal2 tracks", "[mutex]") {
 }
 
 TEST_CASE("mutex2_fc: a schematic the recipe cannot mirror is refused", "[mutex]") {
-    const std::string text = committed_text();
+    const std::string text = testing::schematic_text("mutex2_fc");
     CHECK_NOTHROW(draw_text(text));
 
     SECTION("unequal halves") {
@@ -131,7 +107,7 @@ TEST_CASE("mutex2_fc: a schematic the recipe cannot mirror is refused", "[mutex]
 }
 
 TEST_CASE("mutex2_fc: NAND pMOS too wide for the gate band wiring are refused", "[mutex]") {
-    std::string text = committed_text();
+    std::string text = testing::schematic_text("mutex2_fc");
     for (const std::string device : {"XU1PA", "XU1PB", "XU2PA", "XU2PB", "XMP1", "XMP2"})
         text = with(text, device, "w=0.60u", "w=0.90u");
     const auto message = testing::message_of<geom::GeometryError>([&] { draw_text(text); });
