@@ -11,6 +11,7 @@
 #include "access/access.h"
 #include "characterise/characterise.h"
 #include "characterise/results.h"
+#include "faults/faults.h"
 #include "cells/painter.h"
 #include "cells/schematic.h"
 #include "gds/gds_writer.h"
@@ -54,6 +55,12 @@ const char* kUsage =
     "                                   DIR/CORNER/summary.csv and run.txt (default: build/results), with our\n"
     "                                   areas from DIR/CELL.lef (default: lef) and the kit's from FILE\n"
     "                                   (default: the kit's standard-cell LEF under PDK_ROOT)\n"
+    "  faults [--cells DIR] [--length N] [--rst] MODEL...\n"
+    "                                   collapsed stuck-at faults of each gate model and the shortest test of\n"
+    "                                   each, sequences of up to N single-input changes from reset (default 3);\n"
+    "                                   MODEL is a cell, read from DIR/CELL.gates and checked against\n"
+    "                                   DIR/CELL.spice (default: cells), or a .gates file; --rst writes the\n"
+    "                                   faults document's tables\n"
     "  help                             this text\n";
 
 struct Arguments {
@@ -304,6 +311,51 @@ int command_results(Arguments args) {
     return 0;
 }
 
+int command_faults(Arguments args) {
+    const fs::path cells_dir = args.option("--cells", "cells");
+    const std::string length_word = args.option("--length", "3");
+    bool rst = false;
+    std::vector<std::string> names;
+    for (const auto& word : args.words) {
+        if (word == "--rst")
+            rst = true;
+        else if (!word.empty() && word[0] == '-')
+            throw std::runtime_error("unknown option " + word);
+        else
+            names.push_back(word);
+    }
+    if (names.empty()) throw std::runtime_error("name a cell or a .gates file");
+    std::size_t used = 0;
+    int length = -1;
+    try {
+        length = std::stoi(length_word, &used);
+    } catch (const std::exception&) {
+    }
+    if (used != length_word.size() || length < 0 || length > 8)
+        throw std::runtime_error("--length takes a whole number from 0 to 8, not '" + length_word + "'");
+
+    // Every model is read and checked before any is analysed
+    std::vector<faults::Circuit> circuits;
+    for (const auto& name : names) {
+        const bool file = fs::path(name).extension() == ".gates";
+        const std::string path = file ? name : (cells_dir / (name + ".gates")).generic_string();
+        faults::Circuit circuit(faults::read_model(path));
+        if (file) {
+            if (!circuit.model().terminals.empty())
+                throw faults::ModelError(path + ": device terminals need the cell's schematic; name the cell instead");
+        } else {
+            if (circuit.model().name != name) throw faults::ModelError(path + " holds " + circuit.model().name + ", not " + name);
+            circuit.check_against(cells::read_schematic((cells_dir / (name + ".spice")).generic_string()));
+        }
+        circuits.push_back(std::move(circuit));
+    }
+    for (std::size_t i = 0; i < circuits.size(); ++i) {
+        const auto table = faults::analyse(circuits[i], length);
+        std::cout << (i ? "\n" : "") << (rst ? faults::table_rst(circuits[i], table) : faults::table_text(circuits[i], table));
+    }
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -320,6 +372,7 @@ int main(int argc, char** argv) {
         if (command == "characterise") return command_characterise(args);
         if (command == "verilog") return command_verilog(args);
         if (command == "results") return command_results(args);
+        if (command == "faults") return command_faults(args);
         if (command == "help" || command == "--help" || command == "-h") {
             std::cout << kUsage;
             return 0;
