@@ -173,13 +173,19 @@ not built yet names the part, and stays open in ``signoff/pending`` under that p
      - moderate
      - A gate-model branch stands for every device terminal on it, and the transistor-level check
        ties all of them.
-     - Not built yet: comes with the fault simulator's second method (``release:faults:tables``).
+     - ``Circuit::check_against`` in ``amber-arbiter faults`` refuses a cell model whose branches and
+       driver do not name every device terminal of a net with fan-out, and
+       ``tests/harness/test_fault_transistors.py`` ties all of a branch's terminals. Both run on
+       mutex2_fc. mutex2_dft's case, MP1's source with the MP3 and MN3 gates, comes with its model
+       (``release:faults:dft_none_undetectable``).
    * - T7
      - A test that refuses a net with two drivers rejects X0, which U5 and MP5 both drive, and a
        pull-up drawn as a gate adds a wire segment that the paper's second table lacks.
      - moderate
      - The pull-up is an attribute of its net that makes it 1 while M is 0.
-     - Not built yet: comes with the fault simulator's model format (``release:faults:tables``).
+     - The ``pullup`` statement of the gate models. The unit test "a pulled-up net holds 1 while its
+       enable is 0" and the paper's Figure 5(b) model, whose collapsed list equals Table II in
+       ``tests/harness/test_faults.py``.
    * - T8
      - mutex2_fc has no M pin and its output stage squares up the filter node, so a metastable
        bench reads about zero on its grants whatever its filter does.

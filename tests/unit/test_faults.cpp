@@ -20,7 +20,7 @@ std::string failure(const std::string& text) {
 
 Circuit circuit_of(const std::string& text) { return Circuit(parse_model(text, "case.gates")); }
 
-Circuit case_circuit(const std::string& name) { return Circuit(read_model(case_file("faults/" + name))); }
+Circuit case_circuit(const std::string& name) { return Circuit(read_model(case_file("gates/" + name))); }
 
 const FaultRow& row_of(const Circuit& circuit, const Table& table, const std::string& node, Value stuck) {
     for (const auto& row : table.rows) {
@@ -61,7 +61,7 @@ TEST_CASE("faults: a model that cannot be read fails naming its line", "[faults]
     CHECK(mentions(failure(kNand + "label e Q>U\n"), "case.gates:5: label e names no segment Q>U"));
     CHECK(mentions(failure(kNand + "pullup P Y Q\n"), "case.gates:5: net Q is read but driven by nothing"));
     CHECK(mentions(failure(kNand + "inverter I A -> Z\n"), "case.gates:5: net Z is read by nothing"));
-    CHECK(mentions(amber::testing::message_of<ModelError>([] { read_model(case_file("faults/absent.gates")); }),
+    CHECK(mentions(amber::testing::message_of<ModelError>([] { read_model(case_file("gates/absent.gates")); }),
                    "absent.gates: cannot be read"));
 }
 

@@ -17,9 +17,10 @@ Two commands do all set-up on a fresh machine and run everything:
 ```
 make          # installs what is missing, builds build/bin/amber-arbiter, draws every cell,
               # extracts it and writes the views into build/
-make test     # the above, then the unit tests (ctest), characterisation at both corners into
-              # build/lib, the routed block, the pytest harness and `signoff run` whole, whose
-              # planted faults redraw the cells in a copy of the project
+make test     # the above, then the unit tests (ctest), the fault simulator on every gate model,
+              # characterisation at both corners into build/lib, the routed block, the pytest
+              # harness and `signoff run` whole, whose planted faults redraw the cells in a copy
+              # of the project
 ```
 
 `make results`, which CI does not run, characterises our cells and the kit's sg13g2_inv_1,
@@ -36,6 +37,10 @@ missing.
 `$FLOW_HOME` and the project's platform in `flow/platform`, and leaves `6_final.odb`, `6_final.gds` and
 `6_final.def` in `build/block`, where the `routed` check of `signoff` finds them. It takes under a
 minute on two cores. `make test` runs it before the harness (see the block document).
+
+`make faults` rewrites the generated tables at the end of `doc/faults.rst` from `amber-arbiter faults`
+on the paper's two models in `tests/cases/gates` and on every `cells/*.gates`. The harness fails when
+the committed tables differ from what the tool prints.
 
 `make verilog` writes the Verilog view, `build/verilog/amber_a8t.v`, from the typical Liberty file
 `lib/amber_a8t_typ_1p20V_25C.lib`, and the committed `verilog/amber_a8t.v` is a copy of it.
@@ -63,6 +68,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | `amber-arbiter characterise --corner NAME [--netlists DIR] [--run DIR] [--lef DIR] [--lib FILE] [CELL...]` | one ngspice session over every cell's arcs, grid points and static states on `build/extracted`; prints each cell's mean figures and writes Liberty (see the Characterisation document); `make characterise` runs both corners side by side |
 | `amber-arbiter access [--lef DIR] [--figures] [--netlist FILE \| CELL...]` | prints each pin's Metal2 access points from `DIR/CELL.lef` (default `build/lef`) and exits 1 when a signal pin has fewer than two; `--figures` prints `points = N` for the `access` bench (see the Pin access document) |
 | `amber-arbiter verilog [--cells DIR] [--liberty FILE] [--out FILE]` | writes the Verilog view: the functional model of every cell but `tap` and `fill1` from `DIR/CELL.v` with a `specify` block of path delays from the Liberty file (default `lib/amber_a8t_typ_1p20V_25C.lib`), as one file (default `build/verilog/amber_a8t.v`); exits 1 on a Liberty file it cannot read, naming the line and column (see the Characterisation document) |
+| `amber-arbiter faults [--cells DIR] [--length N] [--rst] MODEL...` | collapses the stuck-at faults of each gate model, a cell's `DIR/CELL.gates` checked against `DIR/CELL.spice` or a `.gates` file, and prints each fault's shortest test of up to N single-input changes from reset (default 3) and the coverage it computed; exits 1 on a model it cannot read, naming the line (see the Fault simulation document) |
 | `amber-arbiter results [--runs DIR] [--lef DIR] [--kit-lef FILE] [--out FILE]` | writes the Results document from the sessions of `make results` (default `build/results`), with areas from our LEF and the kit's |
 
 ## Layout of the repository
@@ -73,8 +79,9 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | `src/access` | Metal2 access points of each pin |
 | `src/spice`, `src/characterise` | ngspice sessions and their measurements, the cells' arcs and states |
 | `src/liberty`, `src/verilog` | Liberty writer and reader, Verilog view writer |
+| `src/faults` | gate models and the stuck-at fault simulator |
 | `src/cells` | schematic reader and one recipe per cell |
-| `cells` | schematics and functional Verilog |
+| `cells` | schematics, gate models and functional Verilog |
 | `lef`, `lib` | committed LEF and Liberty, compared with the rebuilt ones by signoff |
 | `verilog` | committed Verilog view, written by `make verilog` |
 | `signoff` | configuration, locked limits, locked pending list |
@@ -82,4 +89,4 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | `flow/platform`, `flow/arbiter_bank` | the OpenROAD-flow-scripts platform of the template, and the routed block's RTL, constraints and configuration |
 | `tests` | Catch2 unit tests, pytest harness, `cases` (our inputs), `fixtures` (taken from elsewhere), `faults` (planted test bugs) |
 | `scripts` | set-up, and the staggered-tap arrangement for the kit's DRC |
-| `doc` | template, cells, pin access, characterisation, the routed block, the design review's result and the results beside the kit's cells |
+| `doc` | template, cells, pin access, characterisation, fault simulation, the routed block, the design review's result and the results beside the kit's cells |
