@@ -70,35 +70,35 @@ std::string sequence_text(const std::vector<std::vector<Value>>& vectors) {
 
 using Grid = std::vector<std::vector<std::string>>;
 
-std::string grid_text(const Grid& grid) {
+std::vector<std::size_t> column_widths(const Grid& grid) {
     std::vector<std::size_t> widths(grid[0].size(), 0);
     for (const auto& row : grid)
         for (std::size_t c = 0; c < row.size(); ++c) widths[c] = std::max(widths[c], row[c].size());
+    return widths;
+}
+
+std::string grid_line(const std::vector<std::string>& row, const std::vector<std::size_t>& widths) {
+    std::string line;
+    for (std::size_t c = 0; c < row.size(); ++c)
+        line += row[c] + (c + 1 < row.size() ? std::string(widths[c] - row[c].size() + 2, ' ') : "");
+    return line + "\n";
+}
+
+std::string grid_text(const Grid& grid) {
+    const auto widths = column_widths(grid);
     std::string text;
-    for (const auto& row : grid) {
-        std::string line;
-        for (std::size_t c = 0; c < row.size(); ++c)
-            line += row[c] + (c + 1 < row.size() ? std::string(widths[c] - row[c].size() + 2, ' ') : "");
-        text += line + "\n";
-    }
+    for (const auto& row : grid) text += grid_line(row, widths);
     return text;
 }
 
 std::string grid_rst(const Grid& grid) {
-    std::vector<std::size_t> widths(grid[0].size(), 0);
-    for (const auto& row : grid)
-        for (std::size_t c = 0; c < row.size(); ++c) widths[c] = std::max(widths[c], row[c].size());
-    std::string rule;
-    for (std::size_t c = 0; c < widths.size(); ++c) rule += std::string(widths[c], '=') + (c + 1 < widths.size() ? "  " : "");
-    std::string text = rule + "\n";
-    for (std::size_t r = 0; r < grid.size(); ++r) {
-        std::string line;
-        for (std::size_t c = 0; c < grid[r].size(); ++c)
-            line += grid[r][c] + (c + 1 < grid[r].size() ? std::string(widths[c] - grid[r][c].size() + 2, ' ') : "");
-        text += line + "\n";
-        if (r == 0) text += rule + "\n";
-    }
-    return text + rule + "\n";
+    const auto widths = column_widths(grid);
+    std::vector<std::string> rules;
+    for (const auto width : widths) rules.push_back(std::string(width, '='));
+    const auto rule = grid_line(rules, widths);
+    std::string text = rule + grid_line(grid[0], widths) + rule;
+    for (std::size_t r = 1; r < grid.size(); ++r) text += grid_line(grid[r], widths);
+    return text + rule;
 }
 
 Grid fault_grid(const Circuit& circuit, const Table& table) {
@@ -239,6 +239,7 @@ Circuit::Circuit(Model model) : model_(std::move(model)) {
     }
     for (std::size_t n = 0; n < nets_.size(); ++n)
         if (pullup_of[n] >= 0) nets_[n].pullup_enable = pullup_segment[pullup_of[n]];
+    for (const auto& piece : segments_) segment_net_.push_back(net_index(piece.net));
 
     std::set<int> labelled;
     std::set<std::string> labels;
@@ -298,7 +299,7 @@ Value Circuit::read(int segment, const std::vector<Value>& driven, const std::ve
                     const std::optional<Fault>& fault) const {
     if (fault && fault->segment == segment) return fault->stuck;
     const auto& piece = segments_[segment];
-    const auto& net = nets_[net_index(piece.net)];
+    const auto& net = nets_[segment_net_[segment]];
     const auto driver_value = [&] { return net.input >= 0 ? inputs[net.input] : driven[net.driver]; };
     switch (piece.kind) {
         case SegmentKind::Branch:
@@ -514,12 +515,17 @@ Table analyse(const Circuit& circuit, int length) {
     return table;
 }
 
-std::string coverage_line(const Table& table) {
+// "88.9", to one decimal
+std::string coverage_percent(const Table& table) {
     char percent[32];
     std::snprintf(percent, sizeof percent, "%.1f",
                   table.rows.empty() ? 0.0 : 100.0 * table.detected() / static_cast<double>(table.rows.size()));
+    return percent;
+}
+
+std::string coverage_line(const Table& table) {
     return "coverage " + table.cell + ": " + std::to_string(table.detected()) + " of " + std::to_string(table.rows.size()) +
-           " collapsed faults detected, " + percent + " %";
+           " collapsed faults detected, " + coverage_percent(table) + " %";
 }
 
 std::string table_text(const Circuit& circuit, const Table& table) {
@@ -537,11 +543,8 @@ std::string table_rst(const Circuit& circuit, const Table& table) {
             std::to_string(table.length) + " single-input changes from the reset state " + reset_text(circuit.model()) +
             ".\n\n";
     text += grid_rst(fault_grid(circuit, table)) + "\n";
-    char percent[32];
-    std::snprintf(percent, sizeof percent, "%.1f",
-                  table.rows.empty() ? 0.0 : 100.0 * table.detected() / static_cast<double>(table.rows.size()));
     text += "The coverage is " + std::to_string(table.detected()) + " of " + std::to_string(table.rows.size()) +
-            " collapsed faults, " + percent + " %.\n\n";
+            " collapsed faults, " + coverage_percent(table) + " %.\n\n";
     if (has_terminals(circuit)) {
         text += "Each segment stands for these nets and device terminals of the schematic.\n\n";
         text += grid_rst(segment_grid(circuit)) + "\n";

@@ -105,6 +105,7 @@ private:
     std::vector<Net> nets_;
     std::vector<Part> parts_;
     std::vector<int> output_segments_;
+    std::vector<int> segment_net_;
 
     int net_index(const std::string& name) const;
     Value read(int segment, const std::vector<Value>& driven, const std::vector<Value>& inputs,
