@@ -5,6 +5,8 @@
 #include <fstream>
 #include <set>
 #include <sstream>
+#include <tuple>
+#include <utility>
 
 namespace amber::lef {
 
@@ -15,17 +17,34 @@ struct Line {
     std::vector<std::string> words;
 };
 
-std::vector<Line> split_lines(const std::string& text) {
+bool is_space(char c) { return std::isspace(static_cast<unsigned char>(c)) != 0; }
+
+// A quoted string is one word with its quotes, and '#' outside quotes starts a comment
+std::vector<Line> split_lines(const std::string& text, const std::string& source) {
     std::vector<Line> lines;
     std::istringstream stream(text);
     std::string raw;
     int number = 0;
     while (std::getline(stream, raw)) {
         ++number;
-        if (const auto hash = raw.find('#'); hash != std::string::npos) raw.erase(hash);
-        std::istringstream words(raw);
         Line line{number, {}};
-        for (std::string word; words >> word;) line.words.push_back(word);
+        for (std::size_t at = 0; at < raw.size();) {
+            if (is_space(raw[at])) {
+                ++at;
+            } else if (raw[at] == '#') {
+                break;
+            } else if (raw[at] == '"') {
+                const auto close = raw.find('"', at + 1);
+                if (close == std::string::npos)
+                    throw LefError(source + ":" + std::to_string(number) + ": a quoted string is not closed on its line");
+                line.words.push_back(raw.substr(at, close + 1 - at));
+                at = close + 1;
+            } else {
+                const auto start = at;
+                while (at < raw.size() && !is_space(raw[at]) && raw[at] != '"') ++at;
+                line.words.push_back(raw.substr(start, at - start));
+            }
+        }
         if (!line.words.empty()) lines.push_back(std::move(line));
     }
     return lines;
@@ -34,7 +53,7 @@ std::vector<Line> split_lines(const std::string& text) {
 class Reader {
 public:
     Reader(const std::string& text, std::string source)
-        : lines_(split_lines(text)), source_(std::move(source)) {
+        : lines_(split_lines(text, source)), source_(std::move(source)) {
         last_line_ = lines_.empty() ? 1 : lines_.back().number;
     }
 
@@ -49,6 +68,10 @@ public:
                 if (arguments(line).size() != 1) fail(line, key + " takes one value");
             } else if (key == "UNITS") {
                 units(line);
+            } else if (key == "PROPERTYDEFINITIONS") {
+                property_definitions(line);
+            } else if (key == "SITE") {
+                site(line);
             } else if (key == "MACRO") {
                 macros.push_back(macro(line));
             } else if (key == "END") {
@@ -138,6 +161,79 @@ private:
         return value;
     }
 
+    // Antenna figures are plain decimals, not held to the grid
+    void decimal(const Line& line, const std::string& word) const {
+        const auto point = word.find('.');
+        const std::string whole = word.substr(0, point);
+        const std::string fraction = point == std::string::npos ? "0" : word.substr(point + 1);
+        const auto digits = [](const std::string& part) {
+            return !part.empty() && part.find_first_not_of("0123456789") == std::string::npos;
+        };
+        if (!digits(whole) || !digits(fraction)) fail(line, "bad number '" + word + "'");
+    }
+
+    // Each definition names the object, the property and its type, and may add a RANGE and a value
+    void property_definitions(const Line& opening) {
+        if (opening.words.size() != 1) fail(opening, "PROPERTYDEFINITIONS takes no value");
+        open_.push_back({"PROPERTYDEFINITIONS", opening.number, "PROPERTYDEFINITIONS"});
+        static const std::set<std::string> objects = {"LIBRARY", "LAYER", "VIA", "VIARULE", "NONDEFAULTRULE", "MACRO",
+                                                      "PIN"};
+        static const std::set<std::string> types = {"INTEGER", "REAL", "STRING"};
+        for (;;) {
+            const Line& line = next_line();
+            const std::string& key = line.words[0];
+            if (key == "END") {
+                close(line, "PROPERTYDEFINITIONS");
+                return;
+            }
+            if (!objects.count(key)) fail(line, "unknown object " + key + " in PROPERTYDEFINITIONS");
+            const auto values = arguments(line);
+            if (values.size() < 2 || !types.count(values[1]))
+                fail(line, key + " NAME INTEGER, REAL or STRING ; expected");
+        }
+    }
+
+    // A site of the library; the macros' SITE names one
+    void site(const Line& opening) {
+        if (opening.words.size() != 2) fail(opening, "SITE takes one name");
+        const std::string name = opening.words[1];
+        open_.push_back({"SITE " + name, opening.number, name});
+        for (;;) {
+            const Line& line = next_line();
+            const std::string& key = line.words[0];
+            if (key == "CLASS") {
+                const auto values = arguments(line);
+                if (values.size() != 1 || (values[0] != "CORE" && values[0] != "PAD")) fail(line, "CLASS CORE or PAD expected");
+            } else if (key == "SYMMETRY") {
+                symmetry(line);
+            } else if (key == "SIZE") {
+                size(line);
+            } else if (key == "END") {
+                close(line, name);
+                return;
+            } else {
+                fail(line, "unknown statement " + key + " in SITE " + name);
+            }
+        }
+    }
+
+    void symmetry(const Line& line) const {
+        const auto values = arguments(line);
+        if (values.empty()) fail(line, "SYMMETRY takes a value");
+        for (const auto& value : values)
+            if (value != "X" && value != "Y" && value != "R90") fail(line, "unknown SYMMETRY " + value);
+    }
+
+    // Width and height
+    std::pair<geom::Coord, geom::Coord> size(const Line& line) const {
+        const auto values = arguments(line);
+        if (values.size() != 3 || values[1] != "BY") fail(line, "SIZE W BY H ; expected");
+        const geom::Coord width = number(line, values[0]);
+        const geom::Coord height = number(line, values[2]);
+        if (width <= 0 || height <= 0) fail(line, "SIZE must be positive");
+        return {width, height};
+    }
+
     void units(const Line& opening) {
         if (opening.words.size() != 1) fail(opening, "UNITS takes no value");
         open_.push_back({"UNITS", opening.number, "UNITS"});
@@ -184,19 +280,17 @@ private:
                 if (values.size() != 1 && values.size() != 3) fail(line, "FOREIGN takes a name and an optional point");
                 for (std::size_t i = 1; i < values.size(); ++i) number(line, values[i]);
             } else if (key == "SIZE") {
-                const auto values = arguments(line);
-                if (values.size() != 3 || values[1] != "BY") fail(line, "SIZE W BY H ; expected");
-                result.width = number(line, values[0]);
-                result.height = number(line, values[2]);
-                if (result.width <= 0 || result.height <= 0) fail(line, "SIZE must be positive");
+                std::tie(result.width, result.height) = size(line);
                 sized = true;
             } else if (key == "SYMMETRY") {
-                const auto values = arguments(line);
-                if (values.empty()) fail(line, "SYMMETRY takes a value");
-                for (const auto& value : values)
-                    if (value != "X" && value != "Y" && value != "R90") fail(line, "unknown SYMMETRY " + value);
+                symmetry(line);
             } else if (key == "SITE") {
-                if (arguments(line).size() != 1) fail(line, "SITE takes one name");
+                const auto values = arguments(line);
+                if (values.size() != 1) fail(line, "SITE takes one name");
+                result.site = values[0];
+            } else if (key == "PROPERTY") {
+                const auto values = arguments(line);
+                if (values.empty() || values.size() % 2 != 0) fail(line, "PROPERTY takes names each with a value");
             } else if (key == "PIN") {
                 result.pins.push_back(pin(line));
                 if (!pin_names.insert(result.pins.back().name).second)
@@ -248,6 +342,12 @@ private:
                     fail(line, "USE SIGNAL, POWER or GROUND expected");
             } else if (key == "SHAPE") {
                 if (arguments(line).size() != 1) fail(line, "SHAPE takes one value");
+            } else if (key == "NETEXPR") {
+                const auto values = arguments(line);
+                if (values.size() != 1 || values[0].size() < 2 || values[0][0] != '"')
+                    fail(line, "NETEXPR takes one quoted string");
+            } else if (key.rfind("ANTENNA", 0) == 0) {
+                antenna(line, result.name);
             } else if (key == "PORT") {
                 if (line.words.size() != 1) fail(line, "PORT takes no value");
                 shapes(line, "PORT of PIN " + result.name, result.shapes);
@@ -261,6 +361,26 @@ private:
         }
         if (!ported) fail(opening, "PIN " + result.name + " has no PORT");
         return result;
+    }
+
+    // The antenna statements of a pin that the kit's LEF uses; the figures are read and not kept
+    void antenna(const Line& line, const std::string& pin) const {
+        static const std::set<std::string> layer_optional = {"ANTENNAGATEAREA", "ANTENNADIFFAREA",
+                                                             "ANTENNAPARTIALMETALAREA", "ANTENNAPARTIALCUTAREA"};
+        static const std::set<std::string> layer_required = {"ANTENNAMAXAREACAR", "ANTENNAMAXCUTCAR"};
+        const std::string& key = line.words[0];
+        if (key != "ANTENNAMODEL" && !layer_optional.count(key) && !layer_required.count(key))
+            fail(line, "unknown statement " + key + " in PIN " + pin);
+        const auto values = arguments(line);
+        if (key == "ANTENNAMODEL") {
+            static const std::set<std::string> oxides = {"OXIDE1", "OXIDE2", "OXIDE3", "OXIDE4"};
+            if (values.size() != 1 || !oxides.count(values[0])) fail(line, "ANTENNAMODEL OXIDE1 to OXIDE4 expected");
+            return;
+        }
+        const bool layered = values.size() == 3 && values[1] == "LAYER";
+        if (!layered && (values.size() != 1 || layer_required.count(key)))
+            fail(line, key + " VALUE " + (layer_required.count(key) ? "LAYER NAME" : "[LAYER NAME]") + " ; expected");
+        decimal(line, values[0]);
     }
 
     // LAYER and RECT statements up to a bare END

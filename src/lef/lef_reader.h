@@ -24,6 +24,7 @@ struct MacroPin {
 struct Macro {
     std::string name;
     std::string macro_class;
+    std::string site;  // empty when the macro names none
     geom::Coord width = 0;
     geom::Coord height = 0;
     std::vector<MacroPin> pins;
@@ -32,8 +33,9 @@ struct Macro {
     const MacroPin* pin(const std::string& name) const;
 };
 
-// Reads the LEF that our writer emits: the header, UNITS, and MACROs with SIZE, PINs (DIRECTION, USE,
-// SHAPE, PORT with LAYER and RECT) and OBS. Each statement stands on one line, closed by its ';'.
+// Reads the LEF that our writer emits and the kit's cell LEF: the header, UNITS, PROPERTYDEFINITIONS,
+// SITE, and MACROs with SIZE, SITE, PROPERTY, PINs (DIRECTION, USE, SHAPE, NETEXPR, the kit's antenna
+// statements, PORT with LAYER and RECT) and OBS. Each statement stands on one line, closed by its ';'.
 // An unknown statement, a bad number, an off-grid coordinate or a missing END is a LefError
 // that names the source and line.
 std::vector<Macro> parse_lef(const std::string& text, const std::string& source);

@@ -2,6 +2,8 @@
 
 #include "support.h"
 
+#include <algorithm>
+#include <cstdlib>
 #include <string>
 
 #include "lef/lef_reader.h"
@@ -152,10 +154,12 @@ TEST_CASE("lef reader: a missing END", "[lef_reader]") {
 }
 
 TEST_CASE("lef reader: unknown and malformed statements", "[lef_reader]") {
-    CHECK(mentions(parse_failure(with_macro(pin_a("    ANTENNAGATEAREA 0.1 ;\n" + kPort))),
-                   "probe.lef:12: unknown statement ANTENNAGATEAREA in PIN A"));
-    CHECK(mentions(parse_failure(with_macro("  PROPERTY x 1 ;\n")), "probe.lef:9: unknown statement PROPERTY in MACRO probe"));
-    CHECK(mentions(parse_failure("SITE core\n"), "probe.lef:1: unknown statement SITE in the library"));
+    CHECK(mentions(parse_failure(with_macro(pin_a("    ANTENNAPARTIALMETALSIDEAREA 0.1\n" + kPort))),
+                   "probe.lef:12: unknown statement ANTENNAPARTIALMETALSIDEAREA in PIN A"));
+    CHECK(mentions(parse_failure(with_macro(pin_a("    MUSTJOIN B ;\n" + kPort))),
+                   "probe.lef:12: unknown statement MUSTJOIN in PIN A"));
+    CHECK(mentions(parse_failure(with_macro("  EEQ other ;\n")), "probe.lef:9: unknown statement EEQ in MACRO probe"));
+    CHECK(mentions(parse_failure("MANUFACTURINGGRID 0.005 ;\n"), "probe.lef:1: unknown statement MANUFACTURINGGRID in the library"));
     CHECK(mentions(parse_failure(with_macro("  OBS\n    POLYGON 0 0 1 1 ;\n  END\n")),
                    "unknown statement POLYGON in OBS of MACRO probe"));
     CHECK(mentions(parse_failure(with_macro("  OBS\n    RECT 0 0 1 1 ;\n  END\n")), "RECT before any LAYER"));
@@ -176,4 +180,57 @@ TEST_CASE("lef reader: comments and blank lines are skipped", "[lef_reader]") {
     const auto macros = parse_lef("# a note\n\n" + with_macro(pin_a(kPort + "    # inside\n")), "probe.lef");
     REQUIRE(macros.size() == 1);
     CHECK(macros[0].pins[0].shapes.size() == 1);
+}
+
+TEST_CASE("lef reader: the statements of the kit's cell LEF", "[lef_reader]") {
+    const Macro macro = amber::lef::read_macro(case_file("access_kit_form.lef"), "access_kit_form");
+    CHECK(macro.site == "amber_a8t");
+    CHECK(macro.width == 960);
+    CHECK(macro.height == 3360);
+    REQUIRE(macro.pins.size() == 3);
+    CHECK(macro.pin("A")->shapes[0].box == Box(135, 1115, 345, 1825));
+    CHECK(macro.pin("VDD")->use == PinUse::Power);
+    CHECK(macro.pin("VSS")->shapes[0].box == Box(0, -150, 960, 150));
+
+    // A '#' inside quotes is no comment
+    const auto quoted = parse_lef(with_macro(pin_a("    NETEXPR \"A #0\" ;\n" + kPort)), "probe.lef");
+    CHECK(quoted[0].pins[0].shapes.size() == 1);
+    CHECK(parse_lef(with_macro(pin_a("    ANTENNAGATEAREA 2 ;\n" + kPort)), "probe.lef").size() == 1);
+}
+
+TEST_CASE("lef reader: the kit's own cell LEF", "[lef_reader]") {
+    const char* root = std::getenv("PDK_ROOT");
+    REQUIRE(root != nullptr);
+    const auto macros = amber::lef::read_lef(std::string(root) + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef");
+    CHECK(macros.size() == 84);
+    const auto tielo = std::find_if(macros.begin(), macros.end(), [](const Macro& m) { return m.name == "sg13g2_tielo"; });
+    REQUIRE(tielo != macros.end());
+    CHECK(tielo->site == "CoreSite");
+    CHECK(tielo->width == 1920);
+    CHECK(tielo->height == 3780);
+    REQUIRE(tielo->pin("L_LO") != nullptr);
+    CHECK(tielo->pin("L_LO")->shapes.size() == 2);
+    CHECK(tielo->pin("VSS")->use == PinUse::Ground);
+}
+
+TEST_CASE("lef reader: malformed statements of the kit's form", "[lef_reader]") {
+    const auto in_pin = [](const std::string& line) { return parse_failure(with_macro(pin_a("    " + line + "\n" + kPort))); };
+    CHECK(mentions(in_pin("NETEXPR VDD ;"), "probe.lef:12: NETEXPR takes one quoted string"));
+    CHECK(mentions(in_pin("NETEXPR \"VDD VDD! ;"), "probe.lef:12: a quoted string is not closed on its line"));
+    CHECK(mentions(in_pin("ANTENNAMODEL OXIDE5 ;"), "ANTENNAMODEL OXIDE1 to OXIDE4 expected"));
+    CHECK(mentions(in_pin("ANTENNAGATEAREA 0.2x LAYER Metal1 ;"), "probe.lef:12: bad number '0.2x'"));
+    CHECK(mentions(in_pin("ANTENNAGATEAREA -0.2 ;"), "bad number '-0.2'"));
+    CHECK(mentions(in_pin("ANTENNAGATEAREA 0.2 Metal1 ;"), "ANTENNAGATEAREA VALUE [LAYER NAME] ; expected"));
+    CHECK(mentions(in_pin("ANTENNAMAXAREACAR 1.2 ;"), "ANTENNAMAXAREACAR VALUE LAYER NAME ; expected"));
+    CHECK(mentions(parse_failure(with_macro("  PROPERTY CatenaDesignType ;\n")), "PROPERTY takes names each with a value"));
+    CHECK(mentions(parse_failure("PROPERTYDEFINITIONS\n  MACRO x TEXT ;\nEND PROPERTYDEFINITIONS\nEND LIBRARY\n"),
+                   "probe.lef:2: MACRO NAME INTEGER, REAL or STRING ; expected"));
+    CHECK(mentions(parse_failure("PROPERTYDEFINITIONS\n  ROW x STRING ;\nEND PROPERTYDEFINITIONS\nEND LIBRARY\n"),
+                   "probe.lef:2: unknown object ROW in PROPERTYDEFINITIONS"));
+    CHECK(mentions(parse_failure("SITE core\n  CLASS CORE ;\n  SIZE 0.48 BY 3.78 ;\nEND LIBRARY\n"),
+                   "probe.lef:4: END LIBRARY does not close SITE core from line 1, END core expected"));
+    CHECK(mentions(parse_failure("SITE core\n  CLASS BLOCK ;\nEND core\nEND LIBRARY\n"), "CLASS CORE or PAD expected"));
+    CHECK(mentions(parse_failure("SITE core\n  ROWPATTERN a N ;\nEND core\nEND LIBRARY\n"),
+                   "probe.lef:2: unknown statement ROWPATTERN in SITE core"));
+    CHECK(mentions(parse_failure("SITE core\n  SIZE 0.48 BY 0 ;\nEND core\nEND LIBRARY\n"), "SIZE must be positive"));
 }
