@@ -22,6 +22,20 @@ prints its ``meas`` results on one line. The tool reads every such line. A measu
 a value that is not a number, a missing line, or an output that has not settled at the end of the
 window stops the run with an error that names the cell, the event and the grid point.
 
+Before the session starts, the tool checks its inputs, so that a wrong folder or a damaged
+netlist fails at once and leaves neither the run folder nor the Liberty file behind. Each cell
+named must have an entry in the catalogue and be named once. tap and fill1 have no logic, and
+naming one stops the tool with a message that says so. A run over the whole library, with no cell
+named, gives them their Liberty entries with the area alone. Each netlist that the session
+includes, ``CELL.spice`` or each part's for a cell built of parts such as kit_mutex2, must be
+printable text, since ngspice drops a line that it cannot read and the run then fails on a
+measurement far from the cause. It must hold the cell's ``.subckt``, closed by ``.ends``, with
+the ports of the cell's entry (its inputs, its outputs, VDD and VSS) in any order and no other.
+With ``--lib`` the tool reads the LEF of every cell for its area before the session, not after it.
+Each error names the file, and the line where one line is at fault.
+``tests/harness/test_characterise_inputs.py`` runs each case with an ngspice on ``PATH`` that
+only records that it was started, and requires that it was not.
+
 An event starts from a settled state and changes one input. The state is reached by set-up steps,
 each a 50 ps edge followed by the settling time, so that a MUTEX can be brought to a held grant
 with the other request waiting. The measured edge is a straight ramp, as signoff's fresh runs use,

@@ -1,10 +1,6 @@
 #include "access/access.h"
 
 #include <algorithm>
-#include <cctype>
-#include <filesystem>
-#include <fstream>
-#include <sstream>
 
 #include "lef/lef_writer.h"
 
@@ -71,7 +67,48 @@ std::array<geom::Box, 2> ViaStack::landings_at(geom::Point centre) const {
 
 geom::Box ViaStack::stub_at(geom::Point centre) const { return geom::Box::centred(centre, stub_width, stub_length); }
 
+void check_pins(const lef::Macro& macro, const std::string& lef_source, const std::vector<std::string>& ports,
+                const std::string& port_source) {
+    const auto listed = [](const std::vector<std::string>& names) {
+        std::string text;
+        for (std::size_t i = 0; i < names.size(); ++i)
+            text += (i == 0 ? "" : i + 1 == names.size() ? " and " : ", ") + names[i];
+        return text;
+    };
+    const auto pins = [](std::size_t count) { return count == 1 ? "PIN " : "PINs "; };
+    const std::string cell = macro.name + ": ";
+
+    std::vector<std::string> missing, extra, misused;
+    for (const auto& port : ports)
+        if (!macro.pin(port)) missing.push_back(port);
+    for (const auto& pin : macro.pins) {
+        if (std::find(ports.begin(), ports.end(), pin.name) == ports.end()) {
+            extra.push_back(pin.name);
+            continue;
+        }
+        const auto use = pin.name == "VDD" ? geom::PinUse::Power : pin.name == "VSS" ? geom::PinUse::Ground
+                                                                                    : geom::PinUse::Signal;
+        if (pin.use != use) misused.push_back(pin.name);
+    }
+    if (!missing.empty())
+        throw AccessError(cell + lef_source + " has no " + pins(missing.size()) + listed(missing) + ", which " +
+                          port_source + " gives the cell");
+    if (!extra.empty())
+        throw AccessError(cell + lef_source + " has " + pins(extra.size()) + listed(extra) + ", which " + port_source +
+                          " does not give the cell");
+    if (!misused.empty())
+        throw AccessError(cell + "the USE of " + pins(misused.size()) + listed(misused) + " in " + lef_source +
+                          " is not the one its port in " + port_source +
+                          " needs (POWER for VDD, GROUND for VSS, SIGNAL for the others)");
+}
+
 CellPoints find_points(const lef::Macro& macro, const tech::Template& row, const ViaStack& via) {
+    if ((!macro.site.empty() && macro.site != row.site_name) || macro.height != row.row_height)
+        throw AccessError("MACRO " + macro.name + " is " + lef::microns(macro.height) + " um tall" +
+                          (macro.site.empty() ? "" : " on SITE " + macro.site) + ", where a row of the template is " +
+                          lef::microns(row.row_height) + " um tall on SITE " + row.site_name +
+                          ": its pins follow the tracks of its own rows, not the template's pin tracks, so no access "
+                          "points are counted");
     std::vector<geom::Point> crossings;
     for (int column = 0; row.metal2_track(column) < macro.width; ++column)
         for (int track = row.first_pin_track; track <= row.last_pin_track; ++track)
@@ -115,26 +152,6 @@ std::vector<WeakestPin> short_pins(const std::vector<CellPoints>& cells) {
             if (pin.judged() && pin.points.size() < kLeastPoints)
                 found.push_back({cell.cell, pin.pin, pin.points.size()});
     return found;
-}
-
-std::vector<std::string> netlist_cells(const std::string& path) {
-    std::error_code error;
-    if (!std::filesystem::is_regular_file(path, error)) throw AccessError("netlist " + path + " does not exist");
-    std::ifstream stream(path);
-    if (!stream) throw AccessError("netlist " + path + " cannot be read");
-    std::vector<std::string> names;
-    for (std::string line; std::getline(stream, line);) {
-        std::istringstream words(line);
-        std::string keyword, name;
-        words >> keyword >> name;
-        std::transform(keyword.begin(), keyword.end(), keyword.begin(),
-                       [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-        if (keyword != ".subckt") continue;
-        if (name.empty()) throw AccessError("netlist " + path + " has a .subckt without a name");
-        if (std::find(names.begin(), names.end(), name) == names.end()) names.push_back(name);
-    }
-    if (names.empty()) throw AccessError("netlist " + path + " holds no .subckt");
-    return names;
 }
 
 std::string report_line(const CellPoints& cell, const PinPoints& pin) {

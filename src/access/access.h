@@ -56,9 +56,17 @@ struct CellPoints {
     std::vector<PinPoints> pins;  // in the macro's order
 };
 
+// The macro's pins must be the PORTS that PORT_SOURCE, a schematic or netlist, gives the cell: VDD of USE
+// POWER, VSS of USE GROUND and every other port of USE SIGNAL. A pin missing, one too many or one of
+// another use is an AccessError that names the pins and both files.
+void check_pins(const lef::Macro& macro, const std::string& lef_source, const std::vector<std::string>& ports,
+                const std::string& port_source);
+
 // Candidates are the crossings of the Metal2 tracks whose centre lies inside the macro with the pin tracks.
 // A crossing is an access point of a pin when a landing in either orientation lies inside the pin's Metal1,
 // the stub keeps M2.b from every Metal2 shape of the macro and the cut keeps V1.b from every Via1 shape.
+// A macro on another site or of another height than the template's row is an AccessError, as its pins
+// follow other tracks.
 CellPoints find_points(const lef::Macro& macro, const tech::Template& row, const ViaStack& via);
 
 struct WeakestPin {
@@ -72,10 +80,6 @@ std::optional<WeakestPin> weakest_pin(const std::vector<CellPoints>& cells);
 
 // Signal pins with fewer than kLeastPoints points, in order
 std::vector<WeakestPin> short_pins(const std::vector<CellPoints>& cells);
-
-// The names of the .subckt lines of a SPICE netlist, in order; a missing file or one without
-// a subcircuit is an AccessError
-std::vector<std::string> netlist_cells(const std::string& path);
 
 // "inv_x1 A 2 0.240,1.260 0.240,1.680"
 std::string report_line(const CellPoints& cell, const PinPoints& pin);

@@ -5,6 +5,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -18,6 +19,7 @@
 #include "lef/lef_writer.h"
 #include "liberty/liberty_reader.h"
 #include "liberty/liberty_writer.h"
+#include "spice/netlist.h"
 #include "tech/rules.h"
 #include "tech/template.h"
 #include "verilog/verilog_writer.h"
@@ -35,11 +37,12 @@ const char* kUsage =
     "  draw [--cells DIR] [--out DIR] [CELL...]\n"
     "                                   draw cells from DIR/CELL.spice (default: cells, every recipe)\n"
     "                                   into OUT/gds and OUT/lef (default: build)\n"
-    "  access [--lef DIR] [--figures] [--netlist FILE | CELL...]\n"
+    "  access [--figures] [--lef DIR] [--cells DIR] [CELL... | --netlist FILE]\n"
     "                                   Metal2 access points of each pin of DIR/CELL.lef (default: build/lef,\n"
     "                                   every recipe, or the subcircuits of FILE) as CELL PIN N x,y ...;\n"
-    "                                   exits 1 when a signal pin has fewer than two; --figures prints\n"
-    "                                   points = N for each signal pin, for signoff\n"
+    "                                   exits 1 when a signal pin has fewer than two, or when the pins differ\n"
+    "                                   from the ports of DIR/CELL.spice (default: cells) or of FILE;\n"
+    "                                   --figures prints points = N for each signal pin, for signoff\n"
     "  characterise --corner NAME [--netlists DIR] [--run DIR] [--lef DIR] [--lib FILE] [CELL...]\n"
     "                                   one ngspice session over every cell (default: the library) on the\n"
     "                                   netlists DIR/CELL.spice (default: build/extracted), run in DIR\n"
@@ -76,9 +79,18 @@ void write_text(const fs::path& path, const std::string& text) {
     if (!out) throw std::runtime_error("cannot write " + path.string());
 }
 
+// DIR/NAME.spice, which must hold the subcircuit NAME
+cells::Schematic schematic_of(const fs::path& dir, const std::string& name) {
+    const std::string path = (dir / (name + ".spice")).string();
+    auto schematic = cells::read_schematic(path);
+    if (schematic.name != name) throw std::runtime_error(path + " holds " + schematic.name + ", not " + name);
+    return schematic;
+}
+
 lef::Site site_of(const tech::Template& row) { return {row.site_name, row.site_width, row.row_height, "Y", "CORE"}; }
 
-int command_template() {
+int command_template(const Arguments& args) {
+    if (!args.words.empty()) throw std::runtime_error("unknown word '" + args.words.front() + "': template takes no options or cells");
     const auto rules = tech::Rules::for_kit("ihp-sg13g2");
     const auto row = tech::Template::derive(rules);
     for (const auto& line : row.report(rules)) std::cout << line << "\n";
@@ -98,10 +110,7 @@ int command_draw(Arguments args) {
     std::vector<std::pair<const cells::RecipeEntry*, cells::Schematic>> jobs;
     for (const auto& name : names) {
         const auto& entry = cells::recipe(name);
-        const std::string path = (cells_dir / (name + ".spice")).string();
-        auto schematic = cells::read_schematic(path);
-        if (schematic.name != name) throw std::runtime_error(path + " holds " + schematic.name + ", not " + name);
-        jobs.emplace_back(&entry, std::move(schematic));
+        jobs.emplace_back(&entry, schematic_of(cells_dir, name));
     }
 
     const auto rules = tech::Rules::for_kit("ihp-sg13g2");
@@ -133,7 +142,9 @@ int command_draw(Arguments args) {
 int command_access(Arguments args) {
     const fs::path lef_dir = args.option("--lef", (fs::path("build") / "lef").string());
     const bool from_netlist = std::count(args.words.begin(), args.words.end(), "--netlist") != 0;
+    const bool from_cells = std::count(args.words.begin(), args.words.end(), "--cells") != 0;
     const std::string netlist = args.option("--netlist", "");
+    const fs::path cells_dir = args.option("--cells", "cells");
     bool figures = false;
     std::vector<std::string> names;
     for (const auto& word : args.words) {
@@ -144,19 +155,37 @@ int command_access(Arguments args) {
         else
             names.push_back(word);
     }
+
+    // Each cell with the ports that its LEF must have as pins, and where they come from
+    struct Expected {
+        std::string cell;
+        std::vector<std::string> ports;
+        std::string source;
+    };
+    std::vector<Expected> expected;
     if (from_netlist) {
         if (!names.empty()) throw std::runtime_error("give cells or --netlist, not both");
-        names = access::netlist_cells(netlist);
+        if (from_cells) throw std::runtime_error("give --cells or --netlist, not both");
+        const auto subcircuits = spice::read_subcircuits(netlist);
+        if (subcircuits.empty()) throw std::runtime_error("netlist " + netlist + " holds no .subckt");
+        for (const auto& subcircuit : subcircuits) expected.push_back({subcircuit.name, subcircuit.ports, netlist});
+    } else {
+        if (names.empty())
+            for (const auto& entry : cells::recipes()) names.push_back(entry.name);
+        for (const auto& name : names) expected.push_back({name, {}, (cells_dir / (name + ".spice")).string()});
     }
-    if (names.empty())
-        for (const auto& entry : cells::recipes()) names.push_back(entry.name);
 
     const auto rules = tech::Rules::for_kit("ihp-sg13g2");
     const auto row = tech::Template::derive(rules);
     const auto via = access::ViaStack::from_rules(rules);
     std::vector<access::CellPoints> counted;
-    for (const auto& name : names)
-        counted.push_back(access::find_points(lef::read_macro((lef_dir / (name + ".lef")).string(), name), row, via));
+    for (const auto& cell : expected) {
+        const std::string lef_path = (lef_dir / (cell.cell + ".lef")).string();
+        const auto macro = lef::read_macro(lef_path, cell.cell);
+        const auto ports = from_netlist ? cell.ports : schematic_of(cells_dir, cell.cell).ports;
+        access::check_pins(macro, lef_path, ports, cell.source);
+        counted.push_back(access::find_points(macro, row, via));
+    }
 
     // A count below two still exits 0 here: the specification row judges the figure
     if (figures) {
@@ -191,6 +220,17 @@ int command_characterise(Arguments args) {
         if (!word.empty() && word[0] == '-') throw std::runtime_error("unknown option " + word);
     plan.cells = args.words;
     if (plan.cells.empty()) plan.cells = characterise::library_cells();
+    for (const auto& name : args.words)
+        if (characterise::cell_spec(name).kind == characterise::CellKind::physical)
+            throw std::runtime_error(name + " is a physical cell and has no logic to characterise; a run over the whole "
+                                            "library gives it its Liberty entry, with its area alone");
+    // Areas are read before the session, so that a wrong --lef fails at once
+    std::map<std::string, double> areas;
+    if (!lib.empty())
+        for (const auto& name : plan.cells) {
+            const auto macro = lef::read_macro((lef_dir / (name + ".lef")).string(), name);
+            areas[name] = static_cast<double>(macro.width) * static_cast<double>(macro.height) / 1e6;
+        }
 
     const auto start = std::chrono::steady_clock::now();
     const auto results = characterise::characterise(plan);
@@ -241,10 +281,7 @@ int command_characterise(Arguments args) {
         info.origin = "amber-arbiter characterise --corner " + corner_name + " on the netlists of signoff extract";
         info.corner = plan.corner;
         info.grid = grid;
-        for (const auto& cell : results) {
-            const auto macro = lef::read_macro((lef_dir / (cell.spec->name + ".lef")).string(), cell.spec->name);
-            info.areas[cell.spec->name] = static_cast<double>(macro.width) * static_cast<double>(macro.height) / 1e6;
-        }
+        info.areas = areas;
         const fs::path path = lib;
         if (path.has_parent_path()) fs::create_directories(path.parent_path());
         write_text(path, liberty::write_library(info, results));
@@ -314,7 +351,7 @@ int main(int argc, char** argv) {
     const std::string command = argv[1];
     Arguments args{std::vector<std::string>(argv + 2, argv + argc)};
     try {
-        if (command == "template") return command_template();
+        if (command == "template") return command_template(args);
         if (command == "draw") return command_draw(args);
         if (command == "access") return command_access(args);
         if (command == "characterise") return command_characterise(args);

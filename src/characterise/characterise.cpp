@@ -8,6 +8,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "spice/netlist.h"
 #include "spice/session.h"
 
 namespace amber::characterise {
@@ -139,30 +140,40 @@ double settle_time(const Corner& corner, const CellSpec& spec, double load) {
     return scale * (0.4e-9 + 16e3 * load);
 }
 
-std::vector<std::string> subckt_ports(const fs::path& netlist, const std::string& cell) {
-    std::ifstream in(netlist);
-    if (!in) throw std::runtime_error("cannot read " + netlist.string());
-    std::string line;
-    std::vector<std::string> ports;
-    bool inside = false;
-    while (std::getline(in, line)) {
-        std::istringstream words(line);
-        std::string first;
-        words >> first;
-        if (inside) {
-            if (first != "+") break;
-        } else {
-            if (lower(first) != ".subckt") continue;
-            std::string name;
-            words >> name;
-            if (name != cell) continue;
-            inside = true;
-        }
-        std::string word;
-        while (words >> word) ports.push_back(word);
-    }
-    if (!inside) throw std::runtime_error(netlist.string() + " has no subcircuit " + cell);
+std::vector<std::string> spec_ports(const CellSpec& spec) {
+    std::vector<std::string> ports = spec.inputs;
+    ports.insert(ports.end(), spec.outputs.begin(), spec.outputs.end());
+    ports.push_back("VDD");
+    ports.push_back("VSS");
     return ports;
+}
+
+namespace {
+
+void check_netlist(const fs::path& netlist, const CellSpec& spec) {
+    const auto subcircuit = spice::read_subcircuit(netlist, spec.name);
+    const auto wanted = spec_ports(spec);
+    const auto at = netlist.string() + ":" + std::to_string(subcircuit.line) + ": .subckt " + spec.name;
+    for (const auto& port : wanted)
+        if (!std::count(subcircuit.ports.begin(), subcircuit.ports.end(), port))
+            throw std::runtime_error(at + " lacks the port " + port + ", which the cell's spec expects");
+    for (const auto& port : subcircuit.ports)
+        if (!std::count(wanted.begin(), wanted.end(), port))
+            throw std::runtime_error(at + " has the port " + port + ", which the cell's spec does not expect");
+}
+
+}  // namespace
+
+void check_plan(const Plan& plan) {
+    for (std::size_t i = 0; i < plan.cells.size(); ++i) {
+        const auto& name = plan.cells[i];
+        if (std::count(plan.cells.begin(), plan.cells.begin() + static_cast<long>(i), name))
+            throw std::runtime_error("cell " + name + " is named twice");
+        const auto& spec = cell_spec(name);
+        if (spec.kind == CellKind::physical) continue;
+        if (spec.parts.empty()) check_netlist(plan.netlists / (name + ".spice"), spec);
+        for (const auto& part : spec.parts) check_netlist(plan.netlists / (part.cell + ".spice"), cell_spec(part.cell));
+    }
 }
 
 namespace {
@@ -179,13 +190,12 @@ fs::path netlist_of(const Plan& plan, const CellSpec& spec) {
             out << ".include \"" << fs::absolute(plan.netlists / (part.cell + ".spice")).string() << "\"\n";
         }
     out << ".subckt " << spec.name;
-    for (const auto& pin : spec.inputs) out << " " << pin;
-    for (const auto& pin : spec.outputs) out << " " << pin;
-    out << " VDD VSS\n";
+    for (const auto& port : spec_ports(spec)) out << " " << port;
+    out << "\n";
     for (std::size_t k = 0; k < spec.parts.size(); ++k) {
         const auto& part = spec.parts[k];
         out << "x" << k;
-        for (const auto& port : subckt_ports(plan.netlists / (part.cell + ".spice"), part.cell)) {
+        for (const auto& port : spice::read_subcircuit(plan.netlists / (part.cell + ".spice"), part.cell).ports) {
             const auto net = part.nets.find(port);
             if (net == part.nets.end()) throw std::runtime_error(spec.name + ": port " + port + " of " + part.cell + " is not connected");
             out << " " << net->second;
@@ -201,6 +211,7 @@ fs::path netlist_of(const Plan& plan, const CellSpec& spec) {
 }  // namespace
 
 std::string write_session(const Plan& plan) {
+    check_plan(plan);
     fs::create_directories(plan.folder);
     spice::write_spiceinit(plan.folder);
     const double vdd = plan.corner.vdd;
@@ -210,7 +221,7 @@ std::string write_session(const Plan& plan) {
         const auto& spec = cell_spec(name);
         if (spec.kind == CellKind::physical) continue;
         const auto netlist = netlist_of(plan, spec);
-        const auto ports = subckt_ports(netlist, name);
+        const auto ports = spice::read_subcircuit(netlist, name).ports;
         for (std::size_t s = 0; s < spec.states.size(); ++s) {
             const auto& state = spec.states[s];
             write_file(plan.folder / state_file(spec, s),

@@ -62,9 +62,16 @@ struct Plan {
 // Window after an edge for a given load: long enough for a grant into the largest load to settle
 double settle_time(const Corner& corner, const CellSpec& spec, double load);
 
-std::vector<std::string> subckt_ports(const std::filesystem::path& netlist, const std::string& cell);
+// The ports that a cell's subcircuit must have: its inputs, its outputs, VDD and VSS
+std::vector<std::string> spec_ports(const CellSpec& spec);
 
-// Writes the session deck and one fixture per event and static state; returns the deck's name
+// What the session needs that can be found wrong before ngspice starts: each cell known and named once,
+// and each netlist that the session includes readable text with the cell's subcircuit and the ports of
+// its spec. Throws naming the file and, where a line is at fault, the line.
+void check_plan(const Plan& plan);
+
+// Checks the plan, then writes the session deck and one fixture per event and static state; returns the
+// deck's name
 std::string write_session(const Plan& plan);
 std::vector<CellResult> read_session(const Plan& plan, const std::string& log);
 std::vector<CellResult> characterise(const Plan& plan);

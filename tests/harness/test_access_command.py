@@ -1,6 +1,7 @@
-"""Exit status and output of `amber-arbiter access` on the committed LEF and on the access cases."""
+"""Exit status and output of `amber-arbiter access` on the committed LEF, the access cases and the kit's LEF."""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -21,6 +22,25 @@ def access(*words):
     return subprocess.run([tool(), "access", *map(str, words)], cwd=REPOSITORY, capture_output=True, text=True, timeout=60)
 
 
+# The case folder holds each case's schematic beside its LEF
+def access_case(*words):
+    return access("--lef", CASES, "--cells", CASES, *words)
+
+
+def committed_tielo(tmp_path, edit):
+    """A folder holding the committed LEF of tielo after EDIT, a function of its text"""
+    folder = tmp_path / "lef"
+    folder.mkdir()
+    (folder / "tielo.lef").write_text(edit((REPOSITORY / "lef" / "tielo.lef").read_text()))
+    return folder
+
+
+def pin_block(text, pin):
+    found = re.search(rf"^  PIN {pin}\n.*?^  END {pin}\n", text, re.M | re.S)
+    assert found, pin
+    return found.group(0)
+
+
 def test_committed_cells_pass_with_one_line_a_pin():
     done = access("--lef", "lef", "inv_x1", "nand2_x1", "buf_x2", "tap", "fill1")
     assert done.returncode == 0, done.stderr
@@ -37,21 +57,21 @@ def test_committed_cells_pass_with_one_line_a_pin():
 
 
 def test_two_points_pass():
-    done = access("--lef", CASES, "access_two_points")
+    done = access_case("access_two_points")
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines()[0] == "access_two_points A 2 0.240,1.260 0.240,1.680"
 
 
 @pytest.mark.parametrize("order", [("access_one_point", "access_two_points"), ("access_two_points", "access_one_point")])
 def test_one_point_fails_whichever_cell_comes_first(order):
-    done = access("--lef", CASES, *order)
+    done = access_case(*order)
     assert done.returncode == 1
     assert "access_one_point A has 1 access point, fewer than 2" in done.stderr
     assert "access_two_points" not in done.stderr
 
 
 def test_figures_print_a_count_below_two_and_exit_zero():
-    done = access("--lef", CASES, "--figures", "access_one_point", "access_two_points")
+    done = access_case("--figures", "access_one_point", "access_two_points")
     assert done.returncode == 0, done.stderr
     assert [line for line in done.stdout.splitlines() if "=" in line] == ["points = 1", "points = 2"]
 
@@ -63,7 +83,7 @@ def test_figures_print_a_count_below_two_and_exit_zero():
     ("access_absent", "access_absent.lef does not exist"),
 ])
 def test_bad_lef_fails_with_a_message(figures, cell, says):
-    done = access("--lef", CASES, *figures, cell)
+    done = access_case(*figures, cell)
     assert done.returncode != 0
     assert says in done.stderr
     assert "points =" not in done.stdout
@@ -76,3 +96,67 @@ def test_cells_from_a_netlist():
     assert access("--lef", "lef", "--netlist", CASES / "access_absent.spice").returncode != 0
     assert access("--lef", "lef", "--netlist", "cells/inv_x1.spice", "inv_x1").returncode != 0
     assert access("--lef", "lef", "--netlist", "").returncode != 0
+
+
+NO_OUTPUT_PIN = "has no PIN L_LO, which {} gives the cell"
+
+
+@pytest.mark.parametrize("figures", [[], ["--figures"]])
+def test_a_pin_missing_from_the_lef_is_named(tmp_path, figures):
+    folder = committed_tielo(tmp_path, lambda text: text.replace(pin_block(text, "L_LO"), ""))
+    done = access("--lef", folder, *figures, "tielo")
+    assert done.returncode == 1
+    assert f"tielo: {folder / 'tielo.lef'} " + NO_OUTPUT_PIN.format("cells/tielo.spice") in done.stderr
+    assert done.stdout == ""
+
+
+def test_a_pin_missing_from_the_lef_is_named_with_a_netlist(tmp_path):
+    folder = committed_tielo(tmp_path, lambda text: text.replace(pin_block(text, "L_LO"), ""))
+    done = access("--lef", folder, "--figures", "--netlist", "cells/tielo.spice")
+    assert done.returncode == 1
+    assert NO_OUTPUT_PIN.format("cells/tielo.spice") in done.stderr
+    assert "points =" not in done.stdout
+
+
+@pytest.mark.parametrize("netlist", [[], ["--figures", "--netlist", "cells/tielo.spice"]])
+def test_a_pin_the_schematic_lacks_is_named(tmp_path, netlist):
+    def add_pin(text):
+        block = pin_block(text, "L_LO")
+        return text.replace(block, block + block.replace("L_LO", "L_HI"))
+    folder = committed_tielo(tmp_path, add_pin)
+    done = access("--lef", folder, *netlist, *([] if netlist else ["tielo"]))
+    assert done.returncode == 1
+    assert "tielo.lef has PIN L_HI, which cells/tielo.spice does not give the cell" in done.stderr
+
+
+def test_a_signal_pin_of_another_use_is_named(tmp_path):
+    def ground(text):
+        block = pin_block(text, "L_LO")
+        return text.replace(block, block.replace("USE SIGNAL", "USE GROUND"))
+    done = access("--lef", committed_tielo(tmp_path, ground), "tielo")
+    assert done.returncode == 1
+    assert "the USE of PIN L_LO in" in done.stderr
+
+
+def test_a_cell_without_its_schematic_fails(tmp_path):
+    done = access("--lef", CASES, "--cells", tmp_path, "access_two_points")
+    assert done.returncode == 1
+    assert f"{tmp_path / 'access_two_points.spice'}: cannot be read" in done.stderr
+    assert access("--lef", "lef", "--cells", "cells", "--netlist", "cells/inv_x1.spice").returncode == 1
+
+
+def test_a_cell_in_the_kits_lef_form_is_counted():
+    done = access_case("access_kit_form")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines()[0] == "access_kit_form A 2 0.240,1.260 0.240,1.680"
+
+
+def test_the_kits_own_lef_is_read_and_its_rows_refused(tmp_path):
+    kit_lef = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+    assert kit_lef.is_file(), kit_lef
+    (tmp_path / "sg13g2_inv_1.lef").symlink_to(kit_lef)
+    done = access("--lef", tmp_path, "--netlist", CASES / "access_kit_inv.spice")
+    assert done.returncode == 1
+    assert ("amber-arbiter access: MACRO sg13g2_inv_1 is 3.780 um tall on SITE CoreSite, where a row of the "
+            "template is 3.360 um tall on SITE amber_a8t") in done.stderr
+    assert done.stdout == ""

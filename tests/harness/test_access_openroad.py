@@ -99,7 +99,9 @@ def tool_points(cell, pin, lef_folder=None):
     tool = build() / "bin" / "amber-arbiter"
     if not tool.is_file():
         pytest.fail(f"{tool} is not built; run make tool first")
-    done = subprocess.run([tool, "access", "--lef", lef_folder or build() / "lef", cell], cwd=REPOSITORY,
+    # A case folder holds the case's schematic beside its LEF
+    done = subprocess.run([tool, "access", "--lef", lef_folder or build() / "lef", "--cells",
+                           lef_folder or REPOSITORY / "cells", cell], cwd=REPOSITORY,
                           capture_output=True, text=True, timeout=60)
     assert done.returncode in (0, 1) and (done.returncode == 1) == ("fewer than 2" in done.stderr), done.stderr
     lines = [line for line in done.stdout.splitlines() if line.split()[:2] == [cell, pin]]

@@ -1,4 +1,4 @@
-"""Input errors of `amber-arbiter draw`: each exits 1 with a message, and nothing is written."""
+"""Input errors of `amber-arbiter draw` and `template`: each exits 1 with a message, and draw writes nothing."""
 
 import os
 import shutil
@@ -56,3 +56,11 @@ def test_a_pdk_root_without_the_kit_says_so(tmp_path):
     done = subprocess.run([tool(), "template"], capture_output=True, text=True, timeout=60, env=environment)
     assert done.returncode == 1
     assert f"PDK_ROOT {tmp_path} has no kit folder ihp-sg13g2" in done.stderr
+
+
+@pytest.mark.parametrize("word", ["extra", "--out"])
+def test_template_refuses_any_word(word):
+    done = subprocess.run([tool(), "template", word], capture_output=True, text=True, timeout=60)
+    assert done.returncode == 1
+    assert f"amber-arbiter template: unknown word '{word}'" in done.stderr
+    assert done.stdout == ""

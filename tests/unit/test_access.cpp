@@ -218,12 +218,54 @@ TEST_CASE("access: report lines", "[access]") {
     CHECK_FALSE(cell.pins[2].judged());
 }
 
-TEST_CASE("access: the cells of a netlist", "[access]") {
-    CHECK(access::netlist_cells(source("cells/inv_x1.spice")) == std::vector<std::string>{"inv_x1"});
-    CHECK(mentions(amber::testing::message_of<access::AccessError>(
-                       [] { access::netlist_cells(source("tests/cases/access_absent.spice")); }),
-                   "does not exist"));
-    CHECK(mentions(amber::testing::message_of<access::AccessError>(
-                       [] { access::netlist_cells(source("tests/cases/access_two_points.lef")); }),
-                   "holds no .subckt"));
+TEST_CASE("access: the pins must be the ports of the schematic or netlist", "[access]") {
+    const auto tielo = committed_macro("tielo");
+    const auto failure = [&](const lef::Macro& macro, const std::vector<std::string>& ports) {
+        return amber::testing::message_of<access::AccessError>(
+            [&] { access::check_pins(macro, "tielo.lef", ports, "tielo.spice"); });
+    };
+    access::check_pins(tielo, "tielo.lef", {"L_LO", "VDD", "VSS"}, "tielo.spice");
+    access::check_pins(tielo, "tielo.lef", {"VSS", "VDD", "L_LO"}, "tielo.spice");
+
+    auto without_output = tielo;
+    without_output.pins.erase(without_output.pins.begin());
+    CHECK(failure(without_output, {"L_LO", "VDD", "VSS"}) ==
+          "tielo: tielo.lef has no PIN L_LO, which tielo.spice gives the cell");
+    CHECK(failure(tielo, {"VDD", "VSS"}) == "tielo: tielo.lef has PIN L_LO, which tielo.spice does not give the cell");
+    CHECK(failure(tielo, {"L_LO", "L_HI", "A", "VDD", "VSS"}) ==
+          "tielo: tielo.lef has no PINs L_HI and A, which tielo.spice gives the cell");
+    CHECK(mentions(failure(without_output, {"VDD", "VSS", "L_HI", "L_LO"}), "no PINs L_HI and L_LO,"));
+    CHECK(mentions(failure(tielo, {"VSS"}), "has PINs L_LO and VDD,"));
+
+    auto swapped = tielo;
+    std::swap(swapped.pins[1].use, swapped.pins[2].use);
+    CHECK(mentions(failure(swapped, {"L_LO", "VDD", "VSS"}), "the USE of PINs VDD and VSS in tielo.lef"));
+    auto grounded = tielo;
+    grounded.pins[0].use = PinUse::Ground;
+    CHECK(mentions(failure(grounded, {"L_LO", "VDD", "VSS"}), "the USE of PIN L_LO in tielo.lef"));
+}
+
+TEST_CASE("access: a macro off the template's rows is refused", "[access]") {
+    const auto refusal = [](const lef::Macro& macro) {
+        return amber::testing::message_of<access::AccessError>([&] { access::find_points(macro, row(), via()); });
+    };
+    auto macro = macro_with_pin(Box(135, 1115, 345, 1825));
+    macro.site = "amber_a8t";
+    CHECK(access::find_points(macro, row(), via()).pins[0].points.size() == 2);
+
+    macro.height = 3365;
+    CHECK(mentions(refusal(macro), "MACRO probe is 3.365 um tall on SITE amber_a8t, where a row of the template is "
+                                   "3.360 um tall on SITE amber_a8t"));
+    macro.height = 3355;
+    CHECK(mentions(refusal(macro), "3.355 um tall"));
+    macro.height = 3360;
+    macro.site = "CoreSite";
+    CHECK(mentions(refusal(macro), "3.360 um tall on SITE CoreSite"));
+    macro.site.clear();
+    macro.height = 3780;
+    CHECK(mentions(refusal(macro), "MACRO probe is 3.780 um tall, where"));
+}
+
+TEST_CASE("access: a cell in the kit's LEF form is counted", "[access]") {
+    CHECK(points_of(case_macro("access_kit_form"), "A") == std::vector<Point>{{240, 1260}, {240, 1680}});
 }

@@ -5,6 +5,7 @@
 
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 #include "characterise/characterise.h"
 #include "characterise/logic.h"
@@ -193,12 +194,22 @@ TEST_CASE("The table holds the slowest side state, in either order") {
     }
 }
 
-TEST_CASE("A netlist without the cell is refused") {
-    CHECK(mentions(message_of<std::runtime_error>(
-                       [] { subckt_ports(amber::testing::case_file("tie_op.cir"), "inv_x1"); }),
-                   "no subcircuit inv_x1"));
-    CHECK(mentions(message_of<std::runtime_error>([] { subckt_ports("/nonexistent/netlist.spice", "inv_x1"); }),
-                   "cannot read"));
+TEST_CASE("The plan is checked before the session") {
+    auto plan = small_plan("inv_x1");
+    plan.cells = {"inv_x1", "nand2_x1", "buf_x2", "tiehi", "tielo", "mutex2_fc", "tap", "fill1"};
+    plan.netlists = std::string(AMBER_SOURCE_DIR) + "/cells";
+    check_plan(plan);
+
+    const auto refusal = [&](std::vector<std::string> cells) {
+        plan.cells = std::move(cells);
+        return message_of<std::runtime_error>([&] { check_plan(plan); });
+    };
+    CHECK(mentions(refusal({"inv_x1", "nokit_inv"}), "no characterisation entry for cell nokit_inv"));
+    CHECK(mentions(refusal({"inv_x1", "tielo", "inv_x1"}), "cell inv_x1 is named twice"));
+    CHECK(mentions(refusal({"kit_mutex2"}), "cells/sg13g2_nand2_1.spice does not exist"));
+    plan.netlists = std::string(AMBER_SOURCE_DIR) + "/tests/cases";
+    CHECK(mentions(refusal({"inv_x1"}), "cases/inv_x1.spice does not exist"));
+    CHECK(spec_ports(cell_spec("mutex2_fc")) == std::vector<std::string>{"R0", "R1", "G0", "G1", "VDD", "VSS"});
 }
 
 TEST_CASE("The Liberty writer gives the MUTEX its statetable and refuses a cell without area") {

@@ -58,10 +58,10 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 
 | command | does |
 |---|---|
-| `amber-arbiter template` | prints the template's numbers and the tap distance derived from LU.a and LU.b |
+| `amber-arbiter template` | prints the template's numbers and the tap distance derived from LU.a and LU.b; takes no options or cells |
 | `amber-arbiter draw [--cells DIR] [--out DIR] [CELL...]` | draws cells into `OUT/gds` and `OUT/lef` |
-| `amber-arbiter characterise --corner NAME [--netlists DIR] [--run DIR] [--lef DIR] [--lib FILE] [CELL...]` | one ngspice session over every cell's arcs, grid points and static states on `build/extracted`; prints each cell's mean figures and writes Liberty (see the Characterisation document); `make characterise` runs both corners side by side |
-| `amber-arbiter access [--lef DIR] [--figures] [--netlist FILE \| CELL...]` | prints each pin's Metal2 access points from `DIR/CELL.lef` (default `build/lef`) and exits 1 when a signal pin has fewer than two; `--figures` prints `points = N` for the `access` bench (see the Pin access document) |
+| `amber-arbiter characterise --corner NAME [--netlists DIR] [--run DIR] [--lef DIR] [--lib FILE] [CELL...]` | one ngspice session over every cell's arcs, grid points and static states on `build/extracted`; prints each cell's mean figures and writes Liberty (see the Characterisation document); before ngspice starts it checks the cell list, each netlist's subcircuit and ports and, with `--lib`, each cell's LEF; `make characterise` runs both corners side by side |
+| `amber-arbiter access [--figures] [--lef DIR] [--cells DIR] [CELL... \| --netlist FILE]` | prints each pin's Metal2 access points from `DIR/CELL.lef` (default `build/lef`) and exits 1 when a signal pin has fewer than two, or when the LEF's pins differ from the ports of the schematic in `--cells` (default `cells`) or of the netlist's subcircuit, which exclude each other; `--figures` prints `points = N` for the `access` bench (see the Pin access document) |
 | `amber-arbiter verilog [--cells DIR] [--liberty FILE] [--out FILE]` | writes the Verilog view: the functional model of every cell but `tap` and `fill1` from `DIR/CELL.v` with a `specify` block of path delays from the Liberty file (default `lib/amber_a8t_typ_1p20V_25C.lib`), as one file (default `build/verilog/amber_a8t.v`); exits 1 on a Liberty file it cannot read, naming the line and column (see the Characterisation document) |
 | `amber-arbiter results [--runs DIR] [--lef DIR] [--kit-lef FILE] [--out FILE]` | writes the Results document from the sessions of `make results` (default `build/results`), with areas from our LEF and the kit's |
 
