@@ -77,9 +77,9 @@ the recipe list when none is named. It prints one line a pin, the cell, the pin,
 access points and their coordinates in um, as in ``inv_x1 A 2 0.240,1.260 0.240,1.680``.
 
 Before it counts, the tool holds the macro's pins to the cell's ports, so that a pin lost from the
-LEF cannot pass unseen. The ports come from the cell's schematic ``DIR/CELL.spice`` of ``--cells``
-(by default ``cells``, as for ``draw``) when cells are named or none is given, and from the cell's
-``.subckt`` line in the netlist when ``--netlist`` is given. The two options exclude each other. The
+LEF cannot pass unseen. The ports come from the cell's schematic ``CELL.spice`` in the folder of
+``--cells`` (by default ``cells``, as for ``draw``) when cells are named or none is given, and from
+the cell's ``.subckt`` line in the netlist when ``--netlist`` is given. The two options exclude each other. The
 LEF must have one pin for each port and no other, VDD must be ``USE POWER``, VSS ``USE GROUND`` and
 every other port ``USE SIGNAL``. Otherwise the tool stops with a message that names the cell, the
 pins and both files.
@@ -113,8 +113,8 @@ LEF geometry.
      - exit 1 with the file and line
      - exit 1 with the file and line
    * - the macro is not one row of the template tall, or names another site
-     - exit 1, both heights named
-     - exit 1, both heights named
+     - exit 1, both heights and sites named
+     - exit 1, both heights and sites named
 
 The LEF reader in ``src/lef/lef_reader.cpp`` reads what our writer emits and the kit's cell LEF:
 the header, ``UNITS``, ``PROPERTYDEFINITIONS``, ``SITE``, and macros with ``SIZE``, ``SITE``,
@@ -125,8 +125,9 @@ names the file and line, and the statement where it is unknown.
 
 The kit's cells are read but not counted. They stand on the kit's ``CoreSite``, 3.78 um tall, and
 their pins follow the kit's tracks, not the pin tracks of our 3.36 um rows, so a count on the
-template's tracks would describe neither. A macro whose height is not the template's row height, or
-whose ``SITE`` is not ``amber_a8t``, stops the tool with a message that names both heights. The test
+template's tracks would not describe them. A macro whose height is not the template's row height, or
+whose ``SITE`` is not ``amber_a8t``, stops the tool with a message that names both heights and
+sites. The test
 case ``access_kit_form`` carries the kit's statements on our template and is counted.
 
 Counts of the drawn cells

@@ -52,7 +52,7 @@ TEST_CASE("netlist: a byte that is not text names its line and column", "[netlis
           "n.spice:2: byte 0x00 at column 1 is not text");
     CHECK(failure("* \xff\xfe comment\n.subckt a A\n.ends\n") == "n.spice:1: byte 0xff at column 3 is not text");
     CHECK(failure(".subckt a A\n.ends\n\x7f\n") == "n.spice:3: byte 0x7f at column 1 is not text");
-    CHECK(parse_subcircuits(".subckt a A\tB\r\n.ends\r\n", "n.spice")[0].ports == std::vector<std::string>{"A", "B"});
+    CHECK(parse_subcircuits(".subckt a A\tB~ \r\n.ends\r\n", "n.spice")[0].ports == std::vector<std::string>{"A", "B~"});
 }
 
 TEST_CASE("netlist: a garbled subcircuit names its line", "[netlist]") {
