@@ -198,9 +198,9 @@ int command_characterise(Arguments args) {
 
     const auto& grid = plan.grid;
     std::printf("characterised %zu cells at %s in %.0f s\n", results.size(), corner_name.c_str(), seconds);
-    std::printf("means over timing arcs at %.1f ps and %.1f fF, and over static states:\n", grid.slews[1] * 1e12,
-                grid.loads[1] * 1e15);
-    std::string table = "cell,corner,slew_ps,load_ff,delay_ps,transition_ps,energy_fj,leakage_pw,arcs,events,states\n";
+    std::printf("means over timing arcs at %.1f ps and %.1f fF, and over static states of VDD times its current:\n",
+                grid.slews[1] * 1e12, grid.loads[1] * 1e15);
+    std::string table = std::string(characterise::kSummaryHeader) + "\n";
     std::string events = "cell,corner,event,slew_ps,load_ff,energy_fj,delays_ps\n";
     char line[512];
     for (const auto& cell : results) {
@@ -210,13 +210,13 @@ int command_characterise(Arguments args) {
             std::printf("  %-14s delay %7.2f ps  transition %7.2f ps  energy %7.3f fJ per transition (%d events)  "
                         "leakage %8.2f pW (%d states)\n",
                         cell.spec->name.c_str(), summary.delay * 1e12, summary.transition * 1e12, summary.energy * 1e15,
-                        summary.events, summary.leakage * 1e12, summary.states);
+                        summary.events, summary.supply_leakage * 1e12, summary.states);
         else
-            std::printf("  %-14s leakage %8.2f pW (%d states)\n", cell.spec->name.c_str(), summary.leakage * 1e12,
+            std::printf("  %-14s leakage %8.2f pW (%d states)\n", cell.spec->name.c_str(), summary.supply_leakage * 1e12,
                         summary.states);
         std::snprintf(line, sizeof line, "%s,%s,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%d,%d,%d\n", cell.spec->name.c_str(),
                       corner_name.c_str(), grid.slews[1] * 1e12, grid.loads[1] * 1e15, summary.delay * 1e12,
-                      summary.transition * 1e12, summary.energy * 1e15, summary.leakage * 1e12, summary.arcs,
+                      summary.transition * 1e12, summary.energy * 1e15, summary.supply_leakage * 1e12, summary.arcs,
                       summary.events, summary.states);
         table += line;
         for (const auto& event : cell.events) {

@@ -322,7 +322,8 @@ std::vector<CellResult> read_session(const Plan& plan, const std::string& log) {
             if (std::fabs(early - entry.supply_current) > kSettledCurrent * std::fabs(entry.supply_current) + kCurrentFloor)
                 throw std::runtime_error(where + ": supply current not settled (" + number(early) + " A, then " +
                                          number(entry.supply_current) + " A)");
-            entry.power = vdd * entry.supply_current;
+            entry.supply_power = vdd * entry.supply_current;
+            entry.power = entry.supply_power;
             Levels levels = state.sequence.start;
             for (const auto& step : state.sequence.steps) levels[step.pin] = step.level;
             for (const auto& pin : spec.inputs)
@@ -436,7 +437,7 @@ Summary summarise(const CellResult& cell, std::size_t slew, std::size_t load) {
         }
     }
     for (const auto& state : cell.states) {
-        summary.leakage += state.power;
+        summary.supply_leakage += state.supply_power;
         ++summary.states;
     }
     if (summary.events) summary.energy /= summary.events;
@@ -444,7 +445,7 @@ Summary summarise(const CellResult& cell, std::size_t slew, std::size_t load) {
         summary.delay /= summary.arcs;
         summary.transition /= summary.arcs;
     }
-    if (summary.states) summary.leakage /= summary.states;
+    if (summary.states) summary.supply_leakage /= summary.states;
     return summary;
 }
 

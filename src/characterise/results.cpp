@@ -17,9 +17,11 @@ namespace amber::characterise {
 
 namespace fs = std::filesystem;
 
-namespace {
+// The leakage column was leakage_pw while it held the power of every source, so a summary of that time is refused
+const char* const kSummaryHeader =
+    "cell,corner,slew_ps,load_ff,delay_ps,transition_ps,energy_fj,supply_leakage_pw,arcs,events,states";
 
-const char* kSummaryHeader = "cell,corner,slew_ps,load_ff,delay_ps,transition_ps,energy_fj,leakage_pw,arcs,events,states";
+namespace {
 
 std::string read_text(const fs::path& path, const std::string& what) {
     std::ifstream in(path);
@@ -86,7 +88,7 @@ std::vector<SummaryRow> parse_summary(const std::string& text, const std::string
         row.delay_ps = number_field(fields[4], "delay_ps", where);
         row.transition_ps = number_field(fields[5], "transition_ps", where);
         row.energy_fj = number_field(fields[6], "energy_fj", where);
-        row.leakage_pw = number_field(fields[7], "leakage_pw", where);
+        row.supply_leakage_pw = number_field(fields[7], "supply_leakage_pw", where);
         row.arcs = count_field(fields[8], "arcs", where);
         row.events = count_field(fields[9], "events", where);
         row.states = count_field(fields[10], "states", where);
@@ -322,9 +324,11 @@ std::string results_document(const ResultsInput& input) {
            "input change measured, which covers each timing arc under each state of the other inputs. Energy\n"
            "per transition is the energy drawn from VDD over the window of an input change, less the standing\n"
            "current's part and the charge that a rising output leaves on its load, averaged over the input\n"
-           "changes. Leakage is the static power drawn from the supply and the inputs, averaged over the\n"
-           "static states. Areas are LEF sizes, ours from the committed LEF and the kit's from its\n"
-           "standard-cell LEF, and kit_mutex2's is the sum of its four parts.\n\n";
+           "changes. Leakage is VDD times the current drawn from the supply in each static state, averaged\n"
+           "over the static states, as the paper on testable mutual exclusion elements defines it (section\n"
+           "IV.B). It leaves out the power drawn through inputs held high, which the Liberty files' leakage\n"
+           "includes. Areas are LEF sizes, ours from the committed LEF and the kit's from its standard-cell\n"
+           "LEF, and kit_mutex2's is the sum of its four parts.\n\n";
 
     for (const auto& corner : input.corners) {
         const auto& entry = characterise::corner(corner.corner);
@@ -338,7 +342,7 @@ std::string results_document(const ResultsInput& input) {
             const bool timed = row.events > 0;
             table_row(out, {row.cell, fixed(area_of(input, row.cell), 2), timed ? fixed(row.delay_ps, 1) : "none",
                             timed ? fixed(row.transition_ps, 1) : "none", timed ? fixed(row.energy_fj, 2) : "none",
-                            fixed(row.leakage_pw, 1)});
+                            fixed(row.supply_leakage_pw, 1)});
         }
         out << "\n";
     }
@@ -359,7 +363,7 @@ std::string results_document(const ResultsInput& input) {
     const Figure figures[] = {{"mean delay", &SummaryRow::delay_ps},
                               {"mean transition", &SummaryRow::transition_ps},
                               {"energy per transition", &SummaryRow::energy_fj},
-                              {"mean leakage", &SummaryRow::leakage_pw}};
+                              {"mean leakage", &SummaryRow::supply_leakage_pw}};
     std::vector<std::string> cells = {"area"};
     for (std::size_t i = 0; i < input.corners.size(); ++i) cells.push_back(area);
     table_row(out, cells);

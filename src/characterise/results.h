@@ -7,6 +7,9 @@
 
 namespace amber::characterise {
 
+// The first line of summary.csv
+extern const char* const kSummaryHeader;
+
 // One line of a session's summary.csv, in its units
 struct SummaryRow {
     std::string cell;
@@ -16,7 +19,7 @@ struct SummaryRow {
     double delay_ps = 0;
     double transition_ps = 0;
     double energy_fj = 0;
-    double leakage_pw = 0;
+    double supply_leakage_pw = 0;  // VDD times the supply current, mean over static states
     int arcs = 0;
     int events = 0;
     int states = 0;

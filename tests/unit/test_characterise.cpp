@@ -131,6 +131,28 @@ TEST_CASE("The session log gives energies less standing current and the load's c
     CHECK_THAT(point.input_charge, Catch::Matchers::WithinRel(3.1e-15, 1e-9));
 }
 
+TEST_CASE("The mean leakage is VDD times the supply current, while Liberty's counts every source") {
+    auto plan = small_plan("inv_x1");
+    const auto cells = read_session(plan, inv_log());
+    REQUIRE(cells.size() == 1);
+    const auto& cell = cells[0];
+    CHECK_THAT(cell.state("A").supply_power, Catch::Matchers::WithinRel(1.2 * 4.0e-11, 1e-9));
+    const auto summary = summarise(cell, 0, 0);
+    CHECK(summary.states == 2);
+    CHECK_THAT(summary.supply_leakage, Catch::Matchers::WithinRel(1.2 * 3.0e-11, 1e-9));
+
+    liberty::LibraryInfo info;
+    info.name = "amber_a8t_typ_1p20V_25C";
+    info.origin = "a test";
+    info.corner = plan.corner;
+    info.grid = plan.grid;
+    info.areas["inv_x1"] = 4.8384;
+    const auto text = liberty::write_library(info, cells);
+    CHECK(mentions(text, "cell_leakage_power : 36.6;"));
+    CHECK(mentions(text, "when : \"A\";\n      value : 49.2;"));
+    CHECK(mentions(text, "when : \"!A\";\n      value : 24;"));
+}
+
 TEST_CASE("A failed or garbled measurement names the cell, event and point") {
     const auto plan = small_plan("inv_x1");
     const auto failed = message_of<std::runtime_error>([&] { read_session(plan, inv_log("")); });
@@ -205,7 +227,7 @@ TEST_CASE("The Liberty writer gives the MUTEX its statetable and refuses a cell 
     const auto& spec = cell_spec("tiehi");
     CellResult cell;
     cell.spec = &spec;
-    cell.states = {{"", 1e-11, 1.2e-11}};
+    cell.states = {{"", 1e-11, 1.2e-11, 1.2e-11}};
     liberty::LibraryInfo info;
     info.name = "amber_a8t_typ_1p20V_25C";
     info.origin = "a test";
@@ -238,7 +260,7 @@ TEST_CASE("A timed output's largest load is its max_capacitance, and a tie outpu
     const auto& spec = cell_spec("tiehi");
     CellResult tie;
     tie.spec = &spec;
-    tie.states = {{"", 1e-11, 1.2e-11}};
+    tie.states = {{"", 1e-11, 1.2e-11, 1.2e-11}};
     info.areas["tiehi"] = 4.8384;
     CHECK_FALSE(mentions(liberty::write_library(info, {tie}), "max_capacitance"));
 }

@@ -27,7 +27,8 @@ std::string failure(Action action) { return amber::testing::message_of<std::runt
 const fs::path kRuns = case_file("results");
 const fs::path kOurLef = fs::path(AMBER_SOURCE_DIR) / "lef";
 const std::string kTyp = "typ_1p20V_25C";
-const std::string kHeader = "cell,corner,slew_ps,load_ff,delay_ps,transition_ps,energy_fj,leakage_pw,arcs,events,states\n";
+const std::string kHeader =
+    "cell,corner,slew_ps,load_ff,delay_ps,transition_ps,energy_fj,supply_leakage_pw,arcs,events,states\n";
 
 fs::path typ_summary() { return kRuns / kTyp / "summary.csv"; }
 
@@ -59,7 +60,7 @@ TEST_CASE("results: a summary's rows are read in their units", "[results]") {
     CHECK(rows[0].delay_ps == 80);
     CHECK(rows[0].transition_ps == 60);
     CHECK(rows[0].energy_fj == 4);
-    CHECK(rows[0].leakage_pw == 200);
+    CHECK(rows[0].supply_leakage_pw == 200);
     CHECK(rows[0].arcs == 8);
     CHECK(rows[0].events == 6);
     CHECK(rows[0].states == 5);
@@ -70,10 +71,10 @@ TEST_CASE("results: each cell's own row is picked, whatever the order", "[result
     const auto source = typ_summary().string();
     CHECK(pick_row(rows, "inv_x1", kTyp, source).delay_ps == 18);
     CHECK(pick_row(rows, "sg13g2_inv_1", kTyp, source).delay_ps == 20);
-    CHECK(pick_row(rows, "mutex2_fc", kTyp, source).leakage_pw == 100);
-    CHECK(pick_row(rows, "kit_mutex2", kTyp, source).leakage_pw == 200);
-    CHECK(pick_row(rows, "tiehi", kTyp, source).leakage_pw == 12);
-    CHECK(pick_row(rows, "tielo", kTyp, source).leakage_pw == 15);
+    CHECK(pick_row(rows, "mutex2_fc", kTyp, source).supply_leakage_pw == 100);
+    CHECK(pick_row(rows, "kit_mutex2", kTyp, source).supply_leakage_pw == 200);
+    CHECK(pick_row(rows, "tiehi", kTyp, source).supply_leakage_pw == 12);
+    CHECK(pick_row(rows, "tielo", kTyp, source).supply_leakage_pw == 15);
     CHECK(mentions(failure([&] { pick_row(rows, "buf_x2", kTyp, source); }), "no row for buf_x2"));
     CHECK(mentions(failure([&] { pick_row(rows, "inv_x1", "slow_1p08V_125C", source); }),
                    "inv_x1 was characterised at typ_1p20V_25C, not slow_1p08V_125C"));
@@ -87,6 +88,13 @@ TEST_CASE("results: a missing or garbled summary fails", "[results]") {
     CHECK(mentions(failure([] { parse_summary("", "empty.csv"); }), "empty.csv is empty"));
     CHECK(mentions(failure([] { parse_summary(kHeader, "bare.csv"); }), "bare.csv holds no cell"));
     CHECK(mentions(failure([] { parse_summary("cell,corner,delay_ps\ninv_x1,typ_1p20V_25C,18\n", "old.csv"); }),
+                   "line 1: not the header"));
+    // The former leakage column held the power of every source
+    CHECK(mentions(failure([] {
+                       parse_summary("cell,corner,slew_ps,load_ff,delay_ps,transition_ps,energy_fj,leakage_pw,arcs,events,"
+                                     "states\ninv_x1,typ_1p20V_25C,96.6,23.4,18,22,0.4,18,2,2,2\n",
+                                     "former.csv");
+                   }),
                    "line 1: not the header"));
     const std::string row = "inv_x1,typ_1p20V_25C,96.6,23.4,18,22,0.4,18,2,2,2\n";
     CHECK(mentions(failure([&] { parse_summary(kHeader + row + row, "twice.csv"); }), "line 3: inv_x1 is given twice"));
@@ -224,6 +232,6 @@ TEST_CASE("results: a summary point or a missing arc that does not fit the table
     stateless.corners[0].rows[7].states = 0;
     CHECK(mentions(failure([&] { results_document(stateless); }), "tiehi has no static state"));
     auto zero = input;
-    zero.corners[1].rows[6].leakage_pw = 0;
+    zero.corners[1].rows[6].supply_leakage_pw = 0;
     CHECK(mentions(failure([&] { results_document(zero); }), "not positive"));
 }
