@@ -27,7 +27,10 @@ TERMINALS = "dgsb"
 # PSP gives the intrinsic capacitance matrix (cdd, cdg, ...) without the overlap and junction parts, which
 # it reports on their own as two-terminal capacitances
 TWO_TERMINAL = (("g", "s", "cgsol"), ("g", "d", "cgdol"), ("s", "b", "cjs"), ("d", "b", "cjd"))
-DEVICE_VALUES = [f"c{a}{b}" for a in TERMINALS for b in TERMINALS] + [name for _, _, name in TWO_TERMINAL]
+CAPACITANCES = [f"c{a}{b}" for a in TERMINALS for b in TERMINALS] + [name for _, _, name in TWO_TERMINAL]
+# Each terminal's current as PSP reports it: into the terminal for an nMOS, out of it for a pMOS
+TERMINAL_CURRENTS = {f"i{terminal}e": terminal for terminal in TERMINALS}
+DEVICE_VALUES = CAPACITANCES + list(TERMINAL_CURRENTS)
 
 
 class FigureError(Exception):
@@ -156,10 +159,15 @@ class State:
     voltages: dict = field(default_factory=dict)  # lower-case node to volts
     currents: dict = field(default_factory=dict)  # lower-case source to amperes, as ngspice signs them
     capacitances: dict = field(default_factory=dict)  # (lower-case device, value name) to farads
+    terminal_currents: dict = field(default_factory=dict)  # (lower-case device, terminal) to amperes, PSP's sign
+
+    def supply_power(self, vdd):
+        """VDD times the supply current, the paper's leakage of one state."""
+        return -vdd * self.currents["vvdd"]
 
     def power(self, vdd, inputs):
         """Power from every source: VDD and each input held high."""
-        total = -vdd * self.currents["vvdd"]
+        total = self.supply_power(vdd)
         for pin in inputs:
             if self.voltages[pin] > vdd / 2:
                 total += -self.voltages[pin] * self.currents["v" + pin]
@@ -182,13 +190,16 @@ def state_decks(cell):
     return decks
 
 
-def corner_lines(corner, netlist):
-    process, vdd, temperature = CORNERS[corner]
+def model_lines(title, process, vdd, temperature, netlist):
     models = pdk_file("models", "cornerMOSlv.lib")
     # Leakage currents are picoamperes, below the default absolute tolerance and gmin
-    return (f"* {corner}, written by tests/harness/operating_point.py\n.lib {models} mos_{process}\n"
+    return (f"* {title}, written by tests/harness/operating_point.py\n.lib {models} mos_{process}\n"
             f".include {netlist}\n.temp {temperature}\n.param vdd={vdd}\n"
             f".option abstol=1e-16 gmin=1e-15 reltol=1e-4\n")
+
+
+def corner_lines(corner, netlist):
+    return model_lines(corner, *CORNERS[corner], netlist)
 
 
 def spiceinit():
@@ -243,17 +254,23 @@ def parse_session(log, netlist, whens, inputs):
             current.currents[name[2:-1]] = value
         elif name.startswith("@"):
             found = re.fullmatch(r"@n\.xdut\.([^.]+)\.\S+\[(\w+)\]", name)
-            if not found:
+            if not found or found.group(2) not in DEVICE_VALUES:
                 raise FigureError(f"ngspice log line {number}: unexpected vector {name}")
-            current.capacitances[found.groups()] = value
+            device, quantity = found.groups()
+            if quantity in TERMINAL_CURRENTS:
+                current.terminal_currents[(device, TERMINAL_CURRENTS[quantity])] = value
+            else:
+                current.capacitances[(device, quantity)] = value
     missing = sorted(set(whens) - set(states))
     if missing:
         raise FigureError(f"ngspice gave no operating point for {', '.join(missing)}")
     for state in states.values():
         lacking = [f"v({node})" for node in netlist.nodes() if node not in state.voltages]
         lacking += [f"i({source})" for source in sources(inputs) if source not in state.currents]
-        lacking += [device.vector(value) for device in netlist.devices for value in DEVICE_VALUES
+        lacking += [device.vector(value) for device in netlist.devices for value in CAPACITANCES
                     if (device.name.lower(), value) not in state.capacitances]
+        lacking += [device.vector(value) for device in netlist.devices for value, terminal in TERMINAL_CURRENTS.items()
+                    if (device.name.lower(), terminal) not in state.terminal_currents]
         if lacking:
             raise FigureError(f"state {state.when}: ngspice printed no {', '.join(sorted(lacking)[:4])}")
     return states
@@ -268,13 +285,19 @@ def run_session(folder, corner, netlist_path, deck):
     """Runs ngspice on the session deck in the folder, beside the corner's include; returns the log."""
     if corner not in CORNERS:
         raise FigureError(f"no corner {corner}")
+    return run_ngspice(folder, deck, {"corner.inc": corner_lines(corner, netlist_path)})
+
+
+def run_ngspice(folder, deck, includes):
+    """Runs ngspice on the session deck in the folder, beside the include files given by name; returns the log."""
     ngspice = shutil.which("ngspice")
     if not ngspice:
         raise FigureError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "corner.inc").write_text(corner_lines(corner, netlist_path))
+    for name, text in includes.items():
+        (folder / name).write_text(text)
     (folder / "session.sp").write_text(deck)
     try:
         run = subprocess.run([ngspice, "-b", "session.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
@@ -300,6 +323,15 @@ def operating_points(cell, corner, inputs):
     folder = build_folder() / "figure_checks" / cell / corner
     log = run_session(folder, corner, netlist_path, session_deck(netlist, decks, inputs))
     return netlist, parse_session(log, netlist, decks, inputs)
+
+
+def disagreement(figure, reference, limit):
+    """Why a figure is more than the limit away from its reference, relative to the reference."""
+    if not (figure == figure and reference == reference) or reference <= 0:
+        return f"{figure} against {reference} cannot be compared"
+    if abs(figure - reference) > limit * reference:
+        return f"{figure:.5g} is {100 * (figure / reference - 1):+.1f} % from {reference:.5g}"
+    return None
 
 
 def check_levels(states, levels, vdd):

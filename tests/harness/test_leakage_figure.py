@@ -1,16 +1,16 @@
-"""The characteriser's mean leakage, and each state's leakage_power in the Liberty, against an operating point of
-each static state: inputs as DC levels, power from every source."""
+"""The characteriser's mean leakage, VDD times the supply current, and each state's leakage_power in the Liberty,
+power from every source, against an operating point of each static state with the inputs as DC levels."""
 
 import functools
 import re
 
 import pytest
 
-from operating_point import (CORNERS, FigureError, build_folder, check_levels, number, operating_points, required,
-                             summary_row)
+from operating_point import (CORNERS, FigureError, build_folder, check_levels, disagreement, number, operating_points,
+                             required, summary_row)
 
 LIMIT = 0.05
-INPUTS = {"nand2_x1": ["a", "b"], "mutex2_fc": ["r0", "r1"]}
+INPUTS = {"nand2_x1": ["a", "b"], "mutex2_fc": ["r0", "r1"], "tiehi": [], "tielo": []}
 LEVELS = {
     "nand2_x1": {
         "!A&!B": {"a": 0, "b": 0, "y": 1},
@@ -25,30 +25,38 @@ LEVELS = {
         "R0&R1&G0&!G1": {"r0": 1, "r1": 1, "g0": 1, "g1": 0, "r0n": 0, "r1n": 1},
         "R0&R1&!G0&G1": {"r0": 1, "r1": 1, "g0": 0, "g1": 1, "r0n": 1, "r1n": 0},
     },
+    "tiehi": {"only": {"l_hi": 1, "net_low": 0}},
+    "tielo": {"only": {"l_lo": 0, "net_high": 1}},
 }
 CASES = [(cell, corner) for cell in sorted(INPUTS) for corner in CORNERS]
 
 
 @functools.cache
-def state_powers(cell, corner):
-    """Power of each static state in watts, by `when`, from its operating point."""
-    vdd = CORNERS[corner][1]
+def static_states(cell, corner):
+    """Operating point of each static state, by `when`, after checking its levels."""
     _, states = operating_points(cell, corner, tuple(INPUTS[cell]))
     if set(states) != set(LEVELS[cell]):
         raise FigureError(f"{cell}: decks give states {sorted(states)}, expected {sorted(LEVELS[cell])}")
-    problems = check_levels(states, LEVELS[cell], vdd)
+    problems = check_levels(states, LEVELS[cell], CORNERS[corner][1])
     if problems:
         raise FigureError(f"{cell} at {corner}: " + "; ".join(problems))
-    return {when: state.power(vdd, INPUTS[cell]) for when, state in states.items()}
+    return states
 
 
-def disagreement(figure, reference, limit=LIMIT):
-    """Why a figure is more than the limit away from its reference, relative to the reference."""
-    if not (figure == figure and reference == reference) or reference <= 0:
-        return f"{figure} against {reference} cannot be compared"
-    if abs(figure - reference) > limit * reference:
-        return f"{figure:.5g} is {100 * (figure / reference - 1):+.1f} % from {reference:.5g}"
-    return None
+def state_powers(cell, corner):
+    """Power of each static state from every source in watts, by `when`, as the Liberty gives it."""
+    vdd = CORNERS[corner][1]
+    return {when: state.power(vdd, INPUTS[cell]) for when, state in static_states(cell, corner).items()}
+
+
+def supply_powers(cell, corner):
+    """VDD times the supply current of each static state in watts, by `when`, as the paper takes leakage."""
+    vdd = CORNERS[corner][1]
+    return {when: state.supply_power(vdd) for when, state in static_states(cell, corner).items()}
+
+
+def mean(values):
+    return sum(values) / len(values)
 
 
 def liberty_cell(text, cell, where):
@@ -92,33 +100,53 @@ def parse_picowatts(text, where):
         raise FigureError(f"{where}: '{text}' is not a number") from None
 
 
+def summary_leakage(cell, corner, states):
+    """The mean leakage of summary.csv in watts, after checking that it averages as many states."""
+    path, row = summary_row(corner, cell)
+    if int(number(path, row, "states")) != states:
+        pytest.fail(f"{path}: {cell} averages {row['states']} states, the operating points {states}")
+    return number(path, row, "supply_leakage_pw") * 1e-12
+
+
 @pytest.mark.parametrize("cell, corner", CASES)
 def test_mean_leakage_agrees_with_the_operating_points(cell, corner):
-    powers = state_powers(cell, corner)
-    reference = sum(powers.values()) / len(powers)
-    path, row = summary_row(corner, cell)
-    if int(number(path, row, "states")) != len(powers):
-        pytest.fail(f"{path}: {cell} averages {row['states']} states, the operating points {len(powers)}")
-    figure = number(path, row, "leakage_pw") * 1e-12
-    print(f"{cell} at {corner}: characterised {figure * 1e12:.2f} pW, operating points {reference * 1e12:.2f} pW, "
-          f"{100 * (figure / reference - 1):+.2f} %")
-    assert disagreement(figure, reference) is None, f"{cell} at {corner}: {disagreement(figure, reference)}"
+    supplies = supply_powers(cell, corner)
+    reference = mean(supplies.values())
+    figure = summary_leakage(cell, corner, len(supplies))
+    print(f"{cell} at {corner}: characterised {figure * 1e12:.2f} pW, operating points {reference * 1e12:.2f} pW "
+          f"from VDD, {100 * (figure / reference - 1):+.2f} %; {mean(state_powers(cell, corner).values()) * 1e12:.2f} pW "
+          f"from every source")
+    problem = disagreement(figure, reference, LIMIT)
+    assert problem is None, f"{cell} at {corner}: {problem}"
+
+
+def test_the_power_of_inputs_held_high_would_not_pass_as_the_mean():
+    """At tt nand2_x1's inputs draw enough that a mean from every source lies outside the limit, so the test above
+    tells the paper's figure from the Liberty's there. At ss their share is about 1 % and it cannot."""
+    corner = "typ_1p20V_25C"
+    every_source = mean(state_powers("nand2_x1", corner).values())
+    reference = mean(supply_powers("nand2_x1", corner).values())
+    print(f"nand2_x1 at {corner}: {every_source * 1e12:.2f} pW from every source, {reference * 1e12:.2f} pW from VDD")
+    assert disagreement(every_source, reference, LIMIT)
 
 
 @pytest.mark.parametrize("cell, corner", CASES)
 def test_each_state_in_the_liberty_agrees_with_its_operating_point(cell, corner):
     powers = state_powers(cell, corner)
     path = required(build_folder() / "lib" / f"amber_a8t_{corner}.lib", "make characterise")
-    mean, groups = liberty_leakage(path.read_text(), cell, path)
-    assert sorted(groups) == sorted(powers)
-    for when, power in powers.items():
+    cell_mean, groups = liberty_leakage(path.read_text(), cell, path)
+    # A cell without inputs has one state, given by cell_leakage_power alone
+    listed = powers if INPUTS[cell] else {}
+    assert sorted(groups) == sorted(listed)
+    for when, power in listed.items():
         print(f"{cell} at {corner}, {when}: Liberty {groups[when] * 1e12:.2f} pW, operating point "
               f"{power * 1e12:.2f} pW, {100 * (groups[when] / power - 1):+.2f} %")
-    found = [f"{when}: {disagreement(groups[when], power)}" for when, power in powers.items()
-             if disagreement(groups[when], power)]
-    reference = sum(powers.values()) / len(powers)
-    if disagreement(mean, reference):
-        found.append(f"cell_leakage_power: {disagreement(mean, reference)}")
+    found = [f"{when}: {disagreement(groups[when], power, LIMIT)}" for when, power in listed.items()
+             if disagreement(groups[when], power, LIMIT)]
+    reference = mean(powers.values())
+    print(f"{cell} at {corner}: cell_leakage_power {cell_mean * 1e12:.2f} pW, operating points {reference * 1e12:.2f} pW")
+    if disagreement(cell_mean, reference, LIMIT):
+        found.append(f"cell_leakage_power: {disagreement(cell_mean, reference, LIMIT)}")
     assert not found, f"{cell} at {corner}: " + "; ".join(found)
 
 
@@ -126,17 +154,17 @@ def test_each_state_in_the_liberty_agrees_with_its_operating_point(cell, corner)
 
 @pytest.mark.parametrize("figure, reference", [(105.0, 100.0), (95.0, 100.0)])
 def test_a_figure_five_percent_off_passes_either_way(figure, reference):
-    assert disagreement(figure, reference) is None
+    assert disagreement(figure, reference, LIMIT) is None
 
 
 @pytest.mark.parametrize("figure, reference", [(105.1, 100.0), (94.9, 100.0), (100.0, 105.4), (105.4, 100.0)])
 def test_a_figure_just_past_five_percent_fails_either_way(figure, reference):
-    assert disagreement(figure, reference)
+    assert disagreement(figure, reference, LIMIT)
 
 
 @pytest.mark.parametrize("figure, reference", [(float("nan"), 100.0), (100.0, float("nan")), (1.0, 0.0), (1.0, -2.0)])
 def test_a_figure_that_cannot_be_compared_fails(figure, reference):
-    assert disagreement(figure, reference)
+    assert disagreement(figure, reference, LIMIT)
 
 
 LIBERTY = """library (test) {

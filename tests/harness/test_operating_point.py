@@ -101,7 +101,10 @@ def test_a_session_log_reads_into_states():
     assert state.voltages == {"a": 0.0, "y": 1.2}
     assert state.currents == {"vvdd": -2e-11, "va": 1e-12}
     assert state.capacitances[("x0", "cgg")] == 1e-16
+    assert state.terminal_currents[("x0", "g")] == 1e-16
+    assert ("x0", "ige") not in state.capacitances
     assert state.power(1.2, ["a"]) == pytest.approx(2.4e-11)
+    assert state.supply_power(1.2) == pytest.approx(2.4e-11)
 
 
 @pytest.mark.parametrize("log, says", [
@@ -109,6 +112,8 @@ def test_a_session_log_reads_into_states():
     (state_log(skip="v(y)"), r"printed no v\(y\)"),
     (state_log(skip="i(va)"), r"printed no i\(va\)"),
     (state_log(skip="@n.xdut.x0.nsg13_lv_nmos[cjd]"), r"printed no @n.xdut.x0.nsg13_lv_nmos\[cjd\]"),
+    (state_log(skip="@n.xdut.x0.nsg13_lv_nmos[ige]"), r"printed no @n.xdut.x0.nsg13_lv_nmos\[ige\]"),
+    (state_log(garble=("nmos[cgg]", "nmos[gm]")), r"unexpected vector @n.xdut.x0.nsg13_lv_nmos\[gm\]"),
     (state_log(garble=("= 1.200000e+00", "= 1.2O")), "not a number"),
     (state_log() + "\n@state !A\n", "given twice"),
 ])
@@ -120,6 +125,7 @@ def test_a_session_log_that_lacks_a_value_fails(log, says):
 def test_power_counts_each_input_held_high():
     state = State("A", voltages={"a": 1.2}, currents={"vvdd": -1e-10, "va": -1e-11})
     assert state.power(1.2, ["a"]) == pytest.approx(1.2e-10 + 1.2e-11)
+    assert state.supply_power(1.2) == pytest.approx(1.2e-10)
     state.voltages["a"] = 0.0
     assert state.power(1.2, ["a"]) == pytest.approx(1.2e-10)
 
