@@ -138,6 +138,114 @@ the kit's models. On this landing's extraction it gave L_HI 10 nV below VDD with
 50.7 mV, and L_LO at 6.8 nV with NET_HIGH 25.8 mV below VDD. tiehi draws 6.4 pA and tielo
 7.1 pA from VDD.
 
+Leakage of tiehi and tielo
+--------------------------
+
+Every other cell leaks 5.4 to 6.5 times more at ss than at tt, but the tie cells leak less.
+Their mean leakage is 7.62 pW at tt against 2.54 pW at ss for tiehi, and 8.56 pW against 1.68 pW
+for tielo. The characterised figures agree with the operating points within 0.01 % at both
+corners (see the Characterisation document), so the measurement stands, and the reason lies in
+the cells.
+
+A tie cell has no device that is off with the full supply across it. In tiehi the pMOS that drives
+L_HI is on, with its source, drain and bulk at VDD, so it carries no channel current. The diode
+nMOS carries only what flows into NET_LOW. The one path from VDD is therefore the gate current that
+tunnels through the pMOS's oxide into NET_LOW and on through the diode to VSS. tielo is the mirror
+image, with the current passing through the diode pMOS into the gate of the nMOS that holds L_LO
+and through its oxide to VSS. Every other cell has, in each static state, an off device or an off
+stack with the full supply across it, whose subthreshold current grows steeply with temperature. Gate tunnelling
+depends mostly on the oxide's thickness and on the voltage across it.
+
+``tests/harness/test_tie_leakage.py`` gave these operating points of the extracted cells, with the
+kit's models and the characteriser's tolerances. Currents are in pA. The extracted devices are
+named X0 (nMOS) and X1 (pMOS) in both cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - from VDD
+     - output device's gate
+     - inner net
+   * - tiehi
+     - typ_1p20V_25C
+     - 6.352
+     - 6.352 (X1)
+     - NET_LOW at 50.7 mV
+   * - tiehi
+     - slow_1p08V_125C
+     - 2.349
+     - 2.349 (X1)
+     - NET_LOW at 4.6 mV
+   * - tielo
+     - typ_1p20V_25C
+     - 7.134
+     - 7.134 (X0)
+     - NET_HIGH 25.8 mV below VDD
+   * - tielo
+     - slow_1p08V_125C
+     - 1.560
+     - 1.560 (X0)
+     - NET_HIGH 1.1 mV below VDD
+
+The same test then takes each cell from tt to the slow corner one setting at a time. The ss section
+of the kit's MOS corner file sets the oxide thickness factors ``sg13g2_lv_nmos_toxo``,
+``sg13g2_lv_nmos_toxovo`` and their pMOS pair to 1.04, against 1.00 at tt. The model cards multiply
+the oxide thickness of the channel and of the overlaps, 2.24 nm for the nMOS and 1.97 nm for the
+pMOS, by these factors. The second step runs tt with those four factors set to the ss values by
+``alterparam``, and the third step takes the rest of the ss corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - tiehi (pA)
+     - over the step before
+     - tielo (pA)
+     - over the step before
+   * - tt, 1.20 V, 25 C
+     - 6.352
+     -
+     - 7.134
+     -
+   * - tt with the ss oxide
+     - 1.885
+     - 0.30
+     - 1.888
+     - 0.26
+   * - ss, 1.20 V, 25 C
+     - 1.672
+     - 0.89
+     - 1.443
+     - 0.76
+   * - ss, 1.08 V, 25 C
+     - 1.136
+     - 0.68
+     - 0.757
+     - 0.52
+   * - ss, 1.08 V, 125 C
+     - 2.349
+     - 2.07
+     - 1.560
+     - 2.06
+
+The oxide that is 4 % thicker at ss removes 70 % to 74 % of the current on its own, and the lower
+supply takes away a further third to a half of what remains. The heat of 125 C only doubles what is
+left. The inputs' gate current of nand2_x1 falls in the same way, from 15.4 pW to 2.7 pW over its
+mean, as the Characterisation document shows. The subthreshold current of the other cells rises far
+more with the heat than gate current does, and that is why only the tie cells fall from tt to ss.
+
+The test fails unless the output device's gate current is VDD's current within 2 % at both
+corners and in every step, and unless the first and last steps give the corners' own operating
+points within 0.1 %. The command below ran its 24 tests in 3.9 s, after ``make characterise``.
+Its sessions and logs stay in ``build/figure_checks/CELL``.
+
+.. code-block:: sh
+
+   AMBER_BUILD=$PWD/build build/venv/bin/python -m pytest -p no:cacheprovider -rP \
+       tests/harness/test_tie_leakage.py
+
 buf_x2
 ------
 

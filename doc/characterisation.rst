@@ -47,19 +47,58 @@ Figures
    * - pin capacitance
      - charge through the input's source over the window, divided by VDD, averaged over the
        pin's rising and falling events at every grid point
-   * - leakage
-     - power from every source (VDD and each input held high) in each static state, read as the
+   * - state leakage
+     - power from every source (VDD and each input held high) in one static state, read as the
        mean current over the last 5 us of a 50 us hold, with ``abstol=1e-16`` and ``gmin=1e-15``
    * - mean energy per transition
      - internal energy averaged over the cell's timing events, that is the input changes that
        change an output, at one grid point
    * - mean leakage
-     - leakage averaged over the cell's static states
+     - VDD times the current drawn from VDD, read over the same hold, averaged over the cell's
+       static states
 
 The mean figures follow the definitions of the paper on testable mutual exclusion elements
 (section IV.B). The tool prints them at the grid point of 96.6 ps input transition and 23.4 fF
 load, and writes them to ``summary.csv`` in the session's folder, with each event's energy and
 delays at that point in ``events.csv``.
+
+The tool thus gives two leakage figures, which count different sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - where
+     - figure
+     - sources counted
+   * - printed means, ``supply_leakage_pw`` in ``summary.csv``, the Results document
+     - mean leakage, as the paper defines it
+     - VDD only
+   * - Liberty ``leakage_power`` of each state, and ``cell_leakage_power``, their mean
+     - state leakage
+     - VDD and each input held high
+   * - signoff's ``arcs`` check, on three of the Liberty's states
+     - its own run of each state
+     - VDD and each input held high
+
+The mean leakage leaves out the current that an input held high drives into the cell, which is the
+gate current of the devices on that input. A power tool needs it in the Liberty, since the input's
+driver draws it from its own supply. The inputs' share depends on the state. In the run of
+``test_leakage_figure.py`` given at the end of this document, at tt, nand2_x1 draws 20.0 pW through
+B held high with A low and 41.4 pW through both inputs held high, but nothing measurable through A
+held high with B low, since N1 then rises towards VDD and A's nMOS has little voltage across its
+oxide. Over the static states the two means at tt differ by 15.4 pW for nand2_x1 (64.8 pW against
+49.4 pW) and by 19.5 pW for mutex2_fc. At ss the gate current is smaller and the subthreshold
+current far larger, so the difference falls to 2.7 pW and 3.4 pW, 1.0 % and 0.2 % of the mean. Note
+that the gate current of a pMOS whose input is held low flows from VDD out through that input, so
+the mean leakage does include it.
+
+``signoff run signoff/amber.toml --only arcs`` passed its 106 items after this change. For
+nand2_x1 with both inputs high at tt it reported 140.1 pW both in the Liberty and from all sources
+in its own run. From VDD alone that state draws 98.7 pW, so signoff's figure counts the inputs.
+
+The column was named ``leakage_pw`` while it held the Liberty's mean. It was renamed so that
+``amber-arbiter results`` refuses a summary written before the change.
 
 Tables
 ------
@@ -174,10 +213,11 @@ tests of the Verilog writer. Icarus Verilog applies the delays only when it is r
 Results
 -------
 
-``make characterise`` on this machine gave the following means at 96.6 ps and 23.4 fF. Each corner
-took 104 s on one core, with both corners running side by side. Before buf_x2 was added, the same
-figures of the other cells took 88 s a corner here and 79 to 81 s in the last CI run on a clean
-clone.
+``make characterise`` on this machine gave the following means at 96.6 ps and 23.4 fF, with the
+mean leakage from VDD alone. The tt session took 161 s and the ss session 154 s, each on one core,
+with both corners running side by side while other work shared the machine. An earlier run of the
+same sessions took 104 s a corner here. Before buf_x2 was added, the same figures of the other
+cells took 88 s a corner here and 79 to 81 s in the last CI run on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -188,28 +228,28 @@ clone.
      - delay (ps)
      - transition (ps)
      - energy per transition (fJ)
-     - leakage (pW)
+     - mean leakage (pW)
      - events, states
    * - inv_x1
      - tt
      - 117.1
      - 99.8
      - 1.620
-     - 51.2
+     - 40.9
      - 2, 2
    * - nand2_x1
      - tt
      - 147.3
      - 138.7
      - 2.378
-     - 64.8
+     - 49.4
      - 4, 4
    * - buf_x2
      - tt
      - 118.0
      - 55.7
      - 8.109
-     - 153.7
+     - 143.3
      - 2, 2
    * - tiehi
      - tt
@@ -230,28 +270,28 @@ clone.
      - 295.6
      - 120.1
      - 19.49
-     - 331.6
+     - 312.1
      - 6, 5
    * - inv_x1
      - ss
      - 164.4
      - 158.4
      - 1.372
-     - 267.7
+     - 265.8
      - 2, 2
    * - nand2_x1
      - ss
      - 216.7
      - 223.2
      - 1.982
-     - 274.9
+     - 272.3
      - 4, 4
    * - buf_x2
      - ss
      - 167.0
      - 88.6
      - 6.559
-     - 802.9
+     - 801.0
      - 2, 2
    * - tiehi
      - ss
@@ -272,8 +312,11 @@ clone.
      - 457.0
      - 193.1
      - 15.75
-     - 1675.7
+     - 1672.4
      - 6, 5
+
+tiehi and tielo are the only cells whose leakage falls from tt to ss. The Cells document gives the
+reason.
 
 An input change that charges no output can give a small negative internal energy. When inv_x1's
 input rises, charge coupled through the pMOS gate to its source flows back into VDD, and at the
@@ -289,7 +332,8 @@ so far. The mean energy per transition and the mean leakage are the project's ow
 compared with a second calculation by the harness, described below. The unit tests feed the log
 reader a garbled line, a failed measurement, a missing line, an unsettled output and a static
 state's current that still moves, each of which must stop the run, and give the side-state choice
-two events with unequal delays in both orders.
+two events with unequal delays in both orders. They also give a state an input current and check
+that the mean leakage leaves it out while the Liberty's state and ``cell_leakage_power`` keep it.
 
 Checks of the figures
 ---------------------
@@ -409,55 +453,88 @@ fJ) below the floors.
 Leakage
 ~~~~~~~
 
-``tests/harness/test_leakage_figure.py`` compares the mean leakage of mutex2_fc and nand2_x1 at
-both corners with the operating points. A state's power is taken from every source, VDD and each
-input held high, and the mean is over the static states, as the characteriser takes it. The mean
-in ``summary.csv`` must agree with the operating points' mean within 5 %. In the Liberty of each
+``tests/harness/test_leakage_figure.py`` compares the mean leakage of mutex2_fc, nand2_x1, tiehi
+and tielo at both corners with the operating points. There a state's leakage is VDD times the
+current from VDD, and the mean is over the static states, as the characteriser takes it. The mean
+in ``summary.csv`` must agree with the operating points' mean within 5 %. A tie cell has a single
+state, so its mean is held to the operating point of that state alone. In the Liberty of each
 corner, the value of each ``leakage_power`` group must agree with its state's operating point
-within 5 %, and ``cell_leakage_power`` with the mean. The test also fails if the Liberty's states
-are not the decks' states.
+within 5 %, now with the power from every source, and ``cell_leakage_power`` with the mean of
+those. The tie cells have no ``leakage_power`` group, and their ``cell_leakage_power`` is held to
+their one state. The test also fails if the Liberty's states are not the decks' states.
 
 The characteriser averages each state's current over the last 5 us of a 50 us hold in a
 transient, with the same models and tolerances. The two figures should therefore differ only where
 a node has not reached its DC level by then. A figure off by a factor of 2 lies far outside 5 %,
-and so does a state read in place of another for nand2_x1, whose states span 36 pW to 849 pW at
-ss. The states of mutex2_fc lie closer. Its states with one request lie 5 % to 6 % above its state
-at rest, so that an exchange of the two just fails at both corners, and its two states with both
-requests high are equal by symmetry.
+and so does a state read in place of another for nand2_x1, whose Liberty states span 36 pW to
+849 pW at ss. The states of mutex2_fc lie closer. In the Liberty its states with one request lie
+5 % to 6 % above its state at rest, so that an exchange of the two just fails at both corners, and
+its two states with both requests high are equal by symmetry.
 
-The run below gave these figures, in pW.
+A mean taken from every source in place of VDD alone fails at tt, where nand2_x1's would read
+64.81 pW against 49.45 pW. A further test in the same file asserts that this case lies outside the
+limit. At ss it would read 274.92 pW against 272.25 pW, which the 5 % limit cannot tell apart. For
+that corner the unit test of the characteriser's sum, which gives a state an input current, is
+what checks that the mean leaves the inputs out.
+
+The run below gave these figures, in pW. The last column compares each Liberty state with its
+operating point, and for the tie cells ``cell_leakage_power``.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - corner
-     - characterised
+     - characterised mean
      - operating points
      - difference
-     - largest state difference
+     - largest Liberty difference
    * - mutex2_fc
      - typ_1p20V_25C
-     - 331.58
-     - 332.67
-     - -0.33 %
+     - 312.12
+     - 313.21
+     - -0.35 %
      - -0.82 % (R0&!R1 and !R0&R1)
    * - mutex2_fc
      - slow_1p08V_125C
-     - 1675.72
-     - 1675.72
+     - 1672.36
+     - 1672.36
      - 0.00 %
      - below 0.01 %
    * - nand2_x1
      - typ_1p20V_25C
-     - 64.81
-     - 64.81
+     - 49.45
+     - 49.45
      - 0.00 %
      - below 0.01 %
    * - nand2_x1
      - slow_1p08V_125C
-     - 274.92
-     - 274.92
+     - 272.25
+     - 272.25
+     - 0.00 %
+     - below 0.01 %
+   * - tiehi
+     - typ_1p20V_25C
+     - 7.62
+     - 7.62
+     - 0.00 %
+     - below 0.01 %
+   * - tiehi
+     - slow_1p08V_125C
+     - 2.54
+     - 2.54
+     - 0.00 %
+     - below 0.01 %
+   * - tielo
+     - typ_1p20V_25C
+     - 8.56
+     - 8.56
+     - 0.00 %
+     - below 0.01 %
+   * - tielo
+     - slow_1p08V_125C
+     - 1.68
+     - 1.68
      - 0.00 %
      - below 0.01 %
 
@@ -468,8 +545,9 @@ the stack draws part of its leakage from that charge rather than from VDD. At 12
 The run
 ~~~~~~~
 
-The figures above come from ``make characterise`` on main, with static states held 50 us, followed
-by the command below, which took 4.5 s for the 51 tests of the two files.
+The figures above come from ``make characterise``, with static states held 50 us and the mean
+leakage taken from VDD alone, followed by the command below, which took 8.0 s for the 60 tests of
+the two files.
 
 .. code-block:: sh
 
