@@ -226,16 +226,17 @@ def session_deck(netlist, decks, inputs):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def parse_session(log, netlist, whens, inputs):
-    """States by `when` from the session's log; a state, node, current or capacitance not printed fails."""
-    states, current = {}, None
+def printed_blocks(log, marker):
+    """Values that ngspice printed, by block, each block running from a line '@MARKER KEY' to '@done'; a key given
+    twice or a value that is not a number fails."""
+    blocks, current = {}, None
     for number, line in enumerate(log.splitlines(), start=1):
         line = line.strip()
-        if line.startswith("@state "):
-            when = line.split(maxsplit=1)[1]
-            if when in states:
-                raise FigureError(f"ngspice log line {number}: state {when} given twice")
-            current = states[when] = State(when)
+        if line.startswith(f"@{marker} "):
+            key = line.split(maxsplit=1)[1]
+            if key in blocks:
+                raise FigureError(f"ngspice log line {number}: {marker} {key} given twice")
+            current = blocks[key] = {}
             continue
         if line == "@done":
             current = None
@@ -245,22 +246,31 @@ def parse_session(log, netlist, whens, inputs):
             continue
         name, text = match.groups()
         try:
-            value = float(text)
+            current[name] = float(text)
         except ValueError:
             raise FigureError(f"ngspice log line {number}: '{text}' is not a number") from None
-        if name.startswith("v("):
-            current.voltages[name[2:-1].removeprefix("xdut.")] = value
-        elif name.startswith("i("):
-            current.currents[name[2:-1]] = value
-        elif name.startswith("@"):
-            found = re.fullmatch(r"@n\.xdut\.([^.]+)\.\S+\[(\w+)\]", name)
-            if not found or found.group(2) not in DEVICE_VALUES:
-                raise FigureError(f"ngspice log line {number}: unexpected vector {name}")
-            device, quantity = found.groups()
-            if quantity in TERMINAL_CURRENTS:
-                current.terminal_currents[(device, TERMINAL_CURRENTS[quantity])] = value
-            else:
-                current.capacitances[(device, quantity)] = value
+    return blocks
+
+
+def parse_session(log, netlist, whens, inputs):
+    """States by `when` from the session's log; a state, node, current or capacitance not printed fails."""
+    states = {}
+    for when, values in printed_blocks(log, "state").items():
+        state = states[when] = State(when)
+        for name, value in values.items():
+            if name.startswith("v("):
+                state.voltages[name[2:-1].removeprefix("xdut.")] = value
+            elif name.startswith("i("):
+                state.currents[name[2:-1]] = value
+            elif name.startswith("@"):
+                found = re.fullmatch(r"@n\.xdut\.([^.]+)\.\S+\[(\w+)\]", name)
+                if not found or found.group(2) not in DEVICE_VALUES:
+                    raise FigureError(f"state {when}: unexpected vector {name}")
+                device, quantity = found.groups()
+                if quantity in TERMINAL_CURRENTS:
+                    state.terminal_currents[(device, TERMINAL_CURRENTS[quantity])] = value
+                else:
+                    state.capacitances[(device, quantity)] = value
     missing = sorted(set(whens) - set(states))
     if missing:
         raise FigureError(f"ngspice gave no operating point for {', '.join(missing)}")

@@ -138,9 +138,11 @@ def test_each_state_in_the_liberty_agrees_with_its_operating_point(cell, corner)
     # A cell without inputs has one state, given by cell_leakage_power alone
     listed = powers if INPUTS[cell] else {}
     assert sorted(groups) == sorted(listed)
+    supplies = supply_powers(cell, corner)
     for when, power in listed.items():
         print(f"{cell} at {corner}, {when}: Liberty {groups[when] * 1e12:.2f} pW, operating point "
-              f"{power * 1e12:.2f} pW, {100 * (groups[when] / power - 1):+.2f} %")
+              f"{power * 1e12:.2f} pW, {100 * (groups[when] / power - 1):+.2f} %; {supplies[when] * 1e12:.2f} pW "
+              f"from VDD")
     found = [f"{when}: {disagreement(groups[when], power, LIMIT)}" for when, power in listed.items()
              if disagreement(groups[when], power, LIMIT)]
     reference = mean(powers.values())

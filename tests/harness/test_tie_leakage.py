@@ -8,8 +8,8 @@ import re
 
 import pytest
 
-from operating_point import (CORNERS, PRINTED, Device, Extracted, FigureError, build_folder, disagreement,
-                             extracted_netlist, model_lines, operating_points, pdk_file, run_ngspice)
+from operating_point import (CORNERS, Device, Extracted, FigureError, build_folder, disagreement, extracted_netlist,
+                             model_lines, operating_points, pdk_file, printed_blocks, run_ngspice)
 
 OUTPUTS = {"tiehi": "l_hi", "tielo": "l_lo"}
 CASES = [(cell, corner) for cell in sorted(OUTPUTS) for corner in CORNERS]
@@ -103,25 +103,10 @@ def step_deck(netlist, vector, oxide):
 
 def parse_steps(log, count, vector):
     """Supply and gate current of each step, as ngspice signs them; a step or value not printed fails."""
-    found, current = {}, None
-    for number, line in enumerate(log.splitlines(), start=1):
-        line = line.strip()
-        if line.startswith("@step "):
-            current = found.setdefault(int(line.split()[1]), {})
-            continue
-        if line == "@done":
-            current = None
-            continue
-        match = PRINTED.match(line)
-        if not match or current is None:
-            continue
-        try:
-            current[match.group(1)] = float(match.group(2))
-        except ValueError:
-            raise FigureError(f"ngspice log line {number}: '{match.group(2)}' is not a number") from None
+    blocks = printed_blocks(log, "step")
     results = []
     for index in range(count):
-        values = found.get(index, {})
+        values = blocks.get(str(index), {})
         lacking = [name for name in ("i(vvdd)", vector) if name not in values]
         if lacking:
             raise FigureError(f"step {index}: ngspice printed no {', '.join(lacking)}")
