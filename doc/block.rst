@@ -146,6 +146,46 @@ and from ``signoff run signoff/amber.toml --only routed`` on its result.
 The block holds two instances each of ``tiehi`` and ``tielo``, because ``bank_id`` has two ones and
 two zeros and the flow gives every load of a constant its own tie cell.
 
+Planted faults
+--------------
+
+Two planted faults of ``signoff/amber.toml`` route the block again in a copy of the project with
+``make block``. A tap whose p tie has lost its contacts leaves the substrate tied nowhere, and the
+``routed`` check's LVS fails (review case L03). The second fault,
+``tests/faults/tap_distance_doubled.patch``, sets the tap distance in ``tapcell.tcl`` to 76.16 um,
+twice the template's figure. The kit's DRC does not catch it, and only our own tap test does.
+
+With the doubled distance, ROW_0 and ROW_2 keep a tap at 41.76 um between their end taps, and the
+inner row ROW_1 keeps only its end taps, 72.48 um apart. ``signoff run signoff/amber.toml --only
+routed`` on this block passed, with the following results from its logs in ``build/signoff``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - result on the block with the doubled tap distance
+   * - LU.a (the kit's maximal deck)
+     - 0 errors
+   * - LU.b (the kit's main deck)
+     - 0 items, as for every other rule of the deck
+   * - LVS
+     - 296 devices, circuits match
+
+Both rules measure from an active to any tie of its well. ROW_1 shares its NWell with ROW_0 and
+its substrate side with ROW_2, and the taps of those rows at 41.76 um lie within 20 um of every
+active of ROW_1. A wider block does not change this. The faulty block was routed once more in a
+copy with a core utilisation of 8 % and an aspect ratio of 0.5, which gave 14 rows of 103.68 um,
+and LU.a and LU.b again reported nothing. tapcell offsets the taps of each inner row from those of
+its neighbours by half their spacing, so the shared wells still have a tie about every 38 um. Note
+that the template asks each row to be tied by its own taps, which is stricter than the kit's rules
+for staggered taps.
+
+The block tap test ``test_block_taps_keep_the_tap_distance`` finds the fault and names ROW_1 at
+72.48 um. The ``[[fault]]`` entry therefore runs that test on the faulty copy and expects its
+message, rather than a failing item of ``routed``. The DEF case
+``tests/cases/tap_rows/doubled_distance.def`` holds the rows and taps of the faulty block, so that
+the harness also tests the measurement on them without a routing run.
+
 Cells not yet in the block
 --------------------------
 

@@ -139,6 +139,14 @@ def test_the_widest_spacing_is_found_in_any_row(case, row):
     assert report.widest_row == row
 
 
+# The taps of the block under the planted fault tests/faults/tap_distance_doubled.patch
+def test_the_doubled_tap_distance_is_found():
+    report = tap_report(TAP_CASES / "doubled_distance.def", 0.96)
+    assert report.largest_spacing_um == pytest.approx(72.48)
+    assert report.widest_row == "ROW_1"
+    assert report.rows_without_end_taps == []
+
+
 @pytest.mark.parametrize("case, row", [("no_end_tap", "ROW_0"), ("empty_row", "ROW_1")])
 def test_a_row_without_end_taps_is_named(case, row):
     assert tap_report(TAP_CASES / f"{case}.def", 0.96).rows_without_end_taps == [row]
@@ -167,8 +175,12 @@ def test_block_taps_keep_the_tap_distance():
     if not BLOCK_DEF.exists():
         pytest.fail(f"{BLOCK_DEF} is missing: run make block")
     report = tap_report(BLOCK_DEF, template_figure("tap_width"))
+    limit = template_figure("tap_distance")
     assert report.rows_without_end_taps == []
-    assert 0 < report.largest_spacing_um <= template_figure("tap_distance")
+    assert report.largest_spacing_um > 0, "no row of the block holds two taps"
+    assert report.largest_spacing_um <= limit, (
+        f"taps of {report.widest_row} stand {report.largest_spacing_um:.2f} um apart, "
+        f"beyond the tap distance of {limit:.2f} um")
 
 
 # The route guard
