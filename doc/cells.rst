@@ -244,8 +244,12 @@ longer matches. The resistances it found are small. In mutex2_fc the networks of
 to 99.3 ohm each, and the largest single piece in either is 30.7 ohm. Against the
 2.2 fF of either net that is about 0.2 ps, far below the gate delays and the resolution time
 constant, and equal on both sides, so it does not move the balance offset. Case X01 of the
-review, one contact of two missing in a drain column, stays unseen either way and is listed in
-``signoff/pending``.
+review, one contact of two missing in the Y drain column of nand2_x1, stays unseen either way.
+Case L07, one contact of two missing in a VSS source column of buf_x2, passes the drawn, routed,
+model and rebuilt checks of ``signoff run signoff/amber.toml`` with capacitance-only extraction. The two cases are one
+weakness of two cells, listed under ``release:cell:nand2_x1`` in ``signoff/pending``. The harness
+test ``test_gds_readback.py`` finds such a contact only when it is lost from the written GDS,
+because the intent file comes from the same recipe.
 
 Against the kit MUTEX
 ~~~~~~~~~~~~~~~~~~~~~
