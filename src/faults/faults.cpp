@@ -250,6 +250,9 @@ Circuit::Circuit(Model model) : model_(std::move(model)) {
             throw ModelError(model_.where(note.line) + ": segment " + segments_[s].name + " has a label already");
         if (!labels.insert(note.label).second)
             throw ModelError(model_.where(note.line) + ": label " + note.label + " is given twice");
+        const int named = segment(note.label);
+        if (named >= 0 && named != s)
+            throw ModelError(model_.where(note.line) + ": label " + note.label + " is the name of another segment");
         segments_[s].label = note.label;
     }
     std::set<std::string> mapped;

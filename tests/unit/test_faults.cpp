@@ -59,6 +59,8 @@ TEST_CASE("faults: a model that cannot be read fails naming its line", "[faults]
     CHECK(mentions(failure("cell c\ninput A=2\noutput Y\ninverter I A -> Y\n"), "case.gates:2: input A has reset value '2'"));
     CHECK(mentions(failure("cell c\ninput A=0\noutput Y\ninverter I A -> Y\x01\n"), "case.gates:4: not text"));
     CHECK(mentions(failure(kNand + "label e Q>U\n"), "case.gates:5: label e names no segment Q>U"));
+    CHECK(mentions(failure(kNand + "label B A\n"), "case.gates:5: label B is the name of another segment"));
+    CHECK(mentions(failure(kNand + "label e A\nlabel e B\n"), "case.gates:6: label e is given twice"));
     CHECK(mentions(failure(kNand + "pullup P Y Q\n"), "case.gates:5: net Q is read but driven by nothing"));
     CHECK(mentions(failure(kNand + "inverter I A -> Z\n"), "case.gates:5: net Z is read by nothing"));
     CHECK(mentions(amber::testing::message_of<ModelError>([] { read_model(case_file("gates/absent.gates")); }),
