@@ -68,6 +68,19 @@ const char* kUsage =
 
 struct Arguments {
     std::vector<std::string> words;
+    // Takes a word that stands alone, such as --rst
+    bool flag(const std::string& name) {
+        const auto found = std::find(words.begin(), words.end(), name);
+        if (found == words.end()) return false;
+        words.erase(found);
+        return true;
+    }
+    // The words left once every option is taken; any other word that starts with '-' is an error
+    std::vector<std::string> names() const {
+        for (const auto& word : words)
+            if (!word.empty() && word[0] == '-') throw std::runtime_error("unknown option " + word);
+        return words;
+    }
     std::string option(const std::string& name, const std::string& fallback) {
         for (std::size_t i = 0; i < words.size(); ++i)
             if (words[i] == name) {
@@ -107,9 +120,7 @@ int command_template(const Arguments& args) {
 int command_draw(Arguments args) {
     const fs::path cells_dir = args.option("--cells", "cells");
     const fs::path out = args.option("--out", "build");
-    for (const auto& word : args.words)
-        if (!word.empty() && word[0] == '-') throw std::runtime_error("unknown option " + word);
-    std::vector<std::string> names = args.words;
+    std::vector<std::string> names = args.names();
     if (names.empty())
         for (const auto& entry : cells::recipes()) names.push_back(entry.name);
 
@@ -152,16 +163,8 @@ int command_access(Arguments args) {
     const bool from_cells = std::count(args.words.begin(), args.words.end(), "--cells") != 0;
     const std::string netlist = args.option("--netlist", "");
     const fs::path cells_dir = args.option("--cells", "cells");
-    bool figures = false;
-    std::vector<std::string> names;
-    for (const auto& word : args.words) {
-        if (word == "--figures")
-            figures = true;
-        else if (!word.empty() && word[0] == '-')
-            throw std::runtime_error("unknown option " + word);
-        else
-            names.push_back(word);
-    }
+    const bool figures = args.flag("--figures");
+    auto names = args.names();
 
     // Each cell with the ports that its LEF must have as pins, and where they come from
     struct Expected {
@@ -223,9 +226,7 @@ int command_characterise(Arguments args) {
     plan.folder = args.option("--run", (fs::path("build") / "characterise" / corner_name).string());
     const fs::path lef_dir = args.option("--lef", "lef");
     const std::string lib = args.option("--lib", "");
-    for (const auto& word : args.words)
-        if (!word.empty() && word[0] == '-') throw std::runtime_error("unknown option " + word);
-    plan.cells = args.words;
+    plan.cells = args.names();
     if (plan.cells.empty()) plan.cells = characterise::library_cells();
     for (const auto& name : args.words)
         if (characterise::cell_spec(name).kind == characterise::CellKind::physical)
@@ -351,16 +352,8 @@ int command_results(Arguments args) {
 int command_faults(Arguments args) {
     const fs::path cells_dir = args.option("--cells", "cells");
     const std::string length_word = args.option("--length", "3");
-    bool rst = false;
-    std::vector<std::string> names;
-    for (const auto& word : args.words) {
-        if (word == "--rst")
-            rst = true;
-        else if (!word.empty() && word[0] == '-')
-            throw std::runtime_error("unknown option " + word);
-        else
-            names.push_back(word);
-    }
+    const bool rst = args.flag("--rst");
+    const auto names = args.names();
     if (names.empty()) throw std::runtime_error("name a cell or a .gates file");
     std::size_t used = 0;
     int length = -1;
