@@ -10,6 +10,7 @@ geom::CellLayout draw_buf_x2(const Schematic&, const tech::Rules&, const tech::T
 geom::CellLayout draw_tiehi(const Schematic&, const tech::Rules&, const tech::Template&);
 geom::CellLayout draw_tielo(const Schematic&, const tech::Rules&, const tech::Template&);
 geom::CellLayout draw_mutex2_fc(const Schematic&, const tech::Rules&, const tech::Template&);
+geom::CellLayout draw_mutex2_dft(const Schematic&, const tech::Rules&, const tech::Template&);
 
 const std::vector<RecipeEntry>& recipes() {
     static const std::vector<RecipeEntry> all{
@@ -19,6 +20,7 @@ const std::vector<RecipeEntry>& recipes() {
         {"tiehi", draw_tiehi, "CORE"},
         {"tielo", draw_tielo, "CORE"},
         {"mutex2_fc", draw_mutex2_fc, "CORE"},
+        {"mutex2_dft", draw_mutex2_dft, "CORE"},
         {"tap", draw_tap, "CORE WELLTAP"},
         {"fill1", draw_fill1, "CORE SPACER"},
     };
