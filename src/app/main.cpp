@@ -246,7 +246,8 @@ int command_characterise(Arguments args) {
 
     const auto& grid = plan.grid;
     std::printf("characterised %zu cells at %s in %.0f s\n", results.size(), corner_name.c_str(), seconds);
-    std::printf("means over timing arcs at %.1f ps and %.1f fF, and over static states of VDD times its current:\n",
+    std::printf("means over timing arcs at %.1f ps and %.1f fF, and over normal-mode static states of VDD times its "
+                "current:\n",
                 grid.slews[1] * 1e12, grid.loads[1] * 1e15);
     std::string table = std::string(characterise::kSummaryHeader) + "\n";
     std::string events = "cell,corner,event,slew_ps,load_ff,energy_fj,delays_ps\n";

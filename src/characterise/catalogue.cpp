@@ -68,46 +68,78 @@ CellSpec combinational_spec(const std::string& name, const std::vector<std::stri
 }
 
 // Two requests and two grants; the state is the latch, which a statetable names W0 and W1
-CellSpec mutex_spec(const std::string& name) {
+CellSpec mutex_spec(const std::string& name, const std::string& mode) {
     CellSpec spec;
     spec.name = name;
     spec.kind = CellKind::state;
     spec.inputs = {"R0", "R1"};
+    spec.table_inputs = spec.inputs;
+    if (!mode.empty()) spec.inputs.push_back(mode);
     spec.outputs = {"G0", "G1"};
     spec.state_nodes = {"W0", "W1"};
     // Requests that rise together from rest go to R0, as the functional model's default winner does
     spec.table_rows = {"L L : - - : L L", "H L : - - : H L", "L H : - - : L H",
                        "H H : L L : H L", "H H : H L : H L", "H H : L H : L H"};
-    spec.state_functions = {{"G0", "W0"}, {"G1", "W1"}};
+    const std::string gate = mode.empty() ? "" : "&" + mode;
+    spec.state_functions = {{"G0", "W0" + gate}, {"G1", "W1" + gate}};
 
-    const Levels rest = all_low(spec.inputs);
-    spec.states = {
-        {"!R0&!R1", {rest, {}}},
-        {"R0&!R1", {rest, {{"R0", true}}}},
-        {"!R0&R1", {rest, {{"R1", true}}}},
-        {"R0&R1&G0&!G1", {rest, {{"R0", true}, {"R1", true}}}},
-        {"R0&R1&!G0&G1", {rest, {{"R1", true}, {"R0", true}}}},
+    Levels rest = all_low(spec.inputs);
+    if (!mode.empty()) rest[mode] = true;
+    // A state's `when` names the winner by its grant, or in test mode, where both grants are low, by its latch node
+    const auto when = [&](const std::vector<Step>& requests, bool test) {
+        Levels levels = rest;
+        for (const auto& step : requests) levels[step.pin] = step.level;
+        std::string text = when_of(spec.table_inputs, levels);
+        if (!mode.empty()) text += std::string(test ? "&!" : "&") + mode;
+        if (requests.size() == 2) {
+            const bool first = requests.front().pin == "R0";
+            const std::string node = test ? "W" : "G";
+            text += "&" + std::string(first ? "" : "!") + node + "0&" + (first ? "!" : "") + node + "1";
+        }
+        return text;
     };
+    const std::vector<std::vector<Step>> held = {
+        {}, {{"R0", true}}, {{"R1", true}}, {{"R0", true}, {"R1", true}}, {{"R1", true}, {"R0", true}}};
+    for (const bool test : {false, true}) {
+        if (test && mode.empty()) break;
+        for (auto steps : held) {
+            const auto text = when(steps, test);
+            if (test) steps.push_back({mode, false});
+            spec.states.push_back({text, {rest, steps}, test});
+        }
+    }
 
     for (int side = 0; side < 2; ++side) {
         const std::string request = side == 0 ? "R0" : "R1";
         const std::string other = side == 0 ? "R1" : "R0";
         const std::string grant = side == 0 ? "G0" : "G1";
         const std::string other_grant = side == 0 ? "G1" : "G0";
-        const std::string alone = side == 0 ? "R0&!R1" : "!R0&R1";
-        const std::string handed = side == 0 ? "!R0&R1" : "R0&!R1";
+        const std::vector<Step> alone = {{request, true}};
+        const std::vector<Step> waiting = {{request, true}, {other, true}};
         spec.events.push_back({request + " rise (" + other + " low)", {rest, {}}, {request, true},
-                               {{grant, Edge::rise}}, alone});
-        spec.events.push_back({request + " fall (" + other + " low)", {rest, {{request, true}}}, {request, false},
-                               {{grant, Edge::fall}}, "!R0&!R1"});
-        spec.events.push_back({request + " fall (" + other + " waiting)", {rest, {{request, true}, {other, true}}},
-                               {request, false}, {{grant, Edge::fall}, {other_grant, Edge::rise}}, handed});
+                               {{grant, Edge::rise}}, when(alone, false)});
+        spec.events.push_back({request + " fall (" + other + " low)", {rest, alone}, {request, false},
+                               {{grant, Edge::fall}}, when({}, false)});
+        spec.events.push_back({request + " fall (" + other + " waiting)", {rest, waiting}, {request, false},
+                               {{grant, Edge::fall}, {other_grant, Edge::rise}}, when({{other, true}}, false)});
+        if (mode.empty()) continue;
+        for (const auto& steps : {alone, waiting}) {
+            const std::string side_state =
+                " (" + request + " granted, " + other + (steps.size() == 1 ? " low)" : " waiting)");
+            auto lowered = steps;
+            lowered.push_back({mode, false});
+            spec.events.push_back({mode + " fall" + side_state, {rest, steps}, {mode, false}, {{grant, Edge::fall}},
+                                   when(steps, true)});
+            spec.events.push_back({mode + " rise" + side_state, {rest, lowered}, {mode, true}, {{grant, Edge::rise}},
+                                   when(steps, false)});
+        }
     }
     return spec;
 }
 
 const std::vector<std::string>& library_cells() {
-    static const std::vector<std::string> names = {"inv_x1", "nand2_x1", "buf_x2", "tiehi", "tielo", "mutex2_fc", "tap", "fill1"};
+    static const std::vector<std::string> names = {"inv_x1", "nand2_x1", "buf_x2", "tiehi", "tielo",
+                                                   "mutex2_fc", "mutex2_dft", "tap", "fill1"};
     return names;
 }
 
@@ -121,6 +153,10 @@ const CellSpec& cell_spec(const std::string& name) {
         add(combinational_spec("tiehi", {}, {{"L_HI", "1"}}));
         add(combinational_spec("tielo", {}, {{"L_LO", "0"}}));
         add(mutex_spec("mutex2_fc"));
+        // G0 rises through U5's pMOS and MP1 in series, about three times slower than mutex2_fc's grant
+        auto testable = mutex_spec("mutex2_dft", "M");
+        testable.settle_scale = 3;
+        add(testable);
         for (const char* physical : {"tap", "fill1"}) {
             CellSpec spec;
             spec.name = physical;

@@ -42,6 +42,7 @@ struct Event {
 struct StaticState {
     std::string when;
     Sequence sequence;
+    bool test_mode = false;  // left out of the mean leakage
 };
 
 struct Instance {
@@ -58,6 +59,7 @@ struct CellSpec {
     std::vector<std::string> outputs;
     std::map<std::string, std::string> functions;        // combinational and tie outputs
     std::vector<std::string> state_nodes;                 // statetable cells
+    std::vector<std::string> table_inputs;
     std::vector<std::string> table_rows;
     std::map<std::string, std::string> state_functions;  // output to node
     std::vector<Event> events;
@@ -73,6 +75,7 @@ const CellSpec& cell_spec(const std::string& name);
 // Exposed for the tests
 CellSpec combinational_spec(const std::string& name, const std::vector<std::string>& inputs,
                             const std::map<std::string, std::string>& functions);
-CellSpec mutex_spec(const std::string& name);
+// With a mode pin, the grants are the latch's nodes gated by it, and the pin's low level is test mode
+CellSpec mutex_spec(const std::string& name, const std::string& mode = "");
 
 }  // namespace amber::characterise

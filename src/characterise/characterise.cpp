@@ -39,6 +39,9 @@ constexpr double kFullSwing = 1 / 0.6;  // a straight ramp's full time over its 
 // microseconds to leak to its level after the last edge
 constexpr double kHold = 50e-6;
 constexpr double kSettled = 0.02;       // share of VDD an output may lack at the window's end
+// In test mode a grant rests at its filter's ratioed low, which the midrail_grant row bounds at 0.10 VDD, so an
+// output change that ends in a test-mode state is held to that bound in place of kSettled
+constexpr double kTestModeLow = 0.10;
 constexpr double kSettledCurrent = 0.01;  // change of a static state's current over the hold's second half
 constexpr double kCurrentFloor = 1e-13;
 
@@ -334,6 +337,7 @@ std::vector<CellResult> read_session(const Plan& plan, const std::string& log) {
                 throw std::runtime_error(where + ": supply current not settled (" + number(early) + " A, then " +
                                          number(entry.supply_current) + " A)");
             entry.supply_power = vdd * entry.supply_current;
+            entry.test_mode = state.test_mode;
             entry.power = entry.supply_power;
             Levels levels = state.sequence.start;
             for (const auto& step : state.sequence.steps) levels[step.pin] = step.level;
@@ -346,7 +350,8 @@ std::vector<CellResult> read_session(const Plan& plan, const std::string& log) {
             const auto& event = spec.events[e];
             EventResult entry;
             entry.event = &event;
-            const double standing = result.state(event.end_state).supply_current;
+            const auto& end_state = result.state(event.end_state);
+            const double standing = end_state.supply_current;
             entry.points.assign(plan.grid.slews.size(), std::vector<EventPoint>(plan.grid.loads.size()));
             for (std::size_t i = 0; i < plan.grid.slews.size(); ++i)
                 for (std::size_t j = 0; j < plan.grid.loads.size(); ++j) {
@@ -372,11 +377,13 @@ std::vector<CellResult> read_session(const Plan& plan, const std::string& log) {
                         const double start = value("a" + k);
                         const double end = value("b" + k);
                         measured.swing = end - start;
-                        const double rail = event.outputs[o].edge == Edge::rise ? vdd : 0;
-                        if (std::fabs(end - rail) > kSettled * vdd)
+                        const bool rise = event.outputs[o].edge == Edge::rise;
+                        const double rail = rise ? vdd : 0;
+                        const double share = end_state.test_mode ? kTestModeLow : kSettled;
+                        if (std::fabs(end - rail) > share * vdd)
                             throw std::runtime_error(where + ": " + event.outputs[o].pin + " ends at " + number(end) +
                                                      " V, not settled within the window");
-                        if (event.outputs[o].edge == Edge::rise) loads_charge += load * measured.swing;
+                        if (rise) loads_charge += load * measured.swing;
                         point.outputs.push_back(measured);
                     }
                     point.energy = vdd * (point.supply_charge - standing * point.window - loads_charge);
@@ -448,6 +455,7 @@ Summary summarise(const CellResult& cell, std::size_t slew, std::size_t load) {
         }
     }
     for (const auto& state : cell.states) {
+        if (state.test_mode) continue;
         summary.supply_leakage += state.supply_power;
         ++summary.states;
     }

@@ -42,6 +42,7 @@ struct StateResult {
     double supply_current = 0;  // A drawn from VDD
     double supply_power = 0;    // W, VDD times the supply current
     double power = 0;           // W from every source, as Liberty's leakage_power
+    bool test_mode = false;
 };
 
 struct CellResult {
@@ -88,8 +89,8 @@ struct ArcTables {
 
 std::vector<ArcTables> arc_tables(const CellResult& cell);
 
-// Paper's figures: means over timing arcs at one grid point, and over static states. Its leakage is VDD times
-// the supply current, so unlike Liberty's it leaves out the power of inputs held high
+// Paper's figures: means over timing arcs at one grid point, and over the static states of normal mode. Its
+// leakage is VDD times the supply current, so unlike Liberty's it leaves out the power of inputs held high
 struct Summary {
     double delay = 0, transition = 0, energy = 0, supply_leakage = 0;
     int arcs = 0, events = 0, states = 0;

@@ -35,10 +35,16 @@ void table(std::ostringstream& out, const std::string& name, const std::string& 
     out << "          );\n        }\n";
 }
 
+// The cell's figure is the mean over normal mode, while every state keeps its own group
 void leakage(std::ostringstream& out, const CellResult& cell) {
     double sum = 0;
-    for (const auto& state : cell.states) sum += state.power;
-    const double mean = cell.states.empty() ? 0 : sum / static_cast<double>(cell.states.size());
+    int count = 0;
+    for (const auto& state : cell.states)
+        if (!state.test_mode) {
+            sum += state.power;
+            ++count;
+        }
+    const double mean = count ? sum / count : 0;
     out << "    cell_leakage_power : " << format(mean / 1e-12) << ";\n";
     for (const auto& state : cell.states) {
         if (state.when.empty()) continue;
@@ -132,7 +138,7 @@ std::string write_library(const LibraryInfo& info, const std::vector<CellResult>
         leakage(out, cell);
         if (spec.kind == CellKind::state) {
             std::string inputs, nodes;
-            for (const auto& pin : spec.inputs) inputs += (inputs.empty() ? "" : " ") + pin;
+            for (const auto& pin : spec.table_inputs) inputs += (inputs.empty() ? "" : " ") + pin;
             for (const auto& node : spec.state_nodes) nodes += (nodes.empty() ? "" : " ") + node;
             out << "    statetable (\"" << inputs << "\", \"" << nodes << "\") {\n      table : \"";
             for (std::size_t r = 0; r < spec.table_rows.size(); ++r)

@@ -84,12 +84,25 @@ def test_a_physical_cell_has_no_logic(run, cell):
     run.refused(run.characterise("inv_x1", cell), f"{cell} is a physical cell and has no logic to characterise")
 
 
+@pytest.mark.parametrize("cell", ["mutex2_fc", "mutex2_dft"])
 @pytest.mark.parametrize("folder", ["empty", "absent"])
-def test_a_lef_folder_without_the_cells(run, folder):
+def test_a_lef_folder_without_the_cells(run, folder, cell):
     lef = run.folder / folder
     if folder == "empty":
         lef.mkdir()
-    run.refused(run.characterise("mutex2_fc", lef=lef), f"LEF file {lef / 'mutex2_fc.lef'} does not exist")
+    run.refused(run.characterise(cell, lef=lef), f"LEF file {lef / f'{cell}.lef'} does not exist")
+
+
+def test_a_testable_mutex_without_its_mode_pin(run):
+    # mutex2_fc's netlist and LEF stand in for mutex2_dft's, so only the missing M can stop the run
+    lef = run.folder / "lef"
+    lef.mkdir()
+    (lef / "mutex2_dft.lef").write_text((REPOSITORY / "lef" / "mutex2_fc.lef").read_text().replace("mutex2_fc", "mutex2_dft"))
+    path = run.netlists / "mutex2_dft.spice"
+    path.write_text((REPOSITORY / "cells" / "mutex2_fc.spice").read_text().replace("mutex2_fc", "mutex2_dft"))
+    line = path.read_text().splitlines().index(".subckt mutex2_dft R0 R1 G0 G1 VDD VSS") + 1
+    run.refused(run.characterise("mutex2_dft", lef=lef),
+                f"{path}:{line}: .subckt mutex2_dft lacks the port M, which the cell's spec expects")
 
 
 def test_a_garbled_lef(run):

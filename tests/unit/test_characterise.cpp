@@ -3,6 +3,7 @@
 
 #include "support.h"
 
+#include <algorithm>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -25,6 +26,16 @@ Plan small_plan(const std::string& cell) {
     plan.grid = {{20e-12}, {1e-15}};
     plan.cells = {cell};
     return plan;
+}
+
+// A library at the typical corner on small_plan's grid, with no areas yet
+liberty::LibraryInfo small_library() {
+    liberty::LibraryInfo info;
+    info.name = "amber_a8t_typ_1p20V_25C";
+    info.origin = "a test";
+    info.corner = corner("typ_1p20V_25C");
+    info.grid = {{20e-12}, {1e-15}};
+    return info;
 }
 
 // Log lines for inv_x1 on a one-point grid, as the session deck echoes them
@@ -142,11 +153,7 @@ TEST_CASE("The mean leakage is VDD times the supply current, while Liberty's cou
     CHECK(summary.states == 2);
     CHECK_THAT(summary.supply_leakage, Catch::Matchers::WithinRel(1.2 * 3.0e-11, 1e-9));
 
-    liberty::LibraryInfo info;
-    info.name = "amber_a8t_typ_1p20V_25C";
-    info.origin = "a test";
-    info.corner = plan.corner;
-    info.grid = plan.grid;
+    auto info = small_library();
     info.areas["inv_x1"] = 4.8384;
     const auto text = liberty::write_library(info, cells);
     CHECK(mentions(text, "cell_leakage_power : 36.6;"));
@@ -239,11 +246,7 @@ TEST_CASE("The Liberty writer gives the MUTEX its statetable and refuses a cell 
     CellResult cell;
     cell.spec = &spec;
     cell.states = {{"", 1e-11, 1.2e-11, 1.2e-11}};
-    liberty::LibraryInfo info;
-    info.name = "amber_a8t_typ_1p20V_25C";
-    info.origin = "a test";
-    info.corner = corner("typ_1p20V_25C");
-    info.grid = {{20e-12}, {1e-15}};
+    auto info = small_library();
     CHECK(mentions(message_of<std::runtime_error>([&] { liberty::write_library(info, {cell}); }), "no area for tiehi"));
     info.areas["tiehi"] = 3.2;
     const auto text = liberty::write_library(info, {cell});
@@ -259,11 +262,7 @@ TEST_CASE("A timed output's largest load is its max_capacitance, and a tie outpu
     auto plan = small_plan("inv_x1");
     plan.grid = {{20e-12}, {1e-15}};
     const auto cells = read_session(plan, inv_log());
-    liberty::LibraryInfo info;
-    info.name = "amber_a8t_typ_1p20V_25C";
-    info.origin = "a test";
-    info.corner = plan.corner;
-    info.grid = {{20e-12}, {1e-15}};
+    auto info = small_library();
     info.areas["inv_x1"] = 4.8384;
     const auto timed = liberty::write_library(info, cells);
     CHECK(mentions(timed, "direction : output;\n      function : \"!A\";\n      max_capacitance : 0.001;"));
@@ -274,4 +273,212 @@ TEST_CASE("A timed output's largest load is its max_capacitance, and a tie outpu
     tie.states = {{"", 1e-11, 1.2e-11, 1.2e-11}};
     info.areas["tiehi"] = 4.8384;
     CHECK_FALSE(mentions(liberty::write_library(info, {tie}), "max_capacitance"));
+}
+
+namespace {
+
+std::size_t event_index(const CellSpec& spec, const std::string& name) {
+    for (std::size_t e = 0; e < spec.events.size(); ++e)
+        if (spec.events[e].name == name) return e;
+    FAIL("no event " << name);
+    return 0;
+}
+
+// Log lines for mutex2_dft on a one-point grid: each normal-mode state draws 300 pA plus 10 pA for each state
+// before it, each test-mode state 90 uA plus 1 uA for each, and every output ends at its rail
+std::string dft_log() {
+    const auto& spec = cell_spec("mutex2_dft");
+    std::string log;
+    for (std::size_t s = 0; s < spec.states.size(); ++s) {
+        const double current = spec.states[s].test_mode ? 90e-6 + 1e-6 * static_cast<double>(s)
+                                                        : 300e-12 + 10e-12 * static_cast<double>(s);
+        const auto text = spice::seconds(-current);
+        log += "@m cell=mutex2_dft state=" + std::to_string(s) + " i_vdd=" + text + " i_early=" + text +
+               " i_r0=0 i_r1=0 i_m=0\n";
+    }
+    for (std::size_t e = 0; e < spec.events.size(); ++e) {
+        log += "@m cell=mutex2_dft event=" + std::to_string(e) + " slew=0 load=0";
+        const auto& outputs = spec.events[e].outputs;
+        for (std::size_t o = 0; o < outputs.size(); ++o) {
+            const auto k = std::to_string(o);
+            const bool rise = outputs[o].edge == Edge::rise;
+            log += " d" + k + "=1.5E-10 t" + k + "=9.0E-11 a" + k + "=" + (rise ? "0.0" : "1.2") + " b" + k + "=" +
+                   (rise ? "1.2" : "0.001");
+        }
+        log += " q_vdd=-4.0E-15 q_in=2.0E-15\n";
+    }
+    return log;
+}
+
+// The log with one field of one event's line replaced
+std::string dft_log_with(const std::string& event, const std::string& field, const std::string& value) {
+    auto log = dft_log();
+    const auto line = log.find("@m cell=mutex2_dft event=" + std::to_string(event_index(cell_spec("mutex2_dft"), event)) +
+                               " ");
+    const auto at = log.find(" " + field + "=", line);
+    const auto end = log.find(' ', at + 1);
+    return log.replace(at + 1, end - at - 1, field + "=" + value);
+}
+
+}  // namespace
+
+TEST_CASE("The testable MUTEX adds M to mutex2_fc's arcs and keeps its latch as the state", "[dft]") {
+    const auto& spec = cell_spec("mutex2_dft");
+    const auto& plain = cell_spec("mutex2_fc");
+    CHECK(spec.inputs == std::vector<std::string>{"R0", "R1", "M"});
+    CHECK(spec.table_inputs == std::vector<std::string>{"R0", "R1"});
+    CHECK(spec.table_rows == plain.table_rows);
+    CHECK(spec.state_nodes == plain.state_nodes);
+    CHECK(spec.state_functions.at("G0") == "W0&M");
+    CHECK(spec.state_functions.at("G1") == "W1&M");
+    CHECK(spec_ports(spec) == std::vector<std::string>{"R0", "R1", "M", "G0", "G1", "VDD", "VSS"});
+
+    // mutex2_fc's events with M held high, then M falling and rising under each grant, alone and with a waiting request
+    REQUIRE(spec.events.size() == 14);
+    for (const auto& event : plain.events) {
+        const auto& same = spec.events[event_index(spec, event.name)];
+        CHECK(same.setup.steps.size() == event.setup.steps.size());
+        CHECK(same.setup.start.at("M"));
+        CHECK(same.end_state == event.end_state + "&M");
+    }
+    const auto& lowered = spec.events[event_index(spec, "M fall (R1 granted, R0 waiting)")];
+    CHECK(lowered.setup.steps.size() == 2);
+    CHECK(lowered.setup.steps[0].pin == "R1");
+    CHECK(lowered.outputs.size() == 1);
+    CHECK(lowered.outputs[0].pin == "G1");
+    CHECK(lowered.outputs[0].edge == Edge::fall);
+    CHECK(lowered.end_state == "R0&R1&!M&!W0&W1");
+    const auto& raised = spec.events[event_index(spec, "M rise (R0 granted, R1 low)")];
+    REQUIRE(raised.setup.steps.size() == 2);
+    CHECK(raised.setup.steps[1].pin == "M");
+    CHECK_FALSE(raised.setup.steps[1].level);
+    CHECK(raised.outputs[0].pin == "G0");
+    CHECK(raised.outputs[0].edge == Edge::rise);
+    CHECK(raised.end_state == "R0&!R1&M");
+    CHECK(liberty::timing_sense(spec, "G0", "M") == "positive_unate");
+    CHECK(liberty::timing_sense(spec, "G1", "R0") == "negative_unate");
+
+    // Every state of mutex2_fc in normal mode, then the same five with M low, where the latch names the winner
+    REQUIRE(spec.states.size() == 10);
+    for (std::size_t s = 0; s < 5; ++s) {
+        CHECK_FALSE(spec.states[s].test_mode);
+        CHECK(spec.states[s + 5].test_mode);
+        CHECK(spec.states[s].sequence.steps.size() == plain.states[s].sequence.steps.size());
+        CHECK(spec.states[s + 5].sequence.steps.back().pin == "M");
+    }
+    CHECK(spec.states[3].when == "R0&R1&M&G0&!G1");
+    CHECK(spec.states[5].when == "!R0&!R1&!M");
+    CHECK(spec.states[8].when == "R0&R1&!M&W0&!W1");
+    CHECK(spec.states[9].when == "R0&R1&!M&!W0&W1");
+    CHECK(plain.states[3].when == "R0&R1&G0&!G1");
+}
+
+TEST_CASE("The testable MUTEX's M tables hold the slower side state, in either order", "[dft]") {
+    const auto& spec = cell_spec("mutex2_dft");
+    for (const auto edge : {Edge::rise, Edge::fall}) {
+        const std::string sense = edge == Edge::rise ? "rise" : "fall";
+        const auto& alone = spec.events[event_index(spec, "M " + sense + " (R0 granted, R1 low)")];
+        const auto& waiting = spec.events[event_index(spec, "M " + sense + " (R0 granted, R1 waiting)")];
+        for (const bool waiting_slower : {false, true})
+            for (const bool swapped : {false, true}) {
+                INFO(sense << (waiting_slower ? ", waiting slower" : ", alone slower") << (swapped ? ", swapped" : ""));
+                CellResult cell;
+                cell.spec = &spec;
+                auto slow = event_with(waiting_slower ? waiting : alone, 210e-12, 70e-12, 8e-15);
+                auto fast = event_with(waiting_slower ? alone : waiting, 190e-12, 95e-12, 6e-15);
+                cell.events = swapped ? std::vector<EventResult>{slow, fast} : std::vector<EventResult>{fast, slow};
+                const ArcTables* chosen = nullptr;
+                const auto tables = arc_tables(cell);
+                for (const auto& arc : tables)
+                    if (arc.output == "G0" && arc.related == "M" && arc.edge == edge) chosen = &arc;
+                REQUIRE(chosen);
+                CHECK(chosen->delay[0][0] == 210e-12);
+                CHECK(chosen->transition[0][0] == 70e-12);
+                CHECK(chosen->energy[0][0] == 8e-15);
+                CHECK(chosen->chosen[0][0] == (waiting_slower ? waiting : alone).name);
+            }
+    }
+}
+
+TEST_CASE("The testable MUTEX's request fall holds the slower side state, in either order", "[dft]") {
+    const auto& spec = cell_spec("mutex2_dft");
+    const auto& alone = spec.events[event_index(spec, "R1 fall (R0 low)")];
+    const auto& handed = spec.events[event_index(spec, "R1 fall (R0 waiting)")];
+    for (const bool swapped : {false, true}) {
+        CellResult cell;
+        cell.spec = &spec;
+        auto slow = event_with(alone, 260e-12, 50e-12, 12e-15);
+        auto fast = event_with(handed, 240e-12, 60e-12, 20e-15);
+        cell.events = swapped ? std::vector<EventResult>{slow, fast} : std::vector<EventResult>{fast, slow};
+        const auto tables = arc_tables(cell);
+        const auto fall = std::find_if(tables.begin(), tables.end(), [](const ArcTables& arc) {
+            return arc.output == "G1" && arc.related == "R1" && arc.edge == Edge::fall;
+        });
+        REQUIRE(fall != tables.end());
+        CHECK(fall->delay[0][0] == 260e-12);
+        CHECK(fall->chosen[0][0] == alone.name);
+        CHECK(fall->energy[0][0] == 12e-15);
+    }
+}
+
+TEST_CASE("The testable MUTEX's mean leakage is over normal mode, and Liberty lists every state", "[dft]") {
+    const auto plan = small_plan("mutex2_dft");
+    const auto cells = read_session(plan, dft_log());
+    REQUIRE(cells.size() == 1);
+    const auto& cell = cells[0];
+    CHECK(cell.state("R0&R1&!M&W0&!W1").test_mode);
+    CHECK_FALSE(cell.state("R0&R1&M&G0&!G1").test_mode);
+    const auto summary = summarise(cell, 0, 0);
+    CHECK(summary.states == 5);
+    CHECK(summary.events == 14);
+    // 300 pA to 340 pA in steps of 10 pA
+    CHECK_THAT(summary.supply_leakage, Catch::Matchers::WithinRel(1.2 * 320e-12, 1e-9));
+
+    auto info = small_library();
+    info.areas["mutex2_dft"] = 36.288;
+    const auto text = liberty::write_library(info, cells);
+    CHECK(mentions(text, "cell_leakage_power : 384;"));
+    CHECK(mentions(text, "when : \"!R0&!R1&M\";\n      value : 360;"));
+    CHECK(mentions(text, "when : \"R0&R1&!M&!W0&W1\";\n      value : 1.188e+08;"));
+    CHECK(mentions(text, "statetable (\"R0 R1\", \"W0 W1\")"));
+    CHECK(mentions(text, "state_function : \"W0&M\";"));
+    CHECK(mentions(text, "pin (M) {\n      direction : input;"));
+    CHECK(mentions(text, "related_pin : \"M\";\n        timing_sense : positive_unate;"));
+    CHECK_FALSE(mentions(text, "timing () {\n        when"));
+}
+
+TEST_CASE("A grant falling into test mode may rest at 0.10 VDD, and a request's grant at 0.02 VDD", "[dft]") {
+    const auto plan = small_plan("mutex2_dft");
+    const std::string lowered = "M fall (R0 granted, R1 waiting)";
+    CHECK_NOTHROW(read_session(plan, dft_log_with(lowered, "b0", "0.1199")));
+    CHECK(mentions(message_of<std::runtime_error>([&] { read_session(plan, dft_log_with(lowered, "b0", "0.1201")); }),
+                   "mutex2_dft " + lowered + " at slew 0, load 0: G0 ends at 0.1201 V, not settled"));
+    const std::string released = "R0 fall (R1 low)";
+    CHECK_NOTHROW(read_session(plan, dft_log_with(released, "b0", "0.0239")));
+    CHECK(mentions(message_of<std::runtime_error>([&] { read_session(plan, dft_log_with(released, "b0", "0.0241")); }),
+                   "G0 ends at 0.0241 V, not settled"));
+    // A grant that rises out of test mode ends in normal mode, so it must still reach VDD
+    CHECK(mentions(message_of<std::runtime_error>([&] {
+                       read_session(plan, dft_log_with("M rise (R0 granted, R1 low)", "b0", "1.17"));
+                   }),
+                   "G0 ends at 1.17 V, not settled"));
+}
+
+TEST_CASE("A failed or garbled measurement of the testable MUTEX names its M event", "[dft]") {
+    const auto plan = small_plan("mutex2_dft");
+    CHECK_NOTHROW(read_session(plan, dft_log()));
+    const std::string event = "M rise (R1 granted, R0 waiting)";
+    const auto failed = message_of<std::runtime_error>([&] { read_session(plan, dft_log_with(event, "d0", "")); });
+    CHECK(mentions(failed, "mutex2_dft " + event + " at slew 0, load 0"));
+    CHECK(mentions(failed, "d0 failed"));
+    CHECK(mentions(message_of<std::runtime_error>([&] { read_session(plan, dft_log_with(event, "t0", "9.0E-1l")); }),
+                   "unparsed"));
+    auto log = dft_log();
+    log.replace(log.find(" i_m=0"), 6, " i_m");
+    CHECK(mentions(message_of<std::runtime_error>([&] { read_session(plan, log); }), "garbled field"));
+    log = dft_log();
+    const auto state = log.find("@m cell=mutex2_dft state=8 ");
+    log.erase(state, log.find('\n', state) + 1 - state);
+    CHECK(mentions(message_of<std::runtime_error>([&] { read_session(plan, log); }),
+                   "mutex2_dft static state R0&R1&!M&W0&!W1: no measurement in the log"));
 }
