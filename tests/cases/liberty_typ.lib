@@ -525,4 +525,301 @@ library (amber_a8t_typ_1p20V_25C) {
       }
     }
   }
+  cell (mutex2_dft) {
+    area : 36.2880;
+    cell_leakage_power : 131;
+    leakage_power () { when : "!R0&!R1&M"; value : 118; }
+    leakage_power () { when : "!R0&!R1&!M"; value : 207000000; }
+    statetable ("R0 R1", "W0 W1") {
+      table : "L L : - - : L L, \
+               H L : - - : H L, \
+               L H : - - : L H, \
+               H H : L L : H L, \
+               H H : H L : H L, \
+               H H : L H : L H";
+    }
+    pin (W0) { direction : internal; internal_node : "W0"; }
+    pin (W1) { direction : internal; internal_node : "W1"; }
+    pin (R0) { direction : input; capacitance : 0.0023; }
+    pin (R1) { direction : input; capacitance : 0.0023; }
+    pin (M) { direction : input; capacitance : 0.0019; }
+    pin (G0) {
+      direction : output;
+      state_function : "W0&M";
+      timing () {
+        related_pin : "R0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.10492, 0.16988, 0.21512, 0.28994, 0.41522, 0.62402, 0.97202", \
+"0.12130, 0.18626, 0.23150, 0.30632, 0.43160, 0.64040, 0.98840", \
+"0.13755, 0.20251, 0.24775, 0.32257, 0.44785, 0.65665, 1.00465", \
+"0.17018, 0.23514, 0.28038, 0.35520, 0.48048, 0.68928, 1.03728", \
+"0.23558, 0.30054, 0.34578, 0.42060, 0.54588, 0.75468, 1.10268", \
+"0.36624, 0.43120, 0.47644, 0.55126, 0.67654, 0.88534, 1.23334", \
+"0.62756, 0.69252, 0.73776, 0.81258, 0.93786, 1.14666, 1.49466" );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.04068, 0.17732, 0.27248, 0.42986, 0.69338, 1.13258, 1.86458", \
+"0.05472, 0.19136, 0.28652, 0.44390, 0.70742, 1.14662, 1.87862", \
+"0.06865, 0.20529, 0.30045, 0.45783, 0.72135, 1.16055, 1.89255", \
+"0.09662, 0.23326, 0.32842, 0.48580, 0.74932, 1.18852, 1.92052", \
+"0.15267, 0.28931, 0.38447, 0.54185, 0.80537, 1.24457, 1.97657", \
+"0.26467, 0.40131, 0.49647, 0.65385, 0.91737, 1.35657, 2.08857", \
+"0.48866, 0.62530, 0.72046, 0.87784, 1.14136, 1.58056, 2.31256" );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.06995, 0.11027, 0.13835, 0.18479, 0.26255, 0.39215, 0.60815", \
+"0.08243, 0.12275, 0.15083, 0.19727, 0.27503, 0.40463, 0.62063", \
+"0.09481, 0.13513, 0.16321, 0.20965, 0.28741, 0.41701, 0.63301", \
+"0.11967, 0.15999, 0.18807, 0.23451, 0.31227, 0.44187, 0.65787", \
+"0.16950, 0.20982, 0.23790, 0.28434, 0.36210, 0.49170, 0.70770", \
+"0.26905, 0.30937, 0.33745, 0.38389, 0.46165, 0.59125, 0.80725", \
+"0.46815, 0.50847, 0.53655, 0.58299, 0.66075, 0.79035, 1.00635" );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.02828, 0.10444, 0.15748, 0.24520, 0.39208, 0.63688, 1.04488", \
+"0.03998, 0.11614, 0.16918, 0.25690, 0.40378, 0.64858, 1.05658", \
+"0.05159, 0.12775, 0.18079, 0.26851, 0.41539, 0.66019, 1.06819", \
+"0.07490, 0.15106, 0.20410, 0.29182, 0.43870, 0.68350, 1.09150", \
+"0.12161, 0.19777, 0.25081, 0.33853, 0.48541, 0.73021, 1.13821", \
+"0.21494, 0.29110, 0.34414, 0.43186, 0.57874, 0.82354, 1.23154", \
+"0.40160, 0.47776, 0.53080, 0.61852, 0.76540, 1.01020, 1.41820" );
+        }
+      }
+      timing () {
+        related_pin : "R1";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.12567, 0.18615, 0.22827, 0.29793, 0.41457, 0.60897, 0.93297", \
+"0.14049, 0.20097, 0.24309, 0.31275, 0.42939, 0.62379, 0.94779", \
+"0.15520, 0.21568, 0.25780, 0.32746, 0.44410, 0.63850, 0.96250", \
+"0.18473, 0.24521, 0.28733, 0.35699, 0.47363, 0.66803, 0.99203", \
+"0.24389, 0.30437, 0.34649, 0.41615, 0.53279, 0.72719, 1.05119", \
+"0.36211, 0.42259, 0.46471, 0.53437, 0.65101, 0.84541, 1.16941", \
+"0.59855, 0.65903, 0.70115, 0.77081, 0.88745, 1.08185, 1.40585" );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.04283, 0.17499, 0.26703, 0.41925, 0.67413, 1.09893, 1.80693", \
+"0.05609, 0.18825, 0.28029, 0.43251, 0.68739, 1.11219, 1.82019", \
+"0.06925, 0.20141, 0.29345, 0.44567, 0.70055, 1.12535, 1.83335", \
+"0.09567, 0.22783, 0.31987, 0.47209, 0.72697, 1.15177, 1.85977", \
+"0.14861, 0.28077, 0.37281, 0.52503, 0.77991, 1.20471, 1.91271", \
+"0.25438, 0.38654, 0.47858, 0.63080, 0.88568, 1.31048, 2.01848", \
+"0.46593, 0.59809, 0.69013, 0.84235, 1.09723, 1.52203, 2.23003" );
+        }
+      }
+      timing () {
+        related_pin : "M";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.09422, 0.15694, 0.20062, 0.27286, 0.39382, 0.59542, 0.93142", \
+"0.11138, 0.17410, 0.21778, 0.29002, 0.41098, 0.61258, 0.94858", \
+"0.12841, 0.19113, 0.23481, 0.30705, 0.42801, 0.62961, 0.96561", \
+"0.16260, 0.22532, 0.26900, 0.34124, 0.46220, 0.66380, 0.99980", \
+"0.23111, 0.29383, 0.33751, 0.40975, 0.53071, 0.73231, 1.06831", \
+"0.36799, 0.43071, 0.47439, 0.54663, 0.66759, 0.86919, 1.20519", \
+"0.64176, 0.70448, 0.74816, 0.82040, 0.94136, 1.14296, 1.47896" );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.03885, 0.17325, 0.26685, 0.42165, 0.68085, 1.11285, 1.83285", \
+"0.05133, 0.18573, 0.27933, 0.43413, 0.69333, 1.12533, 1.84533", \
+"0.06371, 0.19811, 0.29171, 0.44651, 0.70571, 1.13771, 1.85771", \
+"0.08857, 0.22297, 0.31657, 0.47137, 0.73057, 1.16257, 1.88257", \
+"0.13840, 0.27280, 0.36640, 0.52120, 0.78040, 1.21240, 1.93240", \
+"0.23795, 0.37235, 0.46595, 0.62075, 0.87995, 1.31195, 2.03195", \
+"0.43705, 0.57145, 0.66505, 0.81985, 1.07905, 1.51105, 2.23105" );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.04832, 0.07520, 0.09392, 0.12488, 0.17672, 0.26312, 0.40712", \
+"0.05924, 0.08612, 0.10484, 0.13580, 0.18764, 0.27404, 0.41804", \
+"0.07008, 0.09696, 0.11568, 0.14664, 0.19848, 0.28488, 0.42888", \
+"0.09184, 0.11872, 0.13744, 0.16840, 0.22024, 0.30664, 0.45064", \
+"0.13543, 0.16231, 0.18103, 0.21199, 0.26383, 0.35023, 0.49423", \
+"0.22254, 0.24942, 0.26814, 0.29910, 0.35094, 0.43734, 0.58134", \
+"0.39676, 0.42364, 0.44236, 0.47332, 0.52516, 0.61156, 0.75556" );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.02328, 0.07256, 0.10688, 0.16364, 0.25868, 0.41708, 0.68108", \
+"0.03342, 0.08270, 0.11702, 0.17378, 0.26882, 0.42722, 0.69122", \
+"0.04348, 0.09276, 0.12708, 0.18384, 0.27888, 0.43728, 0.70128", \
+"0.06368, 0.11296, 0.14728, 0.20404, 0.29908, 0.45748, 0.72148", \
+"0.10416, 0.15344, 0.18776, 0.24452, 0.33956, 0.49796, 0.76196", \
+"0.18505, 0.23433, 0.26865, 0.32541, 0.42045, 0.57885, 0.84285", \
+"0.34682, 0.39610, 0.43042, 0.48718, 0.58222, 0.74062, 1.00462" );
+        }
+      }
+    }
+    pin (G1) {
+      direction : output;
+      state_function : "W1&M";
+      timing () {
+        related_pin : "R1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.10532, 0.17028, 0.21552, 0.29034, 0.41562, 0.62442, 0.97242", \
+"0.12170, 0.18666, 0.23190, 0.30672, 0.43200, 0.64080, 0.98880", \
+"0.13795, 0.20291, 0.24815, 0.32297, 0.44825, 0.65705, 1.00505", \
+"0.17058, 0.23554, 0.28078, 0.35560, 0.48088, 0.68968, 1.03768", \
+"0.23598, 0.30094, 0.34618, 0.42100, 0.54628, 0.75508, 1.10308", \
+"0.36664, 0.43160, 0.47684, 0.55166, 0.67694, 0.88574, 1.23374", \
+"0.62796, 0.69292, 0.73816, 0.81298, 0.93826, 1.14706, 1.49506" );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.04108, 0.17772, 0.27288, 0.43026, 0.69378, 1.13298, 1.86498", \
+"0.05512, 0.19176, 0.28692, 0.44430, 0.70782, 1.14702, 1.87902", \
+"0.06905, 0.20569, 0.30085, 0.45823, 0.72175, 1.16095, 1.89295", \
+"0.09702, 0.23366, 0.32882, 0.48620, 0.74972, 1.18892, 1.92092", \
+"0.15307, 0.28971, 0.38487, 0.54225, 0.80577, 1.24497, 1.97697", \
+"0.26507, 0.40171, 0.49687, 0.65425, 0.91777, 1.35697, 2.08897", \
+"0.48906, 0.62570, 0.72086, 0.87824, 1.14176, 1.58096, 2.31296" );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.07035, 0.11067, 0.13875, 0.18519, 0.26295, 0.39255, 0.60855", \
+"0.08283, 0.12315, 0.15123, 0.19767, 0.27543, 0.40503, 0.62103", \
+"0.09521, 0.13553, 0.16361, 0.21005, 0.28781, 0.41741, 0.63341", \
+"0.12007, 0.16039, 0.18847, 0.23491, 0.31267, 0.44227, 0.65827", \
+"0.16990, 0.21022, 0.23830, 0.28474, 0.36250, 0.49210, 0.70810", \
+"0.26945, 0.30977, 0.33785, 0.38429, 0.46205, 0.59165, 0.80765", \
+"0.46855, 0.50887, 0.53695, 0.58339, 0.66115, 0.79075, 1.00675" );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.02868, 0.10484, 0.15788, 0.24560, 0.39248, 0.63728, 1.04528", \
+"0.04038, 0.11654, 0.16958, 0.25730, 0.40418, 0.64898, 1.05698", \
+"0.05199, 0.12815, 0.18119, 0.26891, 0.41579, 0.66059, 1.06859", \
+"0.07530, 0.15146, 0.20450, 0.29222, 0.43910, 0.68390, 1.09190", \
+"0.12201, 0.19817, 0.25121, 0.33893, 0.48581, 0.73061, 1.13861", \
+"0.21534, 0.29150, 0.34454, 0.43226, 0.57914, 0.82394, 1.23194", \
+"0.40200, 0.47816, 0.53120, 0.61892, 0.76580, 1.01060, 1.41860" );
+        }
+      }
+      timing () {
+        related_pin : "R0";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.12607, 0.18655, 0.22867, 0.29833, 0.41497, 0.60937, 0.93337", \
+"0.14089, 0.20137, 0.24349, 0.31315, 0.42979, 0.62419, 0.94819", \
+"0.15560, 0.21608, 0.25820, 0.32786, 0.44450, 0.63890, 0.96290", \
+"0.18513, 0.24561, 0.28773, 0.35739, 0.47403, 0.66843, 0.99243", \
+"0.24429, 0.30477, 0.34689, 0.41655, 0.53319, 0.72759, 1.05159", \
+"0.36251, 0.42299, 0.46511, 0.53477, 0.65141, 0.84581, 1.16981", \
+"0.59895, 0.65943, 0.70155, 0.77121, 0.88785, 1.08225, 1.40625" );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.04323, 0.17539, 0.26743, 0.41965, 0.67453, 1.09933, 1.80733", \
+"0.05649, 0.18865, 0.28069, 0.43291, 0.68779, 1.11259, 1.82059", \
+"0.06965, 0.20181, 0.29385, 0.44607, 0.70095, 1.12575, 1.83375", \
+"0.09607, 0.22823, 0.32027, 0.47249, 0.72737, 1.15217, 1.86017", \
+"0.14901, 0.28117, 0.37321, 0.52543, 0.78031, 1.20511, 1.91311", \
+"0.25478, 0.38694, 0.47898, 0.63120, 0.88608, 1.31088, 2.01888", \
+"0.46633, 0.59849, 0.69053, 0.84275, 1.09763, 1.52243, 2.23043" );
+        }
+      }
+      timing () {
+        related_pin : "M";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.09462, 0.15734, 0.20102, 0.27326, 0.39422, 0.59582, 0.93182", \
+"0.11178, 0.17450, 0.21818, 0.29042, 0.41138, 0.61298, 0.94898", \
+"0.12881, 0.19153, 0.23521, 0.30745, 0.42841, 0.63001, 0.96601", \
+"0.16300, 0.22572, 0.26940, 0.34164, 0.46260, 0.66420, 1.00020", \
+"0.23151, 0.29423, 0.33791, 0.41015, 0.53111, 0.73271, 1.06871", \
+"0.36839, 0.43111, 0.47479, 0.54703, 0.66799, 0.86959, 1.20559", \
+"0.64216, 0.70488, 0.74856, 0.82080, 0.94176, 1.14336, 1.47936" );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.03925, 0.17365, 0.26725, 0.42205, 0.68125, 1.11325, 1.83325", \
+"0.05173, 0.18613, 0.27973, 0.43453, 0.69373, 1.12573, 1.84573", \
+"0.06411, 0.19851, 0.29211, 0.44691, 0.70611, 1.13811, 1.85811", \
+"0.08897, 0.22337, 0.31697, 0.47177, 0.73097, 1.16297, 1.88297", \
+"0.13880, 0.27320, 0.36680, 0.52160, 0.78080, 1.21280, 1.93280", \
+"0.23835, 0.37275, 0.46635, 0.62115, 0.88035, 1.31235, 2.03235", \
+"0.43745, 0.57185, 0.66545, 0.82025, 1.07945, 1.51145, 2.23145" );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.04872, 0.07560, 0.09432, 0.12528, 0.17712, 0.26352, 0.40752", \
+"0.05964, 0.08652, 0.10524, 0.13620, 0.18804, 0.27444, 0.41844", \
+"0.07048, 0.09736, 0.11608, 0.14704, 0.19888, 0.28528, 0.42928", \
+"0.09224, 0.11912, 0.13784, 0.16880, 0.22064, 0.30704, 0.45104", \
+"0.13583, 0.16271, 0.18143, 0.21239, 0.26423, 0.35063, 0.49463", \
+"0.22294, 0.24982, 0.26854, 0.29950, 0.35134, 0.43774, 0.58174", \
+"0.39716, 0.42404, 0.44276, 0.47372, 0.52556, 0.61196, 0.75596" );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+"0.02368, 0.07296, 0.10728, 0.16404, 0.25908, 0.41748, 0.68148", \
+"0.03382, 0.08310, 0.11742, 0.17418, 0.26922, 0.42762, 0.69162", \
+"0.04388, 0.09316, 0.12748, 0.18424, 0.27928, 0.43768, 0.70168", \
+"0.06408, 0.11336, 0.14768, 0.20444, 0.29948, 0.45788, 0.72188", \
+"0.10456, 0.15384, 0.18816, 0.24492, 0.33996, 0.49836, 0.76236", \
+"0.18545, 0.23473, 0.26905, 0.32581, 0.42085, 0.57925, 0.84325", \
+"0.34722, 0.39650, 0.43082, 0.48758, 0.58262, 0.74102, 1.00502" );
+        }
+      }
+    }
+  }
 }

@@ -201,3 +201,19 @@ TEST_CASE("verilog: the library file from the case Liberty and the committed mod
     CHECK(mentions(amber::testing::message_of<VerilogError>([&] { amber::verilog::library_text(library, renamed, "//"); }),
                    "inv_x1 Y from A names Y, which is not a port of the model in probe.v"));
 }
+
+TEST_CASE("verilog: the testable MUTEX's model takes plain paths from M", "[verilog]") {
+    const auto library = amber::liberty::read(case_file("liberty_typ.lib"));
+    const auto model = amber::verilog::read_model(std::string(AMBER_SOURCE_DIR) + "/cells/mutex2_dft.v", "mutex2_dft");
+    CHECK(model.ports == std::vector<std::string>{"R0", "R1", "M", "G0", "G1"});
+    const std::string text = amber::verilog::library_text(library, {model}, "// first line");
+    CHECK(mentions(text, "  assign G1 = W1 & M;\n"));
+    CHECK(mentions(text, "  specify\n"
+                         "    (R0 => G0) = (0.18626, 0.12275);\n"
+                         "    (negedge R1 => (G0 : 1'b1)) = 0.20097;\n"
+                         "    (M => G0) = (0.1741, 0.08612);\n"
+                         "    (R1 => G1) = (0.18666, 0.12315);\n"
+                         "    (negedge R0 => (G1 : 1'b1)) = 0.20137;\n"
+                         "    (M => G1) = (0.1745, 0.08652);\n"
+                         "  endspecify\nendmodule\n"));
+}
