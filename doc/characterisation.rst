@@ -69,7 +69,7 @@ Figures
        change an output, at one grid point
    * - mean leakage
      - VDD times the current drawn from VDD, read over the same hold, averaged over the cell's
-       static states
+       static states in normal mode (for mutex2_dft, those with M high)
 
 The mean figures follow the definitions of the paper on testable mutual exclusion elements
 (section IV.B). The tool prints them at the grid point of 96.6 ps input transition and 23.4 fF
@@ -88,7 +88,8 @@ The tool thus gives two leakage figures, which count different sources.
    * - printed means, ``supply_leakage_pw`` in ``summary.csv``, the Results document
      - mean leakage, as the paper defines it
      - VDD only
-   * - Liberty ``leakage_power`` of each state, and ``cell_leakage_power``, their mean
+   * - Liberty ``leakage_power`` of each state, and ``cell_leakage_power``, the mean of those in
+       normal mode
      - state leakage
      - VDD and each input held high
    * - signoff's ``arcs`` check, on three of the Liberty's states
@@ -181,6 +182,90 @@ by the grants.
 The set-up steps never raise both requests together, and neither do signoff's logic vectors for
 mutex2_fc, since the extracted cell's balance offset and not its function decides the winner then.
 
+The testable MUTEX
+------------------
+
+mutex2_dft is the same statetable cell with a third input, the mode pin M. Its statetable reads R0
+and R1 alone, with mutex2_fc's rows, since the latch does not depend on M. Each grant's
+``state_function`` is its latch node gated by M, ``W0&M`` and ``W1&M``. M low (test mode) therefore
+lowers both grants while the latch keeps its winner, and M high gives the grant back to the request
+that held it, as the transistors do (design review case T2). Its events are mutex2_fc's six with M
+held high, and eight from M:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 32 32
+
+   * - event
+     - set-up steps
+     - output changes
+   * - M fall (R0 granted, R1 low)
+     - R0 rises
+     - G0 falls
+   * - M rise (R0 granted, R1 low)
+     - R0 rises, then M falls
+     - G0 rises
+   * - M fall (R0 granted, R1 waiting)
+     - R0 rises, then R1
+     - G0 falls
+   * - M rise (R0 granted, R1 waiting)
+     - R0 rises, then R1, then M falls
+     - G0 rises
+
+The same four with R1 and G1 make up the eight. With M low no request change moves a grant, so test
+mode adds no arc from a request. As for mutex2_fc, no timing group carries a ``when``. The group of
+G0 from M thus covers both side states, R1 low and R1 waiting, and each of its tables holds the
+slower of the two at each point, as signoff's ``arcs`` check asks of a group without a ``when``. The
+fall of G0 from R0 likewise covers R1 low and R1 waiting (design review case R5). The paper's means
+of delay, transition and energy take every event, those from M included, since the paper counts
+every input change that moves an output.
+
+The static states are mutex2_fc's five with M high and the same five with M low. With M low both
+grants are low, so the two states with both requests high name the winner by its latch node, for
+example ``R0&R1&!M&W0&!W1``, where the states with M high name it by its grant.
+
+In test mode the filter input of the side without the grant is pulled towards mid-rail by MP5 or
+MP6 against the weak pull-down of U5 or U6, and with both requests low both are. The current of
+these dividers is several orders of magnitude above the cell's leakage (design review case R3). It
+is the test-mode supply current, which has its own specification row, ``midrail_test_current``,
+and is not leakage. The mean leakage in ``summary.csv`` and the Liberty's ``cell_leakage_power`` are
+therefore taken over the five states with M high, and the ``states`` column counts those five
+(design review case U5). Every state, M low included, keeps its own ``leakage_power`` group with
+its ``when`` in the Liberty.
+
+Note that the internal energy of an event that lowers M is negative at most grid points. Its end
+state's standing current is the test-mode current, which is subtracted over the whole window
+although it builds up only as M falls. The event that raises M holds the other part, since the
+test-mode current of its start state flows into its window until M has risen. A tool that adds
+M's ``rise_power`` and ``fall_power``, as signoff's ``arcs`` check does, sees the sum of both.
+
+A grant that falls into test mode does not reach VSS. It rests at the ratio of its filter, MP1 with
+its gate near mid-rail against MN1. An output change that ends in a test-mode state, which only
+such a fall does, must therefore end within 0.10 VDD of its rail, the bound of the ``midrail_grant``
+row, in place of 2 %. A grant that rises out of test mode ends in normal mode and must reach VDD
+within 2 %, like any other. G0 rises through U5's pMOS and MP1 in series,
+so mutex2_dft gets three times the settling time of an x1 output, as the kit's tied-NOR4 MUTEX does.
+
+The functional model ``cells/mutex2_dft.v`` holds the latch as W0 and W1, with mutex2_fc's rules
+and its selectable winner ``AMBER_MUTEX_WINNER``, and drives each grant as its node and M. The
+harness test ``test_mutex_verilog.py`` runs it and the library file written from it, once for each
+winner. With M held high, requests that rise in the same time step from rest give exactly the
+selected grant (case S2). A second bench lowers and raises M with both requests high under each
+winner and with one request high, and requires both grants low while M is low and the same grant
+back once M is high (case T2). It also raises both requests together while M is low, which gives
+no grant until M rises and then the selected one.
+
+mutex2_dft's logic vectors for signoff join ``signoff/amber.toml`` as its ``[[cell]]`` entry together
+with its layout, since signoff extracts and judges every cell that has such an entry. They start in
+normal mode, lower and raise M under each winner with the other request waiting and under each
+request alone, and withdraw each request once as the winner and once as the loser. They raise both
+requests together once, in a step marked ``?`` that signoff does not judge, since the extracted
+cell's balance offset picks the winner (design review case T3). Every step lasts 20 ns. The next
+step withdraws R0, which leaves G1 alone high whichever request won, so it is judged.
+
+mutex2_dft's Liberty entry needs its area from ``lef/mutex2_dft.lef``. Until its layout exists,
+``make characterise`` stops before ngspice starts, naming the missing LEF.
+
 Windows and solver settings
 ---------------------------
 
@@ -189,7 +274,8 @@ longer at ss. The window of a measured edge is the ramp plus one settling time. 
 step is a two-hundredth of that window, so a point at 18.6 ps and 1 fF is simulated in steps of
 about 2 ps and a point at 2.5 ns and 300 fF in steps of about 50 ps, for the same number of steps.
 The kit's tied-NOR4 MUTEX and sg13g2_nor4_1 rise through four pMOS in series and get three times
-the settling time. Every output that changes must end within 2 % of its rail, or the run fails.
+the settling time, and so does mutex2_dft. Every output that changes must end within 2 % of its
+rail, or the run fails, except a grant that falls into test mode (see the testable MUTEX above).
 
 The fixtures use the gear method with ``reltol=1e-4`` and ``trtol=0.15``. The default truncation
 tolerance let the time step grow across the hand-over's sharp output edge: the 20 % to 80 % time of
@@ -213,11 +299,12 @@ Each path delay is the entry of the arc's ``cell_rise`` or ``cell_fall`` table a
 transition and the second output load, that is at ``index_1[1]`` and ``index_2[1]`` counted from
 zero. An arc with both tables is written as ``(A => Y) = (rise, fall)``.
 
-The hand-over arcs of mutex2_fc, R1 to G0 and R0 to G1, have a ``cell_rise`` table only, since the
-grant rises when the other request falls. They are written as edge-sensitive paths, for example
+The hand-over arcs of mutex2_fc and mutex2_dft, R1 to G0 and R0 to G1, have a ``cell_rise`` table
+only, since the grant rises when the other request falls. They are written as edge-sensitive paths, for example
 ``(negedge R1 => (G0 : 1'b1)) = rise``, so that a rising R1 takes no delay from them. A plain path
 would apply the hand-over delay to G0 when both requests rise in the same time step, because a
-simulator takes the shortest of the paths whose inputs changed last.
+simulator takes the shortest of the paths whose inputs changed last. The arcs from M have both
+tables and are plain paths, ``(M => G0) = (rise, fall)``.
 
 The ``liberty`` check of signoff asks only that each delay lies within the range of its arc's
 tables, over both edges and both corners. Which entry is taken is therefore checked by the unit
@@ -348,6 +435,12 @@ reader a garbled line, a failed measurement, a missing line, an unsettled output
 state's current that still moves, each of which must stop the run, and give the side-state choice
 two events with unequal delays in both orders. They also give a state an input current and check
 that the mean leakage leaves it out while the Liberty's state and ``cell_leakage_power`` keep it.
+For mutex2_dft they give the side-state choice of each M table and of a request's fall unequal
+delays in both orders, give its test-mode states a current of about 90 uA against about 300 pA in normal mode
+and check that neither mean counts it while every state keeps its ``leakage_power``, hold a grant
+falling into test mode to 0.10 VDD and a request's falling grant to 2 % with a case on each side of
+each bound, and feed the reader a failed and a garbled measurement of an M event, a garbled field
+and a missing test-mode state.
 
 Checks of the figures
 ---------------------

@@ -39,9 +39,11 @@ not built yet names the part, and stays open in ``signoff/pending`` under that p
      - Mean leakage over the normal-mode states only. The test-mode current is its own figure.
        Energy subtracts the end state's standing current.
      - The characteriser subtracts the end state's standing current from each event's energy (unit
-       test ``The session log gives energies less standing current and the load's charge``). Every
-       state of the cells drawn so far is a normal-mode state; the split into normal-mode and
-       test-mode states comes with mutex2_dft (``release:cell:mutex2_dft``).
+       test ``The session log gives energies less standing current and the load's charge``).
+       mutex2_dft's mean leakage and ``cell_leakage_power`` take its five states with M high, and its
+       Liberty keeps all ten states with their ``when`` (unit test ``The testable MUTEX's mean
+       leakage is over normal mode, and Liberty lists every state``). Its measured figures come
+       with its layout (``release:cell:mutex2_dft``).
    * - R4
      - Under a layout fault signoff probes only nets labelled in the top cell, so a fault bench
        that reads an inner filter input is voided.
@@ -57,6 +59,10 @@ not built yet names the part, and stays open in ``signoff/pending`` under that p
      - mutex2_fc's Liberty: the R0 to G0 fall table takes, at each point, the slower of R1 low and
        R1 waiting (unit test ``The table holds the slowest side state, in either order``), and the
        ``arcs`` check of ``signoff run signoff/amber.toml`` finds no missing arc at either corner.
+       mutex2_dft's request-fall and M tables choose the same way (unit tests ``The testable
+       MUTEX's M tables hold the slower side state, in either order`` and ``The testable MUTEX's
+       request fall holds the slower side state, in either order``); signoff's check of its Liberty
+       comes with its layout.
    * - R6
      - The flow inserts no antenna diode without a violation and fills with the first master of
        each width, so ``antenna`` and ``decap_x4`` would never be placed.
@@ -120,10 +126,11 @@ not built yet names the part, and stays open in ``signoff/pending`` under that p
      - Simultaneous requests from rest give exactly one grant in the Verilog model, with a
        selectable winner, and the statetable states the matching entry. A vector raises both
        requests together and hands over afterwards.
-     - mutex2_fc's model: harness test ``test_mutex_verilog.py`` (both winners, in Icarus
-       Verilog). The statetable of both Liberty files has the entry ``H H : L L : H L``, the same
-       default winner. signoff's logic vectors never raise both requests together (see T3), so
-       no check compares that entry with the transistors.
+     - mutex2_fc's and mutex2_dft's models: harness test ``test_mutex_verilog.py`` (both winners,
+       in Icarus Verilog, mutex2_dft with M high). The statetable of both Liberty files has the
+       entry ``H H : L L : H L``, the same default winner. signoff's logic vectors judge no step
+       in which both requests rise together (see T3), so no check compares that entry with the
+       transistors.
    * - T1
      - U5 and U6 of minimum size switch 17 to 19 mV below the latch's metastable level against a
        sigma Vt of 28 mV, and 7 of 30 mismatch seeds put a filter input above 0.5 VDD at the
@@ -140,18 +147,25 @@ not built yet names the part, and stays open in ``signoff/pending`` under that p
      - The statetable's state is the latch (W0, W1); mutex2_dft's grants are W0 & M and W1 & M, in
        Liberty and in Verilog. A vector lowers and raises M with both requests high, once for each
        winner.
-     - Not built yet: comes with mutex2_dft's Liberty (``release:views:liberty_tt_ss``).
+     - The characteriser's entry for mutex2_dft has the latch as its state and ``W0&M`` and
+       ``W1&M`` as the grants' functions (unit test ``The testable MUTEX adds M to mutex2_fc's arcs
+       and keeps its latch as the state``), and so has ``cells/mutex2_dft.v`` (harness test
+       ``test_the_winner_survives_test_mode`` in ``test_mutex_verilog.py``, both winners). Its
+       ``[[cell]]`` vectors, which lower and raise M under each winner, and signoff's ``logic`` check
+       of them come with mutex2_dft's layout (``release:cell:mutex2_dft``).
    * - T3
      - When both requests rise together, the extracted cell's balance offset picks the winner, and
        a redraw or another corner can flip it, so a vector judged against a chosen winner fails at
        random.
      - serious
-     - The plan marked the vector that raises both requests ``?``. The characterisation issue
-       asks instead that the requests never rise together in the vectors, and that is what they
-       do now.
+     - mutex2_fc's vectors never raise both requests together, as the characterisation issue
+       asks. mutex2_dft's raise them together once, in a step of 20 ns marked ``?``, as the plan
+       has it, and the step after it withdraws R0, which leaves G1 alone high whichever request
+       won, so it is judged.
      - mutex2_fc: its ``[[cell]]`` vectors in ``signoff/amber.toml`` withdraw each request once as
        winner and once as loser, and the ``logic`` check of ``signoff run signoff/amber.toml``
-       passes at both corners. mutex2_dft follows with its cell.
+       passes at both corners. mutex2_dft's ``[[cell]]`` vectors, and the ``logic`` check of them,
+       come with its layout and Liberty.
    * - T4
      - 30 samples that each bisect the balance offset down to 1e-18 s take 15 to 38 minutes on
        one core, beyond the CI budget.
