@@ -367,7 +367,9 @@ ngspice run for the rows fc_tpd_vs_kit, fc_ept_vs_kit and fc_leak_vs_kit. The ki
 sg13g2_nand2_1 and two sg13g2_nor4_1 with all four inputs tied. Each request comes from an
 sg13g2_buf_2 driven by a straight ramp, each grant drives four sg13g2_inv_1, and each MUTEX has a
 supply of its own, so that its energy is measured apart from the drivers and loads. Every cell is
-signoff's extraction.
+signoff's extraction. The requests, drivers, loads, run length and the kit MUTEX with its measures are
+kept in ``benches/vs_kit.inc``, which the benches of both MUTEXes include, so that both are compared
+with the same kit run.
 
 The requests take both MUTEXes through each request alone and through both hand-overs, one event a
 step. That gives six arcs, the input events that move a grant, and eight delays, since a hand-over
@@ -381,9 +383,11 @@ nodes of the NAND and NOR stacks take microseconds to settle. The copies carry t
 gate current adds about 80 pA at tt to each state with a grant high, alike in both cells.
 
 The harness test ``test_vs_kit_fc.py`` simulates each MUTEX alone with the same drivers, loads and
-requests, takes its delays and energies from the waveforms, and must agree with the bench closely
-enough to catch a factor of 2 or a delay taken from the wrong edge. It also checks that signoff voids
-the bench when a measure finds no edge in its step or names a node that does not exist.
+requests and takes its delays and energies from the waveforms. It takes the leakage from an operating
+point of each static state, each in a run of its own. All three must agree with the bench closely
+enough to catch a factor of 2, a delay taken from the wrong edge or a state left out of the mean. It
+also checks that signoff voids the bench when a measure finds no edge in its step or names a node
+that does not exist.
 
 ``signoff run signoff/amber.toml --only spec`` on commit 60ef434 gave these means.
 
@@ -434,6 +438,14 @@ mutex2_fc adds three single off devices across the full supply, the filter pMOS 
 of its two output inverters. The grants of mutex2_fc rise faster than the kit's (220 ps against
 335 ps at tt), and they fall slower (on average 172 ps against 87 ps), because the kit's grant falls through one
 NOR4 stage of four parallel nMOS.
+
+The bench ``benches/vs_kit_dft.sp`` runs mutex2_dft against the kit MUTEX in the same way for the rows
+dft_tpd_vs_kit, dft_ept_vs_kit and dft_leak_vs_kit, with the same arcs, eight delays, six energies and
+five static states. M is held high from the request buffers' supply, in the MUTEX under test and in
+each static copy, so that every arc and every state of the leakage mean is of normal mode (design
+review case R3). The harness test ``test_vs_kit_dft.py`` checks each of its three ratios against
+mutex2_dft and the kit MUTEX simulated apart, as ``test_vs_kit_fc.py`` does. Its figures come with
+mutex2_dft's layout, since the bench runs on signoff's extraction of it.
 
 Rules for cells not yet drawn
 -----------------------------
