@@ -5,7 +5,7 @@ JOBS ?= 2
 CONFIG := signoff/amber.toml
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 LIBS := $(foreach corner,$(CORNERS),$(BUILD)/lib/amber_a8t_$(corner).lib)
-# Kit cells that the vs_kit_fc bench and make results compare with, drive and load
+# Kit cells that the vs_kit benches and make results compare with, drive and load
 KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor4_1 sg13g2_buf_2
 
 # Prints how long a stage took, and fails with it
@@ -55,7 +55,7 @@ verilog: characterise
 	$(TOOL) verilog --cells cells --liberty $(BUILD)/lib/amber_a8t_typ_1p20V_25C.lib --out $(BUILD)/verilog/amber_a8t.v
 
 # Our cells beside the kit's, at both corners: not part of CI
-RESULT_CELLS := inv_x1 nand2_x1 tiehi tielo mutex2_fc sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor4_1 kit_mutex2
+RESULT_CELLS := inv_x1 nand2_x1 tiehi tielo mutex2_fc mutex2_dft sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor4_1 kit_mutex2
 RESULT_RUNS := $(foreach corner,$(CORNERS),$(BUILD)/results/$(corner)/run.txt)
 
 results: extract

@@ -242,30 +242,60 @@ double cell_area(const std::string& cell, const fs::path& lef_dir, const std::ma
 }
 
 const std::vector<std::string>& result_cells() {
-    static const std::vector<std::string> names = {"inv_x1",    "sg13g2_inv_1", "nand2_x1", "sg13g2_nand2_1",
-                                                   "sg13g2_nor4_1", "mutex2_fc", "kit_mutex2",   "tiehi",
-                                                   "tielo"};
+    static const std::vector<std::string> names = {"inv_x1",    "sg13g2_inv_1", "nand2_x1",   "sg13g2_nand2_1",
+                                                   "sg13g2_nor4_1", "mutex2_fc", "mutex2_dft", "kit_mutex2",
+                                                   "tiehi",     "tielo"};
     return names;
 }
+
+namespace {
+
+// A run from before mutex2_dft was drawn holds no row for it, and the document is written without it
+bool optional_result(const std::string& cell) { return cell == "mutex2_dft"; }
+
+}  // namespace
 
 ResultsInput gather_results(const fs::path& runs, const fs::path& lef_dir, const fs::path& kit_lef) {
     ResultsInput input;
     const auto kit_areas = read_macro_areas(kit_lef);
-    for (const auto& cell : result_cells()) input.areas[cell] = cell_area(cell, lef_dir, kit_areas);
+    std::vector<std::pair<std::string, std::vector<SummaryRow>>> summaries;
     for (const auto& corner : corners()) {
-        const auto folder = runs / corner.name;
-        const auto summary = folder / "summary.csv";
-        const auto rows = read_summary(summary);
+        const auto summary = runs / corner.name / "summary.csv";
+        summaries.emplace_back(summary.string(), read_summary(summary));
+    }
+    std::vector<std::string> cells;
+    for (const auto& cell : result_cells()) {
+        if (optional_result(cell)) {
+            std::vector<std::string> lacking;
+            for (const auto& [source, rows] : summaries)
+                if (std::none_of(rows.begin(), rows.end(), [&](const SummaryRow& row) { return row.cell == cell; }))
+                    lacking.push_back(source);
+            if (lacking.size() == summaries.size()) continue;
+            if (!lacking.empty())
+                throw std::runtime_error(lacking.front() + " has no row for " + cell + ", which another corner's holds");
+        }
+        cells.push_back(cell);
+    }
+    for (const auto& cell : cells) input.areas[cell] = cell_area(cell, lef_dir, kit_areas);
+    for (std::size_t i = 0; i < corners().size(); ++i) {
+        const auto& corner = corners()[i];
+        const auto& [source, rows] = summaries[i];
         CornerResults entry;
         entry.corner = corner.name;
-        entry.run = read_run(folder / "run.txt");
-        for (const auto& cell : result_cells()) entry.rows.push_back(pick_row(rows, cell, corner.name, summary.string()));
+        entry.run = read_run(runs / corner.name / "run.txt");
+        for (const auto& cell : cells) entry.rows.push_back(pick_row(rows, cell, corner.name, source));
         input.corners.push_back(std::move(entry));
     }
     return input;
 }
 
 namespace {
+
+std::vector<std::string> cell_names(const CornerResults& corner) {
+    std::vector<std::string> names;
+    for (const auto& row : corner.rows) names.push_back(row.cell);
+    return names;
+}
 
 const SummaryRow& row_of(const CornerResults& corner, const std::string& cell) {
     for (const auto& row : corner.rows)
@@ -292,25 +322,34 @@ std::string ratio(double ours, double kit, int decimals) {
 
 std::string results_document(const ResultsInput& input) {
     if (input.corners.empty()) throw std::runtime_error("no corner to write results for");
-    const auto& first = input.corners.front().rows.at(0);
-    for (const auto& corner : input.corners)
+    const auto& first_corner = input.corners.front();
+    const auto& first = first_corner.rows.at(0);
+    for (const auto& corner : input.corners) {
+        if (cell_names(corner) != cell_names(first_corner))
+            throw std::runtime_error(corner.corner + " holds other cells than " + first_corner.corner);
         for (const auto& row : corner.rows) {
             if (row.slew_ps != first.slew_ps || row.load_ff != first.load_ff)
                 throw std::runtime_error(corner.corner + " " + row.cell + " was summarised at another grid point than " +
                                          first.cell);
             if (row.states == 0) throw std::runtime_error(corner.corner + " " + row.cell + " has no static state");
-            const bool tie = cell_spec(row.cell).kind == CellKind::tie;
-            if (!tie && (row.events == 0 || row.arcs == 0))
+            // The catalogue is asked only about an untimed row, so that a run may hold a cell it does not list
+            if ((row.events == 0 || row.arcs == 0) && cell_spec(row.cell).kind != CellKind::tie)
                 throw std::runtime_error(corner.corner + " " + row.cell + " has no timing arc");
         }
+    }
+    std::vector<std::string> ours = {"mutex2_fc"};
+    const auto names = cell_names(first_corner);
+    if (std::find(names.begin(), names.end(), "mutex2_dft") != names.end()) ours.push_back("mutex2_dft");
+    const bool testable = ours.size() > 1;
 
     std::ostringstream out;
     out << ".. Generated by amber-arbiter results from the runs of make results; edit the generator, not this file.\n\n";
     out << "Results\n=======\n\n";
     out << "Our cells are set here beside the kit's cells of the same function: inv_x1 beside sg13g2_inv_1,\n"
            "nand2_x1 beside sg13g2_nand2_1, and mutex2_fc beside the tied-NOR4 MUTEX that interconnect teams\n"
-           "build today from two sg13g2_nand2_1 and two sg13g2_nor4_1, named kit_mutex2 in the tables.\n"
-           "sg13g2_nor4_1 is listed on its own as well. tiehi and tielo have no kit counterpart among these cells\n"
+           "build today from two sg13g2_nand2_1 and two sg13g2_nor4_1, named kit_mutex2 in the tables.\n";
+    if (testable) out << "mutex2_dft, the testable MUTEX, is set beside mutex2_fc and kit_mutex2 in the same way.\n";
+    out << "sg13g2_nor4_1 is listed on its own as well. tiehi and tielo have no kit counterpart among these cells\n"
            "and no timing arc, so only their area and leakage are given.\n\n";
     out << "Every cell, the kit's as well as ours, was characterised by ``amber-arbiter characterise`` on the\n"
            "netlist that ``signoff extract`` writes from its layout, with the parasitic capacitance that Magic\n"
@@ -329,6 +368,12 @@ std::string results_document(const ResultsInput& input) {
            "IV.B). It leaves out the power drawn through inputs held high, which the Liberty files' leakage\n"
            "includes. Areas are LEF sizes, ours from the committed LEF and the kit's from its standard-cell\n"
            "LEF, and kit_mutex2's is the sum of its four parts.\n\n";
+    if (testable)
+        out << "mutex2_dft's leakage is averaged over its normal-mode states only, those with M high, as in the\n"
+               "specification's comparison with the kit MUTEX (design review case R3). Its supply current in test\n"
+               "mode is a figure of its own and is not given here. Its other means take in the arcs from M along\n"
+               "with those from the requests, so they differ from the figures of the vs_kit_dft bench, which holds\n"
+               "M high throughout.\n\n";
 
     for (const auto& corner : input.corners) {
         const auto& entry = characterise::corner(corner.corner);
@@ -347,15 +392,25 @@ std::string results_document(const ResultsInput& input) {
         out << "\n";
     }
 
-    out << "The MUTEX pair\n--------------\n\n";
-    out << "Each ratio is mutex2_fc's figure over kit_mutex2's at the same corner, so a ratio below 1 favours\n"
-           "mutex2_fc. This document reports the ratios and judges none of them, since the specification's\n"
-           "limits on them are judged by signoff.\n\n";
+    if (testable)
+        out << "Our MUTEXes against the kit's\n-----------------------------\n\n"
+               "Each ratio is the figure of mutex2_fc or of mutex2_dft over kit_mutex2's at the same corner, so a\n"
+               "ratio below 1 favours ours. This document reports the ratios and judges none of them, since the\n"
+               "specification's limits on them are judged by signoff.\n\n";
+    else
+        out << "The MUTEX pair\n--------------\n\n"
+               "Each ratio is mutex2_fc's figure over kit_mutex2's at the same corner, so a ratio below 1 favours\n"
+               "mutex2_fc. This document reports the ratios and judges none of them, since the specification's\n"
+               "limits on them are judged by signoff.\n\n";
     out << ".. list-table::\n   :header-rows: 1\n\n";
-    std::vector<std::string> header = {"figure"};
-    for (const auto& corner : input.corners) header.push_back(corner.corner);
-    table_row(out, header);
-    const auto area = ratio(area_of(input, "mutex2_fc"), area_of(input, "kit_mutex2"), 2);
+    std::vector<std::string> cells = {"figure"};
+    for (const auto& corner : input.corners)
+        for (const auto& mutex : ours) cells.push_back(testable ? mutex + " at " + corner.corner : corner.corner);
+    table_row(out, cells);
+    cells = {"area"};
+    for (std::size_t i = 0; i < input.corners.size(); ++i)
+        for (const auto& mutex : ours) cells.push_back(ratio(area_of(input, mutex), area_of(input, "kit_mutex2"), 2));
+    table_row(out, cells);
     struct Figure {
         const char* name;
         double SummaryRow::*field;
@@ -364,13 +419,11 @@ std::string results_document(const ResultsInput& input) {
                               {"mean transition", &SummaryRow::transition_ps},
                               {"energy per transition", &SummaryRow::energy_fj},
                               {"mean leakage", &SummaryRow::supply_leakage_pw}};
-    std::vector<std::string> cells = {"area"};
-    for (std::size_t i = 0; i < input.corners.size(); ++i) cells.push_back(area);
-    table_row(out, cells);
     for (const auto& figure : figures) {
         cells = {figure.name};
         for (const auto& corner : input.corners)
-            cells.push_back(ratio(row_of(corner, "mutex2_fc").*figure.field, row_of(corner, "kit_mutex2").*figure.field, 2));
+            for (const auto& mutex : ours)
+                cells.push_back(ratio(row_of(corner, mutex).*figure.field, row_of(corner, "kit_mutex2").*figure.field, 2));
         table_row(out, cells);
     }
     out << "\n";

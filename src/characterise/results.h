@@ -55,13 +55,14 @@ std::map<std::string, double> read_macro_areas(const std::filesystem::path& path
 double cell_area(const std::string& cell, const std::filesystem::path& lef_dir,
                  const std::map<std::string, double>& kit_areas);
 
-// The cells of the document in table order, ours beside the kit's
+// The cells of the document in table order, ours beside the kit's. mutex2_dft is left out of a run that holds
+// no row for it at any corner.
 const std::vector<std::string>& result_cells();
 
 struct CornerResults {
     std::string corner;
     RunRecord run;
-    std::vector<SummaryRow> rows;  // in the order of result_cells()
+    std::vector<SummaryRow> rows;  // in the order of result_cells(), the same cells at every corner
 };
 
 struct ResultsInput {
@@ -70,6 +71,7 @@ struct ResultsInput {
 };
 
 // Reads RUNS/CORNER/summary.csv and RUNS/CORNER/run.txt for each corner and every area, failing on anything missing
+// but a mutex2_dft that no corner holds
 ResultsInput gather_results(const std::filesystem::path& runs, const std::filesystem::path& lef_dir,
                             const std::filesystem::path& kit_lef);
 

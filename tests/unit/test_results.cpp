@@ -6,6 +6,9 @@
 #include <algorithm>
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
+#include <map>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 
@@ -46,6 +49,38 @@ std::string document_row(const std::string& text, const std::string& heading, co
     REQUIRE(start != std::string::npos);
     const auto end = std::min(text.find("   * - ", start + 1), text.find("\n\n", start) + 1);
     return text.substr(start, end - start);
+}
+
+std::string file_text(const fs::path& path) {
+    std::ifstream in(path);
+    REQUIRE(in);
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+// A copy of the case's runs in a scratch folder of its own, with LINE added to the summary of each corner named
+fs::path runs_with(const std::string& folder_name, const std::map<std::string, std::string>& lines) {
+    const auto folder = fs::temp_directory_path() / folder_name;
+    fs::remove_all(folder);
+    fs::copy(kRuns, folder, fs::copy_options::recursive);
+    for (const auto& [corner, line] : lines) std::ofstream(folder / corner / "summary.csv", std::ios::app) << line;
+    return folder;
+}
+
+// The case's input with a mutex2_dft row beside mutex2_fc's at each corner
+ResultsInput with_dft() {
+    auto input = gather_results(kRuns, kOurLef, case_file("results_kit.lef"));
+    const SummaryRow typ = {"mutex2_dft", kTyp, 96.6, 23.4, 72, 66, 4.4, 260, 10, 10, 5};
+    const SummaryRow slow = {"mutex2_dft", "slow_1p08V_125C", 96.6, 23.4, 66, 90, 4, 1200, 10, 10, 5};
+    for (auto& corner : input.corners) {
+        auto& rows = corner.rows;
+        const auto fc = std::find_if(rows.begin(), rows.end(), [](const SummaryRow& row) { return row.cell == "mutex2_fc"; });
+        REQUIRE(fc != rows.end());
+        rows.insert(fc + 1, corner.corner == kTyp ? typ : slow);
+    }
+    input.areas["mutex2_dft"] = 33.0;
+    return input;
 }
 
 }  // namespace
@@ -234,4 +269,65 @@ TEST_CASE("results: a summary point or a missing arc that does not fit the table
     auto zero = input;
     zero.corners[1].rows[6].supply_leakage_pw = 0;
     CHECK(mentions(failure([&] { results_document(zero); }), "not positive"));
+}
+
+TEST_CASE("results: runs without mutex2_dft write the document as before mutex2_dft was listed", "[results]") {
+    const auto input = gather_results(kRuns, kOurLef, case_file("results_kit.lef"));
+    for (const auto& corner : input.corners)
+        for (const auto& row : corner.rows) CHECK(row.cell != "mutex2_dft");
+    // Written by amber-arbiter results from these runs before mutex2_dft was added to the result cells
+    CHECK(results_document(input) == file_text(case_file("results_document_fc_only.rst")));
+}
+
+TEST_CASE("results: mutex2_dft stands beside mutex2_fc and kit_mutex2 where the runs hold it", "[results]") {
+    const auto text = results_document(with_dft());
+    CHECK(mentions(text, "kit_mutex2 in the tables.\nmutex2_dft, the testable MUTEX, is set beside mutex2_fc and "
+                         "kit_mutex2 in the same way.\n"));
+    CHECK(mentions(text, "mutex2_dft's leakage is averaged over its normal-mode states only, those with M high"));
+    CHECK(document_row(text, "typ_1p20V_25C (tt, 1.20 V, 25 C)", "mutex2_dft") ==
+          "   * - mutex2_dft\n     - 33.00\n     - 72.0\n     - 66.0\n     - 4.40\n     - 260.0\n");
+    CHECK(mentions(text, "   * - mutex2_fc\n     - 25.80\n     - 90.0\n     - 80.0\n     - 4.50\n     - 3000.0\n"
+                         "   * - mutex2_dft\n     - 33.00\n     - 66.0\n     - 90.0\n     - 4.00\n     - 1200.0\n"
+                         "   * - kit_mutex2\n"));
+
+    // mutex2_dft below the kit's at one corner and above it at the other, for each figure
+    const std::string table = "Our MUTEXes against the kit's";
+    CHECK(text.find("The MUTEX pair") == std::string::npos);
+    CHECK(document_row(text, table, "figure") ==
+          "   * - figure\n     - mutex2_fc at typ_1p20V_25C\n     - mutex2_dft at typ_1p20V_25C\n"
+          "     - mutex2_fc at slow_1p08V_125C\n     - mutex2_dft at slow_1p08V_125C\n");
+    CHECK(document_row(text, table, "area") == "   * - area\n     - 0.86\n     - 1.10\n     - 0.86\n     - 1.10\n");
+    CHECK(document_row(text, table, "mean delay") ==
+          "   * - mean delay\n     - 0.50\n     - 0.90\n     - 1.50\n     - 1.10\n");
+    CHECK(document_row(text, table, "mean transition") ==
+          "   * - mean transition\n     - 0.75\n     - 1.10\n     - 0.80\n     - 0.90\n");
+    CHECK(document_row(text, table, "energy per transition") ==
+          "   * - energy per transition\n     - 1.25\n     - 1.10\n     - 0.90\n     - 0.80\n");
+    CHECK(mentions(text, "   * - mean leakage\n     - 0.50\n     - 1.30\n     - 2.00\n     - 0.80\n\n"));
+}
+
+TEST_CASE("results: mutex2_dft at one corner only, or a missing cell of ours, fails", "[results]") {
+    const auto kit = case_file("results_kit.lef");
+    const std::string typ_row = "mutex2_dft,typ_1p20V_25C,96.6,23.4,72,66,4.4,260,10,10,5\n";
+    const std::string slow_row = "mutex2_dft,slow_1p08V_125C,96.6,23.4,66,90,4,1200,10,10,5\n";
+    CHECK(mentions(failure([&] { gather_results(runs_with("amber_test_results_typ_dft", {{kTyp, typ_row}}), kOurLef, kit); }),
+                   "slow_1p08V_125C/summary.csv has no row for mutex2_dft, which another corner's holds"));
+    CHECK(mentions(failure([&] {
+                       gather_results(runs_with("amber_test_results_slow_dft", {{"slow_1p08V_125C", slow_row}}), kOurLef, kit);
+                   }),
+                   "typ_1p20V_25C/summary.csv has no row for mutex2_dft, which another corner's holds"));
+
+    const auto folder = runs_with("amber_test_results_no_fc", {});
+    const auto summary = folder / kTyp / "summary.csv";
+    auto text = file_text(summary);
+    const auto line = text.find("mutex2_fc,");
+    REQUIRE(line != std::string::npos);
+    text.erase(line, text.find('\n', line) + 1 - line);
+    std::ofstream(summary) << text;
+    CHECK(mentions(failure([&] { gather_results(folder, kOurLef, kit); }), "has no row for mutex2_fc"));
+
+    auto uneven = with_dft();
+    auto& slow = uneven.corners[1].rows;
+    slow.erase(std::find_if(slow.begin(), slow.end(), [](const SummaryRow& row) { return row.cell == "mutex2_dft"; }));
+    CHECK(mentions(failure([&] { results_document(uneven); }), "slow_1p08V_125C holds other cells than typ_1p20V_25C"));
 }
