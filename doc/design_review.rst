@@ -176,7 +176,9 @@ not built yet names the part, and stays open in ``signoff/pending`` under that p
      - ``Circuit::check_against`` in ``amber-arbiter faults`` refuses a cell model whose branches and
        driver do not name every device terminal of a net with fan-out, and
        ``tests/harness/test_fault_transistors.py`` ties all of a branch's terminals. Both run on
-       mutex2_fc. mutex2_dft's case, MP1's source with the MP3 and MN3 gates, comes with its model
+       mutex2_fc and mutex2_dft. In mutex2_dft, MN4 is gated by R0N and MP3 and MN3 are gone, so
+       the branch is MP1's source alone. Tied to VDD it leaves G0 at 0.16 VDD at tt and changes no
+       grant in any sequence of three changes, so the finding stands as a listed miss of the check
        (``release:faults:dft_none_undetectable``).
    * - T7
      - A test that refuses a net with two drivers rejects X0, which U5 and MP5 both drive, and a

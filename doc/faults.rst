@@ -39,7 +39,7 @@ driver, an input port or a component. A ``#`` starts a comment.
      - the paper's wire label of a segment
    * - ``terminals SEGMENT DEVICE.T...``
      - the schematic's device terminals (``d``, ``g``, ``s``) that a branch stands for; ``DRIVER>NET``
-       names the driver's own terminals on a net with fan-out
+       names the driver's own terminals on a net with fan-out, and ``PULLUP>NET`` those of a pull-up
 
 A model that cannot be read stops the tool before any table, with the file and line at fault. That
 includes an unknown statement, a garbled line, a net read but driven by nothing, a net with two
@@ -121,19 +121,83 @@ Our cells' models
 Its labels are those of the paper's first figure, and its segment table below maps every net and
 branch to the schematic's nets and device terminals. It must leave exactly c and c' stuck at 1
 undetectable, the filter's source-side branches, as the paper's first figure does. That is a harness
-test. mutex2_dft's model comes with that cell, and must leave no fault undetectable.
+test.
+
+``cells/mutex2_dft.gates`` models mutex2_dft with the components and labels of the paper's Figure
+5(b), and its segment table below maps it onto ``cells/mutex2_dft.spice``. The tool finds all 32 of
+its collapsed faults detectable, which is a harness test too. The schematic departs from the figure
+in three places that the model must account for, and the transistor-level check below shows where
+the model falls short.
+
+MN4 is gated by R0N, not by an inverter of X0, and MN5 by R1N. The model has no component for them,
+so MN4's gate is a terminal of R0N's branch to U5 (b), which already carries U5's gates beside it,
+and MN5's gate one of b'. Tying b to a rail then ties MN4's gate with U5's, and the model's outputs
+hold for b's faults. Stuck at 0 turns U5's output high and MN4 off, and stuck at 1 holds X0 low and
+MN4 on. On R0N's branch to U2 (e), MN4 would hold G0 low already at the first step of e's test,
+where the model has G0 high.
+
+U5's second pull-down, XU5NR over XU5NM, changes no logic value of U5 and is not a component of its
+own. XU5NR's gate lies on b and its drain on U5's part of X0 (c), with U5's other devices. XU5NM's
+gate lies on M's branch to PU1 (h), so h stands for MP5's gate and XU5NM's gate together, and h'
+for MP6's and XU6NM's.
+
+The paper's MP3 and MN3 are gone, so the filter's source branch X0>MF0 (f) stands for XMP1's
+source alone. That is the branch the transistor-level check ties for finding T6.
 
 Transistor-level check
 ----------------------
 
 The gate model is an abstraction, so ``tests/harness/test_fault_transistors.py`` checks it against
-the transistors of mutex2_fc at tt. It copies the schematic, ties every device terminal that a
-branch stands for to its rail, and runs ngspice on both copies side by side. With c stuck at 0
-(XMP1's source tied to VSS) the simulator's test raises R1, and the grants of both copies must equal
-the simulator's fault-free and faulty outputs. With c stuck at 1 (XMP1's source tied to VDD) each of
-the eight sequences of three single-input changes from reset is run, and the grants must not differ
-from the untied schematic's after any step. A grant counts as 0 below 0.2 VDD and as 1 above 0.8
-VDD, and a level between fails the test. The check of mutex2_dft comes with that cell.
+the transistors of both cells at tt. It copies the schematic, ties every device terminal that a
+branch stands for to its rail, and runs ngspice on both copies side by side. A grant counts as 0
+below 0.2 VDD and as 1 above 0.8 VDD, and a level between fails the test.
+
+In mutex2_fc, with c stuck at 0 (XMP1's source tied to VSS) the simulator's test raises R1, and the
+grants of both copies must equal the simulator's fault-free and faulty outputs. With c stuck at 1
+(XMP1's source tied to VDD) each of the eight sequences of three single-input changes from reset is
+run, and the grants must not differ from the untied schematic's after any step.
+
+In mutex2_dft the check runs the simulator's test of seven faults on branches that stand for more
+than one device or that T6 names, and requires the simulator's outputs of both copies. Four agree,
+b stuck at 0 and at 1, f stuck at 0 and d' stuck at 1. Three do not, and stand in the harness as
+expected failures (``xfail``). In each, a filter input is high while the NAND output on its side is
+high, so MN4 or MN5 holds the grant low where the model's filter component drives it high. The
+levels below are from the harness run of ``test_fault_transistors.py`` at tt on this schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 14 14 46
+
+   * - fault
+     - simulator's test
+     - simulator's faulty grants
+     - ngspice's faulty grants
+     - cause
+   * - h SA0
+     - {0,0,1}
+     - {1,0}
+     - {0,0}
+     - MP5 lifts X0 toward mid-rail against U5's weak pull-down, and MN4 holds G0 at 0.003 VDD.
+   * - h SA1
+     - {0,0,0}
+     - {0,1}
+     - {0,0}
+     - With M low, X0 stays low without MP5, MP6 lifts X1 toward mid-rail, and MN5 holds G1 at
+       0.003 VDD.
+   * - f SA1
+     - {0,0,1}
+     - {1,0}
+     - {0,0}
+     - MP1 pulls G0 up from VDD against MN4, and G0 sits at 0.16 VDD.
+
+A second test asks whether the grants of the tied copy differ from the schematic's after any step of
+any of the 27 sequences of three single-input changes from reset. For h stuck at 0 they do, when R1
+rises with R0 low and G1 stays low, since X0 sits near mid-rail. For h stuck at 1 they do, when M
+falls while G1 is held and G1 stays high, since X0 stays low. The verdict of both h faults therefore
+holds, with a longer test than the simulator's. For f stuck at 1 no sequence changes a grant, so at
+the grants this fault is undetectable, as c stuck at 1 is in mutex2_fc, and the simulator's
+coverage of 32 of 32 overstates the cell's. That test is the fourth expected failure. f' stuck at 1
+is the mirror image of f and was not simulated.
 
 Tables
 ------
@@ -141,7 +205,7 @@ Tables
 The tables below hold each model's collapsed faults with their tests, and for a cell the schematic's
 nets and device terminals that each segment stands for.
 
-.. generated by make faults: amber-arbiter faults --rst tests/cases/gates/paper_fc.gates tests/cases/gates/paper_dft.gates mutex2_fc. Edit the models, not the tables below.
+.. generated by make faults: amber-arbiter faults --rst tests/cases/gates/paper_fc.gates tests/cases/gates/paper_dft.gates mutex2_dft mutex2_fc. Edit the models, not the tables below.
 
 paper_fc
 ~~~~~~~~
@@ -217,6 +281,79 @@ f'    SA1    yes         {0,0,1}           {0,0}         {0,1}
 ====  =====  ==========  ================  ============  ============
 
 The coverage is 32 of 32 collapsed faults, 100.0 %.
+
+
+mutex2_dft
+~~~~~~~~~~
+
+The model ``cells/mutex2_dft.gates`` has 21 segments, 42 faults, 34 after equivalence, 32 after dominance. Its tests are sequences of up to 3 single-input changes from the reset state {R0,R1,M} = {0,0,1}.
+
+====  =====  ==========  ================  ============  ============
+node  fault  detectable  test              fault-free    faulty
+====  =====  ==========  ================  ============  ============
+R0    SA0    yes         {1,0,1}           {1,0}         {0,0}
+R0    SA1    yes         {0,0,1}           {0,0}         {1,0}
+R1    SA0    yes         {0,1,1}           {0,1}         {0,0}
+R1    SA1    yes         {0,0,1}           {0,0}         {0,1}
+M     SA0    yes         {1,0,1}           {1,0}         {0,0}
+M     SA1    yes         {1,0,1}->{1,0,0}  {1,0}->{0,0}  {1,0}->{1,0}
+G0    SA0    yes         {1,0,1}           {1,0}         {0,0}
+G0    SA1    yes         {0,0,1}           {0,0}         {1,0}
+G1    SA0    yes         {0,1,1}           {0,1}         {0,0}
+G1    SA1    yes         {0,0,1}           {0,0}         {0,1}
+h     SA0    yes         {0,0,1}           {0,0}         {1,0}
+h     SA1    yes         {0,0,0}           {0,0}         {0,1}
+h'    SA0    yes         {0,0,1}           {0,0}         {0,1}
+h'    SA1    yes         {0,0,0}           {0,0}         {1,0}
+e     SA1    yes         {1,0,1}->{1,1,1}  {1,0}->{1,0}  {1,0}->{0,1}
+b     SA0    yes         {0,0,1}           {0,0}         {1,0}
+b     SA1    yes         {1,0,1}           {1,0}         {0,0}
+e'    SA1    yes         {0,1,1}->{1,1,1}  {0,1}->{0,1}  {0,1}->{1,0}
+b'    SA0    yes         {0,0,1}           {0,0}         {0,1}
+b'    SA1    yes         {0,1,1}           {0,1}         {0,0}
+g     SA0    yes         {1,0,1}           {1,0}         {0,0}
+g     SA1    yes         {0,0,1}           {0,0}         {1,0}
+f     SA0    yes         {1,0,1}           {1,0}         {0,0}
+f     SA1    yes         {0,0,1}           {0,0}         {1,0}
+d     SA0    yes         {0,0,0}           {0,0}         {0,1}
+d     SA1    yes         {0,1,1}           {0,1}         {0,0}
+g'    SA0    yes         {0,1,1}           {0,1}         {0,0}
+g'    SA1    yes         {0,0,1}           {0,0}         {0,1}
+d'    SA0    yes         {0,0,0}           {0,0}         {1,0}
+d'    SA1    yes         {1,0,1}           {1,0}         {0,0}
+f'    SA0    yes         {0,1,1}           {0,1}         {0,0}
+f'    SA1    yes         {0,0,1}           {0,0}         {0,1}
+====  =====  ==========  ================  ============  ============
+
+The coverage is 32 of 32 collapsed faults, 100.0 %.
+
+Each segment stands for these nets and device terminals of the schematic.
+
+=======  =====  ==========================================
+segment  label  stands for
+=======  =====  ==========================================
+R0       -      net R0
+R1       -      net R1
+M        -      net M
+M>PU1    h      XMP5.g XU5NM.g
+M>PU2    h'     XMP6.g XU6NM.g
+R0N      -      net R0N, driven at XU1NB.d XU1PA.d XU1PB.d
+R0N>U2   e      XU2NB.g XU2PB.g
+R0N>U5   b      XU5P.g XU5N.g XU5NR.g XMN4.g
+R1N      -      net R1N, driven at XU2NB.d XU2PA.d XU2PB.d
+R1N>U1   e'     XU1NB.g XU1PB.g
+R1N>U6   b'     XU6P.g XU6N.g XU6NR.g XMN5.g
+U5>X0    c      XU5P.d XU5N.d XU5NR.d
+X0       g      net X0, pulled up at XMP5.d
+X0>MF0   f      XMP1.s
+X0>MF1   d      XMP2.g XMN2A.g XMN2B.g
+U6>X1    c'     XU6P.d XU6N.d XU6NR.d
+X1       g'     net X1, pulled up at XMP6.d
+X1>MF0   d'     XMP1.g XMN1A.g XMN1B.g
+X1>MF1   f'     XMP2.s
+G0       -      net G0
+G1       -      net G1
+=======  =====  ==========================================
 
 
 mutex2_fc

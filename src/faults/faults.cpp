@@ -133,9 +133,11 @@ Grid segment_grid(const Circuit& circuit) {
         std::string stands = joined(segment.terminals);
         if (segment.kind == SegmentKind::Stem) {
             stands = "net " + segment.net;
-            for (const auto& net : circuit.nets())
-                if (net.name == segment.net && !net.driver_terminals.empty())
-                    stands += ", driven at " + joined(net.driver_terminals);
+            for (const auto& net : circuit.nets()) {
+                if (net.name != segment.net) continue;
+                if (!net.driver_terminals.empty()) stands += ", driven at " + joined(net.driver_terminals);
+                if (!net.pullup_terminals.empty()) stands += ", pulled up at " + joined(net.pullup_terminals);
+            }
         }
         grid.push_back({segment.name, segment.label.empty() ? "-" : segment.label, stands});
     }

@@ -8,6 +8,7 @@ from pathlib import Path
 
 REPOSITORY = Path(__file__).resolve().parents[2]
 HEADER = re.compile(r"^(\S+) \((\S+)\): (\d+) segments, (\d+) faults, (\d+) after equivalence, (\d+) after dominance$")
+RESET = re.compile(r"^tests: sequences of up to \d+ single-input changes from the reset state \{(\S+)\} = \{([01,]+)\}$")
 COVERAGE = re.compile(r"^coverage (\S+): (\d+) of (\d+) collapsed faults detected, (\d+\.\d) %$")
 COLUMNS = re.compile(r"\s{2,}")
 
@@ -33,6 +34,8 @@ class FaultTable:
     segments: int
     faults: int
     after_equivalence: int
+    inputs: list = field(default_factory=list)
+    reset: list = field(default_factory=list)
     rows: list = field(default_factory=list)
     stands_for: dict = field(default_factory=dict)  # segment to (label, what it stands for)
     coverage: str = ""
@@ -41,6 +44,15 @@ class FaultTable:
         found = [row for row in self.rows if row.node == node and row.fault == fault]
         if len(found) != 1:
             raise TableError(f"{self.cell}: {len(found)} rows for {node} {fault}")
+        return found[0]
+
+    def terminals(self, label):
+        """The device terminals of the branch that carries the label."""
+        found = [stands.split() for label_of, stands in self.stands_for.values() if label_of == label]
+        if len(found) != 1:
+            raise TableError(f"{self.cell}: {len(found)} segments labelled {label}")
+        if found[0][0] == "net":
+            raise TableError(f"{self.cell}: {label} is a whole net, not a branch with device terminals")
         return found[0]
 
 
@@ -54,6 +66,15 @@ def tool():
 def run(*words):
     return subprocess.run([tool(), "faults", *map(str, words)], cwd=REPOSITORY, capture_output=True, text=True,
                           timeout=120)
+
+
+def table_of(model):
+    """The table of one model, a cell or a .gates file; a tool that fails fails."""
+    done = run(model)
+    if done.returncode != 0:
+        raise TableError(done.stderr)
+    (table,) = parse(done.stdout).values()
+    return table
 
 
 def parse(text):
@@ -73,6 +94,13 @@ def parse(text):
         if table is None:
             raise TableError(f"{where}: '{line}' before any model")
         if part == "head" and line.startswith("tests: "):
+            reset = RESET.match(line)
+            if not reset:
+                raise TableError(f"{where}: cannot read the reset state in '{line}'")
+            table.inputs = reset.group(1).split(",")
+            table.reset = [int(value) for value in reset.group(2).split(",")]
+            if len(table.inputs) != len(table.reset):
+                raise TableError(f"{where}: {len(table.inputs)} inputs against {len(table.reset)} reset values")
             continue
         if line.split() == ["node", "fault", "detectable", "test", "fault-free", "faulty"]:
             part = "faults"
@@ -84,6 +112,8 @@ def parse(text):
         if coverage:
             if coverage.group(1) != table.cell:
                 raise TableError(f"{where}: coverage of {coverage.group(1)} under {table.cell}")
+            if not table.inputs:
+                raise TableError(f"{where}: the table of {table.cell} gives no reset state")
             table.coverage = line
             table = None
             part = None

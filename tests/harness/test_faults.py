@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from fault_tables import REPOSITORY, TableError, parse, run
+from fault_tables import REPOSITORY, TableError, parse, run, table_of
 
 FIXTURES = REPOSITORY / "tests" / "fixtures"
 PAPER_MODELS = REPOSITORY / "tests" / "cases" / "gates"
@@ -44,13 +44,6 @@ def differences(table, fixture):
     found += [f"{node} {fault}: detectable {ours[key]} against the paper's {fixture[key]}"
               for key in sorted(set(ours) & set(fixture)) for node, fault in [key] if ours[key] != fixture[key]]
     return found
-
-
-def table_of(model):
-    done = run(model)
-    assert done.returncode == 0, done.stderr
-    (table,) = parse(done.stdout).values()
-    return table
 
 
 @pytest.mark.parametrize("model, fixture", [("paper_fc.gates", "paper_table_1.txt"), ("paper_dft.gates", "paper_table_2.txt")])
@@ -91,6 +84,35 @@ def test_mutex2_fc_has_exactly_the_filters_source_branches_stuck_at_1_undetectab
     assert [(row.node, row.fault) for row in table.rows if not row.detectable] == [("c", "SA1"), ("c'", "SA1")]
     assert table.stands_for["R0N>MF1"] == ("c", "XMP1.s")
     assert table.stands_for["R1N>MF0"] == ("c'", "XMP2.s")
+
+
+def test_mutex2_dft_has_no_undetectable_fault():
+    table = table_of("mutex2_dft")
+    print(table.coverage)
+    assert [(row.node, row.fault) for row in table.rows if not row.detectable] == []
+    assert table.stands_for["X0>MF0"] == ("f", "XMP1.s")
+    assert table.stands_for["R0N>U5"] == ("b", "XU5P.g XU5N.g XU5NR.g XMN4.g")
+    assert table.stands_for["M>PU1"] == ("h", "XMP5.g XU5NM.g")
+    assert table.terminals("h") == ["XMP5.g", "XU5NM.g"]
+    with pytest.raises(TableError, match="g is a whole net"):
+        table.terminals("g")
+    with pytest.raises(TableError, match="0 segments labelled k"):
+        table.terminals("k")
+
+
+@pytest.mark.parametrize("tests_line, says", [
+    (None, "gives no reset state"),
+    ("tests: sequences of up to 3 single-input changes from the reset state {R0,R1} = {0,2}", "cannot read the reset"),
+    ("tests: sequences of up to 3 single-input changes from the reset state {R0,R1,M} = {0,0}", "3 inputs against 2"),
+])
+def test_a_table_without_a_readable_reset_state_fails(tests_line, says):
+    done = run("mutex2_fc")
+    assert done.returncode == 0, done.stderr
+    lines = [line for line in done.stdout.splitlines() if not line.startswith("tests: ")]
+    if tests_line:
+        lines.insert(1, tests_line)
+    with pytest.raises(TableError, match=says):
+        parse("\n".join(lines))
 
 
 def document_models():

@@ -31,6 +31,35 @@ const FaultRow& row_of(const Circuit& circuit, const Table& table, const std::st
     return table.rows.front();
 }
 
+std::string cell_file(const std::string& cell, const std::string& extension) {
+    return std::string(AMBER_SOURCE_DIR) + "/cells/" + cell + extension;
+}
+
+// The cell's committed model with one piece of its text replaced, checked against the cell's schematic
+std::string mismatch(const std::string& cell, const std::string& from, const std::string& to) {
+    const auto schematic = amber::cells::read_schematic(cell_file(cell, ".spice"));
+    std::ifstream in(cell_file(cell, ".gates"));
+    REQUIRE(in);
+    std::stringstream whole;
+    whole << in.rdbuf();
+    auto text = whole.str();
+    const auto at = text.find(from);
+    REQUIRE(at != std::string::npos);
+    text.replace(at, from.size(), to);
+    return amber::testing::message_of<ModelError>([&] { Circuit(parse_model(text, cell + ".gates")).check_against(schematic); });
+}
+
+struct Mismatch {
+    std::string from, to, says;
+};
+
+void check_mismatches(const std::string& cell, const std::vector<Mismatch>& cases) {
+    for (const auto& [from, to, says] : cases) {
+        INFO(from << " replaced by " << to);
+        CHECK(mentions(mismatch(cell, from, to), says));
+    }
+}
+
 const std::string kNand =
     "cell one_nand\n"
     "input A=0 B=0\n"
@@ -171,31 +200,44 @@ TEST_CASE("faults: a pulled-up net holds 1 while its enable is 0", "[faults]") {
 }
 
 TEST_CASE("faults: a cell model must match its schematic", "[faults]") {
-    const auto schematic = amber::cells::read_schematic(std::string(AMBER_SOURCE_DIR) + "/cells/mutex2_fc.spice");
-    const auto model = read_model(std::string(AMBER_SOURCE_DIR) + "/cells/mutex2_fc.gates");
+    const auto schematic = amber::cells::read_schematic(cell_file("mutex2_fc", ".spice"));
+    const auto model = read_model(cell_file("mutex2_fc", ".gates"));
     CHECK_NOTHROW(Circuit(model).check_against(schematic));
 
-    const auto broken = [&](const std::string& from, const std::string& to) {
-        auto text = std::string();
-        std::ifstream in(model.origin);
-        std::stringstream whole;
-        whole << in.rdbuf();
-        text = whole.str();
-        const auto at = text.find(from);
-        REQUIRE(at != std::string::npos);
-        text.replace(at, from.size(), to);
-        return amber::testing::message_of<ModelError>([&] { Circuit(parse_model(text, "fc.gates")).check_against(schematic); });
-    };
-    CHECK(mentions(broken("terminals R0N>MF1 XMP1.s", "terminals R0N>MF1 XMP1.d"), "XMP1.d, which sits on N1, not R0N"));
-    CHECK(mentions(broken("terminals R0N>MF0 XMP2.g XMN1.g", "terminals R0N>MF0 XMP2.g"), "XMN1.g on R0N is named by no segment"));
-    CHECK(mentions(broken("terminals R0N>MF0 XMP2.g XMN1.g", "terminals R0N>MF0 XMP2.g XMN9.g"), "XMN9.g, which"));
-    CHECK(mentions(broken("terminals R0N>MF1 XMP1.s\n", ""), "branch R0N>MF1 names no device terminals"));
-    CHECK(mentions(broken("output G0 G1", "output G0 G1 G2\ninverter I2 G1N -> G2"), "port G2 is not a signal port"));
-    CHECK(mentions(broken("output G0 G1", "output G0"), "net G1 is read by nothing"));
+    check_mismatches("mutex2_fc", {
+        {"terminals R0N>MF1 XMP1.s", "terminals R0N>MF1 XMP1.d", "XMP1.d, which sits on N1, not R0N"},
+        {"terminals R0N>MF0 XMP2.g XMN1.g", "terminals R0N>MF0 XMP2.g", "XMN1.g on R0N is named by no segment"},
+        {"terminals R0N>MF0 XMP2.g XMN1.g", "terminals R0N>MF0 XMP2.g XMN9.g", "XMN9.g, which"},
+        {"terminals R0N>MF1 XMP1.s\n", "", "branch R0N>MF1 names no device terminals"},
+        {"output G0 G1", "output G0 G1 G2\ninverter I2 G1N -> G2", "port G2 is not a signal port"},
+        {"output G0 G1", "output G0", "net G1 is read by nothing"},
+    });
 
     auto text = amber::testing::schematic_text("mutex2_fc");
     text.replace(text.find("G0 G1 VDD VSS"), 13, "G0 G1 M VDD VSS");
     const auto with_m = amber::cells::parse_schematic(text, "mutex2_m.spice");
     CHECK(mentions(amber::testing::message_of<ModelError>([&] { Circuit(model).check_against(with_m); }),
                    "lacks port M of mutex2_m.spice"));
+}
+
+TEST_CASE("faults: a pulled-up net names its driver's, its pull-up's and its enable's terminals", "[faults]") {
+    const auto schematic = amber::cells::read_schematic(cell_file("mutex2_dft", ".spice"));
+    const Circuit circuit(read_model(cell_file("mutex2_dft", ".gates")));
+    CHECK_NOTHROW(circuit.check_against(schematic));
+    const auto table = analyse(circuit, 3);
+    CHECK(mentions(table_text(circuit, table), "net X0, pulled up at XMP5.d\n"));
+
+    // The enable's branch stands for MP5's gate and U5's M-gated pull-down together, and MN4 sits on R0N
+    // beside U5's gates
+    check_mismatches("mutex2_dft", {
+        {"M>PU1 XMP5.g XU5NM.g", "M>PU1 XMP5.g", "XU5NM.g on M is named by no segment"},
+        {"M>PU2 XMP6.g XU6NM.g", "M>PU2 XMP6.g XU6NM.g XU5NM.g", "XU5NM.g is named twice on M"},
+        {"M>PU1 XMP5.g XU5NM.g", "M>PU1 XMP5.g XU5NM.d", "XU5NM.d, which sits on U5S, not M"},
+        {"terminals PU1>X0 XMP5.d\n", "", "XMP5.d on X0 is named by no segment"},
+        {"PU1>X0 XMP5.d", "U5>X0 XMP5.d", "terminals of U5>X0 are given twice"},
+        {"PU1>X0 XMP5.d", "PU1>X0 XMP5.g", "XMP5.g, which sits on M, not X0"},
+        {"PU1>X0 XMP5.d", "PU9>X0 XMP5.d", "terminals of PU9>X0, which is no segment, driver or pull-up"},
+        {"PU1>X0 XMP5.d", "PU1>X0 XMP5", "'XMP5' is not DEVICE.d, .g, .s or .b"},
+        {"XU5NR.g XMN4.g", "XU5NR.g", "XMN4.g on R0N is named by no segment"},
+    });
 }
