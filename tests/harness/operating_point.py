@@ -150,6 +150,105 @@ def schematic_nets(path, cell):
     return nets - SUPPLIES
 
 
+def exposed_subcircuit(text, cell, nets):
+    """The schematic's text with inner nets added to the cell's ports, so that a source can hold them, and the new
+    port list; a net that is already a port or that no device reaches fails."""
+    lines = text.splitlines()
+    header = [index for index, line in enumerate(lines)
+              if line.split()[:2] and line.split()[0].lower() == ".subckt" and line.split()[1:2] == [cell]]
+    if len(header) != 1:
+        raise FigureError(f"{len(header)} subcircuits {cell} in the schematic, expected one")
+    start = header[0]
+    if start + 1 < len(lines) and lines[start + 1].startswith("+"):
+        raise FigureError(f"the .subckt line of {cell} is continued, which this reader does not follow")
+    ports = lines[start].split()[2:]
+    inner = {net.lower() for device in schematic_devices(text, cell).values() for net in device.terminals.values()}
+    for net in nets:
+        if net.lower() in (port.lower() for port in ports):
+            raise FigureError(f"{net} is a port of {cell} already")
+        if net.lower() not in inner:
+            raise FigureError(f"no device of {cell} reaches {net}")
+    ports = ports + list(nets)
+    lines[start] = " ".join([".subckt", cell] + ports)
+    return "\n".join(lines) + "\n", ports
+
+
+@dataclass
+class SchematicDevice:
+    name: str
+    model: str
+    terminals: dict  # d, g, s and b to a net as the schematic spells it
+    width: float  # metres, all fingers
+    length: float
+    line: str
+
+
+def schematic_devices(text, cell):
+    """The devices of the cell's subcircuit in a schematic, by name; a device without four nodes, a model, w and l
+    fails."""
+    devices, inside, found = {}, False, False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1:2] == [cell]
+            found = found or inside
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words[0][0] in "Xx":
+            sizes = dict(word.lower().split("=", 1) for word in words[5:] if "=" in word)
+            if len(words) < 6 or "=" in " ".join(words[1:6]) or not {"w", "l"} <= set(sizes):
+                raise FigureError(f"device {words[0]} needs four nodes, a model, w and l")
+            devices[words[0]] = SchematicDevice(words[0], words[5], dict(zip(TERMINALS, words[1:5])),
+                                                value_of(sizes["w"], words[0]), value_of(sizes["l"], words[0]), line)
+    if not found:
+        raise FigureError(f"no subcircuit {cell} in the schematic")
+    return devices
+
+
+def instance_line(cell, ports):
+    """An instance named xdut with each port on the top-level node of its own name in lower case, VSS on ground."""
+    return " ".join(["xdut"] + ["0" if port.lower() == "vss" else port.lower() for port in ports] + [cell])
+
+
+def read_columns(path, names):
+    """The columns of a file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames, by name; a header
+    other than the names asked for, a line that is not numbers or fewer than two rows fail."""
+    path = required(path, "ngspice")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0].split() != list(names):
+        raise FigureError(f"{path}: the header is not {' '.join(names)}")
+    columns = [[] for _ in names]
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(names):
+            raise FigureError(f"{path}:{number}: {len(words)} values, expected {len(names)}")
+        for column, word in zip(columns, words):
+            try:
+                column.append(float(word))
+            except ValueError:
+                raise FigureError(f"{path}:{number}: '{word}' is not a number") from None
+    if len(columns[0]) < 2:
+        raise FigureError(f"{path} holds {len(columns[0])} rows, too few to find a crossing")
+    return dict(zip(names, columns))
+
+
+def crossings(xs, ys, level=0.0):
+    """Each x at which y passes the level, by linear interpolation; y that touches the level and turns back is no
+    crossing."""
+    found, last, touched = [], None, None
+    for x, y in zip(xs, ys):
+        distance = y - level
+        if distance == 0:
+            touched = x if touched is None else touched
+            continue
+        if last is not None and (distance > 0) != (last[1] > 0):
+            found.append(touched if touched is not None else last[0] + (x - last[0]) * last[1] / (last[1] - distance))
+        last, touched = (x, distance), None
+    return found
+
+
 # Operating points
 
 
@@ -198,8 +297,11 @@ def model_lines(title, process, vdd, temperature, netlist):
             f".option abstol=1e-16 gmin=1e-15 reltol=1e-4\n")
 
 
-def corner_lines(corner, netlist):
-    return model_lines(corner, *CORNERS[corner], netlist)
+def corner_lines(corner, netlist, mismatch=False):
+    """Models of the corner; with mismatch, its section's mismatch twin, in which every device draws its own
+    threshold, mobility and size offsets each time the circuit is sourced."""
+    process, vdd, temperature = CORNERS[corner]
+    return model_lines(corner, f"{process}_mismatch" if mismatch else process, vdd, temperature, netlist)
 
 
 def spiceinit():
