@@ -435,14 +435,370 @@ of its two output inverters. The grants of mutex2_fc rise faster than the kit's 
 335 ps at tt), and they fall slower (on average 172 ps against 87 ps), because the kit's grant falls through one
 NOR4 stage of four parallel nMOS.
 
-Rules for cells not yet drawn
------------------------------
+mutex2_dft
+----------
 
-mutex2_dft must keep the switching level of its inverters U5 and U6 below the latch's metastable
-level by more than their mismatch, at tt and at ss. Otherwise, with M high and the latch
-metastable, a mismatch between U5 and U6 can drive one filter input high and the other low, and a
-grant rises before the latch has decided. A bench with M high, mismatch on, holds the latch
-metastable and bounds both grants. This is case S1 of the design review.
+mutex2_dft is the testable MUTEX of the paper on testable mutual exclusion elements (section III.A and
+its Figure 5). Its layout is drawn from the schematic ``cells/mutex2_dft.spice``. Every figure in this
+section comes from that schematic with the kit's models, not from an extracted netlist. The cell takes
+N sites, A um2.
+
+Circuit
+~~~~~~~
+
+U1 = NAND(R0, R1N) drives R0N and U2 = NAND(R1, R0N) drives R1N, as in mutex2_fc. The inverter U5
+makes the filter input X0 = !R0N and U6 makes X1 = !R1N, so both filter inputs are low at rest and a
+vector can set them low. The filter of G0 is MP1 (gate X1, source X0, drain G0) and MN1 (gate X1, G0
+to VSS), with MN4 (gate R0N) holding G0 low whenever R0N is high. The filter of G1 mirrors it with
+MP2, MN2 and MN5. MP5 and MP6, gated by M, pull X0 and X1 up, so M low is test mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - function
+     - w / l (um)
+   * - XU1NA, XU1NB, XU2NA, XU2NB
+     - NAND pull-down stacks, request below, feedback at the output
+     - 0.66 / 0.13
+   * - XU1PA, XU1PB, XU2PA, XU2PB
+     - NAND pull-ups
+     - 1.00 / 0.13
+   * - XU5P, XU6P
+     - U5 and U6 pull-ups
+     - 0.66 / 0.13
+   * - XU5N, XU6N
+     - U5 and U6 weak pull-downs, always present
+     - 0.30 / 0.26
+   * - XU5NR over XU5NM, XU6NR over XU6NM
+     - second pull-downs, gate R0N or R1N over gate M
+     - 0.66 / 0.13 each
+   * - XMP5, XMP6
+     - test-mode pull-ups, gate M
+     - 0.50 / 0.13
+   * - XMP1, XMP2
+     - filter pMOS
+     - 0.66 / 0.13
+   * - XMN1A, XMN1B, XMN2A, XMN2B
+     - filter nMOS, two fingers a side
+     - 0.66 / 0.13 each
+   * - XMN4, XMN5
+     - grant hold-down, gate R0N or R1N
+     - 0.66 / 0.13
+
+In normal mode (M high) G0 follows R0 and G1 follows R1 as in mutex2_fc. When R0 wins, R0N falls,
+X0 rises to VDD and MP1 passes it to G0, while X1 stays low. In test mode (M low) with both requests
+high the latch still holds one winner. The winner's filter input is at VDD, and the loser's is the
+divider of its MP5 or MP6 against the weak pull-down of its U5 or U6, near mid-rail, since the second
+pull-down is off. Both grants must then stay low. With M low and both requests low, both filter inputs
+are such dividers, and MN4 and MN5 hold both grants low.
+
+Departures from the paper's Figure 5
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+MN4 is gated by the NAND output R0N in place of the inverter MP3 and MN3 of X0. R0N is already the
+complement of X0 as a logic value, so the inverter adds nothing to the logic. Dropping it saves two
+devices a side, and MN4 turns on as soon as R0N rises, two gates earlier than through U5 and the
+inverter, so G0 falls sooner.
+
+U5 and U6 each have a second pull-down, an nMOS on R0N (or R1N) in series with an nMOS on M. With M
+high it lowers U5's switching level below the latch's metastable level, as case S1 of the design
+review requires. With M high and the latch undecided, an inverter that switches above the latch's
+level lifts one filter input and raises a grant before the latch has decided. A wider single
+pull-down would do the same, but it is also the test-mode divider's lower half, so it would pull the
+loser's level down and raise the test-mode current (review case T1). The second pull-down is off while
+M is low, so the divider and the test-mode current see only the weak XU5N.
+
+Unlike mutex2_fc, and as in Figure 5, the cell has no output stage, so the filter drives the grant.
+The test mode exists to show the filter's output while its input is near mid-rail. An output stage
+would square up a marginal filter node before the grant, so a weak filter would pass the test. Two
+output inverters a side would also add eight devices to the cell.
+
+Sizing rules
+~~~~~~~~~~~~
+
+The two harness tests below run the schematic at both corners, with 30 mismatch samples (seed 7) of
+the kit's mismatch models where a spread is given. ``test_dft_sizing.py`` checks each rule below and
+prints its figures, and ``test_metastable_screen.py`` runs the S1 screen. The command ran their 76
+tests in 82 s on commit efe92dd, and every figure in this section is from that run. The sessions stay
+in ``build/figure_checks/mutex2_dft_schematic``.
+
+.. code-block:: sh
+
+   AMBER_BUILD=$PWD/build build/venv/bin/python -m pytest -p no:cacheprovider -rP \
+       tests/harness/test_dft_sizing.py tests/harness/test_metastable_screen.py
+
+The bounds on the test-mode level, the grants and the test-mode current are the locked rows
+midrail_filter_in, midrail_grant and midrail_test_current, which the test reads from
+``signoff/amber.limits.toml``.
+
+Filter nMOS against filter pMOS
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The filter nMOS is at least twice as wide as the filter pMOS. MN1 is two fingers of 0.66 um against
+MP1's 0.66 um, a ratio of 2. In test mode with R0 the winner, X0 is at VDD and MN4 is off, so the G0
+side is an inverter of X1 whose pMOS source is at VDD, with X1 near mid-rail. MN1 must hold G0 under
+0.10 VDD against a half-on MP1 (review case R2).
+
+With X1 at VDD/2, MP1 is saturated, and MN1, with 0.1 VDD across it, is deep in its linear region.
+Each measured alone at those voltages, MP1 gives 10.04 uA at tt, or 15.2 uA per um, and MN1 takes
+13.64 uA, or 10.3 uA per um. MN1 must therefore be at least 1.47 times as wide as MP1 to hold G0 at
+0.1 VDD with X1 at VDD/2. At ss the figures are 6.89 and 4.24 uA per um, which gives 1.63. The ratio
+of 2 keeps the grant low with X1 somewhat below VDD/2, as the sweep of X1 shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - X1 at which G0 reaches 0.10 VDD
+     - the same with one nMOS finger
+     - X1 in test mode
+   * - typ_1p20V_25C
+     - 0.481 VDD
+     - 0.510 VDD
+     - 0.527 VDD
+   * - slow_1p08V_125C
+     - 0.487 VDD
+     - 0.515 VDD
+     - 0.607 VDD
+
+At nominal the grants in test mode are 0.022 VDD at tt and 0.003 VDD at ss. Under mismatch the test
+mode is weak at tt. In 5 of the 30 samples a grant rose above 0.10 VDD, the highest to 0.340 VDD.
+The loser's input spreads down to 0.459 VDD there (see the test-mode level below), below the nominal
+hold level of 0.481 VDD. At ss no sample passed 0.019 VDD. The midrail_grant row is judged at nominal,
+so the cell meets it, but a test at tt would reject some parts whose filter works.
+
+Test-mode level
+^^^^^^^^^^^^^^^
+
+With M low and R0 the winner, X1 is the divider of MP6 (gate M, 0.50 um) against XU6N (0.30 /
+0.26 um), and X0 likewise when R1 wins. Measured alone with the full supply across it, MP5 gives
+106.2 uA at tt and XU5N 97.8 uA. Taken as two resistors of VDD over those currents, the divider sits
+at 106.2 / (106.2 + 97.8) = 0.520 VDD. At ss the currents are 60.4 and 50.9 uA, which gives
+0.543 VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - winner
+     - nominal (VDD)
+     - least
+     - greatest
+     - mean
+     - sigma
+   * - typ_1p20V_25C
+     - R0
+     - 0.5271
+     - 0.4594
+     - 0.5872
+     - 0.5214
+     - 0.0315
+   * - typ_1p20V_25C
+     - R1
+     - 0.5271
+     - 0.4588
+     - 0.5910
+     - 0.5271
+     - 0.0313
+   * - slow_1p08V_125C
+     - R0
+     - 0.6066
+     - 0.5313
+     - 0.6619
+     - 0.5989
+     - 0.0317
+   * - slow_1p08V_125C
+     - R1
+     - 0.6066
+     - 0.5358
+     - 0.6702
+     - 0.6053
+     - 0.0314
+
+The resistor picture holds at tt but misses most of the rise at ss. Both devices are close to
+saturation at the divider, so the level moves until two nearly flat currents agree, and a small change
+in their ratio moves it far. MP5's current over XU5N's rises from 1.09 at tt to 1.19 at ss. The same
+sensitivity gives the spread over the samples and the steps of the width table below, where 0.05 um
+on MP5 and MP6 moves the level by 0.06 to 0.08 VDD around the drawn width. Two resistors would move it
+by about 0.025 VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - MP5 and MP6 (um)
+     - level at tt (VDD)
+     - level at ss (VDD)
+     - current at tt, both requests low (uA)
+     - current at ss (uA)
+   * - 0.40
+     - 0.3647
+     - 0.4331
+     - 152.7
+     - 83.9
+   * - 0.45
+     - 0.4471
+     - 0.5285
+     - 164.2
+     - 89.0
+   * - 0.50 (drawn)
+     - 0.5271
+     - 0.6066
+     - 172.2
+     - 92.2
+   * - 0.55
+     - 0.5938
+     - 0.6645
+     - 177.3
+     - 94.1
+   * - 0.60
+     - 0.6457
+     - 0.7072
+     - 180.6
+     - 95.4
+
+The plan aims the level at 0.55 to 0.60 VDD at both corners. The drawn sizes land at 0.527 VDD at tt,
+below the aim, and at 0.607 VDD at ss, just above it and 0.013 VDD under the band's upper edge. The
+sizes were not moved. The level rises by 0.08 VDD from tt to ss, more than the aim's width, so no
+width of MP5 puts both corners inside the aim. The next width up, 0.55 um, would take ss past the band
+to 0.665 VDD, and the next down, 0.45 um, would take tt below it. The band is judged at nominal, but
+the spread of 0.13 VDD over the samples at each corner reaches above the band at ss, and at tt below
+the filter's hold level. Wider and longer MP5 and XU5N would have a smaller threshold sigma. That
+choice is left to the sizing loop.
+
+Test-mode current
+^^^^^^^^^^^^^^^^^
+
+With M low and both requests low, both NAND outputs are high, and both dividers conduct. Each side
+carries at most XU5N's saturated current with the full supply across it, 97.8 uA at tt and 50.9 uA at
+ss, so the cell draws under 196 uA at tt and 102 uA at ss. The operating point gives less, because
+XU5N has only the divider's level across it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - both requests low (uA)
+     - greatest of the samples (uA)
+     - one winner (uA)
+     - estimate (uA)
+   * - typ_1p20V_25C
+     - 172.2
+     - 179.2
+     - 92.9
+     - 196
+   * - slow_1p08V_125C
+     - 92.2
+     - 96.2
+     - 47.1
+     - 102
+
+Every figure lies within the midrail_test_current row.
+
+U5 and U6 against the latch's metastable level
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+U5's switching level is the input at which X0 equals R0N, from a DC sweep of R0N with M and both
+requests high. The latch's metastable level is the level of R0N at which U1's own output equals it,
+found as described under the S1 screen below. The kit gives each device a threshold sigma of
+A / sqrt(W L), with W L in um2 and A = 0.0039 V um for the nMOS and 0.0022 V um for the pMOS in
+``sg13g2_moslv_mismatch.lib``. The test moves one device's threshold by its sigma at a time and sweeps
+U5 again. The root sum of squares of the shifts is the sigma of the switching level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - W L (um2)
+     - threshold sigma (mV)
+     - shift at tt (mV)
+     - shift at ss (mV)
+   * - XU5P
+     - 0.0858
+     - 7.51
+     - -2.95
+     - -3.08
+   * - XU5N
+     - 0.0780
+     - 13.96
+     - +2.99
+     - +2.86
+   * - XU5NR
+     - 0.0858
+     - 13.31
+     - +3.19
+     - +3.18
+   * - XU5NM
+     - 0.0858
+     - 13.31
+     - +0.03
+     - +0.03
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - metastable level (V)
+     - U5 switches at (V)
+     - margin (mV)
+     - sigma (mV)
+     - margin over sigma
+   * - typ_1p20V_25C
+     - 0.6133
+     - 0.5467
+     - 66.7
+     - 5.27
+     - 12.7
+   * - slow_1p08V_125C
+     - 0.5510
+     - 0.4938
+     - 57.3
+     - 5.27
+     - 10.9
+
+The margin exceeds 3 sigma at both corners. XU5NM barely moves the level, since it is a switch fully on
+in series. The margin to the switching level alone does not decide case S1, though. What counts is
+whether X0 stays low with U5's input at the metastable level, and U5's gain sets how far above its
+switching level that input may go. U5's output reaches the screen's limit of 0.25 VDD at an input of
+0.567 V at tt and 0.513 V at ss, 46 mV and 38 mV below the metastable level. The latch's own mismatch
+also moves the NAND outputs at the metastable point. Over the 30 samples of the screen, R0N and R1N
+there range from 0.600 to 0.632 V at tt and from 0.536 to 0.570 V at ss, with a sigma of 7.7 and
+7.6 mV. The screen takes all of this into account, and it is the pass filter.
+
+The S1 screen
+^^^^^^^^^^^^^
+
+``tests/harness/metastable_screen.py`` holds the screen, which the sizing loop is to call on its
+variants. With M, R0 and R1 high, a source holds R0N, since a nodeset alone lets the operating point
+fall into a stable state under mismatch (review case T9). In each sample the source is swept from
+0.1 VDD below ground to 0.1 VDD above VDD, and its current crosses zero at three levels where U1's
+output equals the held one. The outer two are the stable states and the middle one is the metastable
+point. An operating point with R0N held at the middle crossing gives X0 and X1. The screen passes when both
+filter inputs lie below 0.25 VDD in every sample. It fails when a sweep has other than three crossings,
+when the operating point is not at the middle one, when a sample's run fails, or when fewer samples
+come back than were asked for.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - highest filter input
+     - sample
+     - samples at or above the limit
+   * - typ_1p20V_25C
+     - 0.078 VDD
+     - 6
+     - 0
+   * - slow_1p08V_125C
+     - 0.093 VDD
+     - 6
+     - 0
+
+The planted test bug ``tests/faults/mutex2_dft_plain_inverters.patch`` makes U5 and U6 plain
+inverters of 0.15 um devices. In the same run at tt this variant switches 59.4 mV below the metastable
+level against a sigma of 10.75 mV, well over 3 sigma, yet it fails the screen in 2 of the 30 samples,
+the worst at 0.259 VDD. Its output reaches 0.25 VDD at an input of 0.587 V, only 26 mV below the
+metastable level.
 
 Functional models
 -----------------

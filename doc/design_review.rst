@@ -31,7 +31,14 @@ not built yet names the part, and stays open in ``signoff/pending`` under that p
      - serious
      - Divider aimed at 0.55 to 0.60 VDD, filter nMOS at least twice the filter pMOS, band of
        0.45 to 0.62 VDD, both mid-rail benches as a filter on every sizing point.
-     - Not built yet: comes with mutex2_dft (``release:cell:mutex2_dft``).
+     - On mutex2_dft's schematic only: ``tests/harness/test_dft_sizing.py`` holds the filter nMOS at
+       twice the filter pMOS. At tt and ss it holds the X1 level at which G0 reaches 0.10 VDD below
+       the nominal test-mode level of either winner, the grants of both winners under their row and
+       that level inside the band. Under mismatch it reports a grant above 0.10 VDD in 5 of 30
+       samples at tt (see the cells document).
+       The mid-rail benches on the extracted cell are not built
+       (``amber:spec:midrail_filter_in``, ``amber:spec:midrail_grant``), nor is the sizing loop
+       that would use them as a filter (``release:sizing:loop_dft``).
    * - R3
      - With M low each pulled-up filter input draws about 100 uA, so leakage averaged over all
        static states is five orders too high.
@@ -131,8 +138,12 @@ not built yet names the part, and stays open in ``signoff/pending`` under that p
      - serious
      - Set the switching level without widening U5's nMOS, with a 3 sigma margin at tt and ss. A DC
        screen over the 30 seeds (both filter inputs below 0.25 VDD) filters every sizing point.
-     - Not built yet: the screen comes with mutex2_dft (``release:cell:mutex2_dft``) and the
-       ``metastable_dft`` bench with its row (``amber:spec:dft_metastable_grant``).
+     - On mutex2_dft's schematic only: ``tests/harness/test_metastable_screen.py`` runs the screen
+       over 30 mismatch samples at tt and ss and passes, and fails a planted variant with plain
+       0.15 um inverters in U5 and U6. ``tests/harness/test_dft_sizing.py`` holds U5's switching
+       level more than 3 sigma below the latch's metastable level at both corners. Not covered are
+       the screen on the extracted cell, its use in the sizing loop (``release:sizing:loop_dft``)
+       and the ``metastable_dft`` bench with its row (``amber:spec:dft_metastable_grant``).
    * - T2
      - With the grants as the statetable's state, M falling and rising with both requests high
        returns the selected winner, which may differ from the one the transistors hold.
