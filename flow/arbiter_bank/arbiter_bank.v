@@ -15,7 +15,12 @@ module arbiter_bank (
             wire r1_buffered;
             buf_x2 r0_buffer (.A(r0[channel]), .X(r0_buffered));
             buf_x2 r1_buffer (.A(r1[channel]), .X(r1_buffered));
-            mutex2_fc arbiter (.R0(r0_buffered), .R1(r1_buffered), .G0(g0[channel]), .G1(g1[channel]));
+            if (channel < 4) begin : full_custom
+                mutex2_fc arbiter (.R0(r0_buffered), .R1(r1_buffered), .G0(g0[channel]), .G1(g1[channel]));
+            end else begin : testable
+                mutex2_dft arbiter (.R0(r0_buffered), .R1(r1_buffered), .M(m[channel - 4]), .G0(g0[channel]),
+                                    .G1(g1[channel]));
+            end
         end
     endgenerate
 

@@ -126,14 +126,18 @@ geom::CellLayout draw_mutex2_dft(const Schematic& schematic, const tech::Rules& 
     const Coord contact_reach = half_contact + enclosure;  // contact centre to the end of its diffusion
     const Coord weak_length = d.weak->length;
 
-    // Diffusion nodes of the n row from the cell side, contact centre to contact centre across one gate. U5N
-    // is narrower than its neighbours, so its gate keeps Gat.d from their wider diffusion on both sides.
+    // Diffusion nodes of the n row from the cell side, contact centre to contact centre across one gate. MN4
+    // and U5N may be narrower than the row; such a gate keeps Gat.d from the wider diffusion on both sides.
+    const Coord row_n_width = d.nand_n_bottom->width;
     const Coord pitch = 2 * (half_contact + gate_space) + length;
-    const Coord weak_pitch = std::max(pitch + weak_length - length, 2 * (contact_reach + gate_to_active) + weak_length);
+    auto narrow_pitch = [&](const Transistor& t) {
+        const Coord plain = pitch + t.length - length;
+        return t.width < row_n_width ? std::max(plain, 2 * (contact_reach + gate_to_active) + t.length) : plain;
+    };
     const Coord grant_bar_x = row.metal2_track(0);
     std::array<Coord, 9> k{};
     k[0] = std::max(row.edge_clearance + contact_reach, grant_bar_x + landing_width - half_contact);
-    for (int i = 1; i <= 8; ++i) k[i] = k[i - 1] + (i == 4 ? weak_pitch : pitch);
+    for (int i = 1; i <= 8; ++i) k[i] = k[i - 1] + (i == 3 ? narrow_pitch(*d.hold) : i == 4 ? narrow_pitch(*d.weak) : pitch);
     auto gate_x = [&](int i) { return (k[i] + k[i + 1]) / 2; };
     if (gate_x(0) - length / 2 < row.gate_clearance) throw geom::GeometryError(schematic.name + ": gate too near the cell side");
     const Coord half_width = k[8] + contact_reach + (active_space + 1) / 2;
@@ -144,17 +148,19 @@ geom::CellLayout draw_mutex2_dft(const Schematic& schematic, const tech::Rules& 
     const Coord width = paint.width(), centre = width / 2;
 
     const Coord n_bottom = row.n_active_bottom, p_top = row.p_active_top;
-    const Coord n_top = n_bottom + d.hold->width;
+    const Coord n_top = n_bottom + row_n_width;
+    const Coord hold_top = n_bottom + d.hold->width;
     const Coord inner_top = n_bottom + d.weak->width;
     const Coord nand_p_bottom = p_top - d.nand_p_request->width;
     const Coord filter_p_bottom = p_top - d.filter_p->width;
     const Coord inverter_p_bottom = p_top - d.inverter_p->width;
     const Coord pull_up_bottom = p_top - d.pull_up->width;
     for (const auto* t : {d.filter_n[0], d.filter_n[1], d.normal_top, d.normal_bottom, d.nand_n_bottom})
-        if (t->width != d.hold->width)
-            throw SchematicError(schematic.origin + ": the n row's devices other than U5N share MN4's width");
-    if (d.weak->width + 2 * enclosure < contact || d.weak->width >= d.hold->width)
-        throw SchematicError(schematic.origin + ": U5N must be narrower than MN4 and wide enough for a contact");
+        if (t->width != row_n_width)
+            throw SchematicError(schematic.origin + ": the n row's devices other than MN4 and U5N share the NAND's nMOS width");
+    for (const auto* t : {d.hold, d.weak})
+        if (t->width > row_n_width || t->width < rules.nm("Act.a"))
+            throw SchematicError(schematic.origin + ": " + t->name + " must be no wider than the NAND's nMOS and at least Act.a wide");
     if (d.pull_up->width > d.inverter_p->width || d.pull_up->width > d.nand_p_request->width)
         throw SchematicError(schematic.origin + ": MP5 may not be wider than U5P or the NAND's pMOS, whose diffusion it shares");
 
@@ -222,7 +228,9 @@ geom::CellLayout draw_mutex2_dft(const Schematic& schematic, const tech::Rules& 
         // n row
         const Coord n_contact_low = n_bottom + enclosure, n_contact_high = n_top - enclosure;
         const Coord n_drain_low = std::max(n_contact_low, row.lowest_free_metal1 + endcap);
-        paint.active(box(k[0] - contact_reach, n_bottom, k[3] + contact_reach, n_top));
+        paint.active(box(k[0] - contact_reach, n_bottom, k[2] + contact_reach, n_top));
+        paint.active(box(k[2], n_bottom, k[3], hold_top));
+        paint.active(box(k[3] - contact_reach, n_bottom, k[3] + contact_reach, n_top));
         paint.active(box(k[3], n_bottom, k[4], inner_top));
         paint.active(box(k[4] - contact_reach, n_bottom, k[8] + contact_reach, n_top));
         for (int i : {1, 3, 6}) rail_column(paint, x_of(k[i]), n_contact_low, n_contact_high, 0);

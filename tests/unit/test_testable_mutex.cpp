@@ -83,10 +83,15 @@ TEST_CASE("mutex2_dft: a schematic the recipe cannot draw is refused", "[mutex]"
         const auto message = testing::message_of<cells::SchematicError>([&] { draw_text(missing); });
         CHECK(testing::mentions(message, "26 devices, found 25"));
     }
-    SECTION("a weak pull-down as wide as MN4") {
-        const auto wide = with(with(text, "XU5N", "w=0.30u", "w=0.66u"), "XU6N", "w=0.30u", "w=0.66u");
+    SECTION("a weak pull-down wider than the NAND's nMOS") {
+        const auto wide = with(with(text, "XU5N", "w=0.30u", "w=0.70u"), "XU6N", "w=0.30u", "w=0.70u");
         const auto message = testing::message_of<cells::SchematicError>([&] { draw_text(wide); });
-        CHECK(testing::mentions(message, "narrower than MN4"));
+        CHECK(testing::mentions(message, "XU5N must be no wider than the NAND's nMOS"));
+    }
+    SECTION("a hold device below Act.a") {
+        const auto thin = with(with(text, "XMN4", "w=0.15u", "w=0.10u"), "XMN5", "w=0.15u", "w=0.10u");
+        const auto message = testing::message_of<cells::SchematicError>([&] { draw_text(thin); });
+        CHECK(testing::mentions(message, "at least Act.a wide"));
     }
     SECTION("the second pull-down on the wrong gate") {
         const auto message = testing::message_of<cells::SchematicError>(
