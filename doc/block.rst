@@ -12,10 +12,11 @@ than the kit's.
 Design
 ------
 
-Each channel ``lane[i]`` takes its two requests through a ``buf_x2`` each into a ``mutex2_fc``,
-whose grants leave the block. The decode drives the four M lines, which are low (test mode) for the
-group that ``test_select`` names while ``test_enable`` is high. Until ``mutex2_dft`` exists, no
-channel has an M input, so the M lines leave the block at ports. ``bank_id`` is a constant word by
+Each channel ``lane[i]`` takes its two requests through a ``buf_x2`` each into a MUTEX, whose
+grants leave the block. Channels 0 to 3 hold a ``mutex2_fc`` and channels 4 to 7 a ``mutex2_dft``.
+The decode drives the four M lines, which are low (test mode) for the group that ``test_select``
+names while ``test_enable`` is high. M line i goes to the M input of channel 4 + i, and the lines
+also leave the block at ports, so that a tester can watch them. ``bank_id`` is a constant word by
 which a test controller tells banks apart. It is the block's only constant, and synthesis drives it
 from ``tiehi`` and ``tielo``.
 
@@ -41,7 +42,7 @@ from ``tiehi`` and ``tielo``.
    * - ``test_select``
      - input
      - 2
-     - group of two channels under test
+     - testable channel under test
    * - ``m``
      - output
      - 4
@@ -119,7 +120,7 @@ the final GDS in ``build/block/run``, and copies ``6_final.odb``, ``6_final.gds`
 Results
 -------
 
-The figures below come from ``make block`` on two cores in this repository's build of 2026-12-20,
+The figures below come from ``make block`` on two cores on commit f56514b,
 and from ``signoff run signoff/amber.toml --only routed`` on its result.
 
 .. list-table::
@@ -128,20 +129,20 @@ and from ``signoff run signoff/amber.toml --only routed`` on its result.
    * - item
      - result
    * - die
-     - 81.78 um by 22.76 um, core 73.44 um by 10.08 um in three rows
+     - 84.46 um by 23.29 um, core 75.84 um by 10.08 um in three rows
    * - instances
-     - 8 ``mutex2_fc``, 16 ``buf_x2``, 6 ``nand2_x1``, 4 ``inv_x1``, 2 ``tiehi``, 2 ``tielo``,
-       13 ``tap`` and 177 ``fill1``
+     - 4 ``mutex2_fc``, 4 ``mutex2_dft``, 16 ``buf_x2``, 6 ``nand2_x1``, 4 ``inv_x1``, 2 ``tiehi``,
+       2 ``tielo``, 15 ``tap`` and 168 ``fill1``
    * - cell area
-     - 455 um2, 61 % of the core with the taps
+     - 494 um2, 65 % of the core with the taps
    * - detailed routing
      - no violation after the last iteration
    * - kit DRC
      - no violation, latch-up rules LU.a and LU.b included
    * - LVS
-     - 309 devices, circuits match uniquely
+     - 320 devices match
    * - stage time
-     - 41 s
+     - 65 s
 
 The block holds two instances each of ``tiehi`` and ``tielo``, because ``bank_id`` has two ones and
 two zeros and the flow gives every load of a constant its own tie cell.
@@ -155,9 +156,11 @@ Two planted faults of ``signoff/amber.toml`` route the block again in a copy of 
 ``tests/faults/tap_distance_doubled.patch``, sets the tap distance in ``tapcell.tcl`` to 76.16 um,
 twice the template's figure. The kit's DRC does not catch it, and only our own tap test does.
 
-With the doubled distance, ROW_0 and ROW_2 keep a tap at 41.76 um between their end taps, and the
-inner row ROW_1 keeps only its end taps, 72.48 um apart. ``signoff run signoff/amber.toml --only
-routed`` on this block passed, with the following results from its logs in ``build/signoff``.
+The figures of this section come from the block as it stood before half its channels took
+mutex2_dft, with eight mutex2_fc. With the doubled distance, ROW_0 and ROW_2 kept a tap at 41.76 um
+between their end taps, and the inner row ROW_1 kept only its end taps, 72.48 um apart. ``signoff run
+signoff/amber.toml --only routed`` on that block passed, with the following results from its logs in
+``build/signoff``.
 
 .. list-table::
    :header-rows: 1
@@ -180,8 +183,9 @@ its neighbours by half their spacing, so the shared wells still have a tie about
 that the template asks each row to be tied by its own taps, which is stricter than the kit's rules
 for staggered taps.
 
-The block tap test ``test_block_taps_keep_the_tap_distance`` finds the fault and names ROW_1 at
-72.48 um. The ``[[fault]]`` entry therefore runs that test on the faulty copy and expects its
+The block tap test ``test_block_taps_keep_the_tap_distance`` finds the fault and named ROW_1 at
+72.48 um. On the present block, in the ``faults`` check of ``signoff run signoff/amber.toml`` on
+commit f56514b, it named ROW_1 at 74.88 um. The ``[[fault]]`` entry therefore runs that test on the faulty copy and expects its
 message, rather than a failing item of ``routed``. The DEF case
 ``tests/cases/tap_rows/doubled_distance.def`` holds the rows and taps of the faulty block, so that
 the harness also tests the measurement on them without a routing run.
@@ -189,8 +193,7 @@ the harness also tests the measurement on them without a routing run.
 Cells not yet in the block
 --------------------------
 
-``mutex2_dft``, ``spare``, ``antenna``, ``decap_x4``, ``fill2`` and ``fill4`` are not drawn yet. Once
-they are, half of the channels take ``mutex2_dft`` with its M input from the decode, and ``spare``,
-``antenna`` and ``decap_x4`` are instantiated and marked dont_touch, since the flow inserts antenna
+``spare``, ``antenna``, ``decap_x4``, ``fill2`` and ``fill4`` are not drawn yet. Once they are,
+``spare``, ``antenna`` and ``decap_x4`` are instantiated and marked dont_touch, since the flow inserts antenna
 diodes only on a violation and its filler takes one master of each width (finding R6 of the design
 review). Until then ``release:block:arbiter_bank`` stays in ``signoff/pending``.

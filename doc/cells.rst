@@ -46,6 +46,11 @@ Drawn cells
      - 16
      - 25.80
      - NAND pair n 0.55 in series, p 0.60; filter n 0.55, p 0.60; output stage n 0.50, p 0.90
+   * - mutex2_dft
+     - G0, G1 = grants of R0, R1 while M is high
+     - 21
+     - 33.87
+     - NAND pair n 0.66 in series, p 1.00; filter n 2 x 0.66, p 0.66; see its section
    * - tap
      - n tie to VDD, p tie to VSS
      - 2
@@ -59,7 +64,8 @@ Drawn cells
 
 The areas are the LEF sizes, which the ``lvs`` check of ``signoff run signoff/amber.toml`` reports
 as ``CELL.area_um2``. inv_x1, nand2_x1 and buf_x2 meet the specification's area goals, which follow
-the kit's sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_buf_2. mutex2_fc meets its goal of 27.1 um2.
+the kit's sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_buf_2. mutex2_fc meets its goal of 27.1 um2 and
+mutex2_dft its goal of 36.3 um2.
 
 Pins
 ----
@@ -382,7 +388,7 @@ copies of each MUTEX held in one state from the start of the run, because after 
 nodes of the NAND and NOR stacks take microseconds to settle. The copies carry the same loads, whose
 gate current adds about 80 pA at tt to each state with a grant high, alike in both cells.
 
-The harness test ``test_vs_kit_fc.py`` simulates each MUTEX alone with the same drivers, loads and
+The harness test ``test_vs_kit.py`` simulates each MUTEX alone with the same drivers, loads and
 requests and takes its delays and energies from the waveforms. It takes the leakage from an operating
 point of each static state, each in a run of its own. All three must agree with the bench closely
 enough to catch a factor of 2, a delay taken from the wrong edge or a state left out of the mean. It
@@ -450,9 +456,10 @@ mutex2_dft
 ----------
 
 mutex2_dft is the testable MUTEX of the paper on testable mutual exclusion elements (section III.A and
-its Figure 5). Its layout is drawn from the schematic ``cells/mutex2_dft.spice``. Every figure in this
-section comes from that schematic with the kit's models, not from an extracted netlist. The cell takes
-N sites, A um2.
+its Figure 5). Its layout is drawn from the schematic ``cells/mutex2_dft.spice`` on 21 sites, 33.87 um2,
+which is 93 % of the kit's tied-NOR4 MUTEX. The figures of the circuit and of its sizing rules come from
+that schematic with the kit's models. Those of the layout and of the comparison with the kit come from
+signoff's extraction.
 
 Circuit
 ~~~~~~~
@@ -495,7 +502,7 @@ MP2, MN2 and MN5. MP5 and MP6, gated by M, pull X0 and X1 up, so M low is test m
      - 0.66 / 0.13 each
    * - XMN4, XMN5
      - grant hold-down, gate R0N or R1N
-     - 0.66 / 0.13
+     - 0.15 / 0.13
 
 In normal mode (M high) G0 follows R0 and G1 follows R1 as in mutex2_fc. When R0 wins, R0N falls,
 X0 rises to VDD and MP1 passes it to G0, while X1 stays low. In test mode (M low) with both requests
@@ -510,7 +517,19 @@ Departures from the paper's Figure 5
 MN4 is gated by the NAND output R0N in place of the inverter MP3 and MN3 of X0. R0N is already the
 complement of X0 as a logic value, so the inverter adds nothing to the logic. Dropping it saves two
 devices a side, and MN4 turns on as soon as R0N rises, two gates earlier than through U5 and the
-inverter, so G0 falls sooner.
+inverter, so G0 falls sooner. In a schematic study with MP3 and MN3 restored, the mean delay against
+the kit MUTEX rose from 0.94 to between 1.04 and 1.07, past the dft_tpd_vs_kit row.
+
+The gate on R0N has a cost in testability, which sets MN4's width. With MP1's source stuck at VDD
+(the stuck-at-1 on the filter's source input, f in the gate model), MP1 pulls G0 up at rest while MN4
+pulls it down. In the paper MN4 is off then, because its inverter reads the same stuck wire. Here MN4
+stays on, so a wide MN4 hides the fault. With MN4 at 0.66 um the grant sat at 0.16 VDD at both
+corners, read as 0, and no sequence of three input changes showed the fault. MN4 is therefore of the
+least width, 0.15 um, where the grant reaches 0.76 VDD at tt and 0.78 VDD at ss with the fault
+present. That is above mid-rail, but not a clean logic level, and the transistor-level check of the
+fault simulation lists it as a miss (see the Fault simulation document). A longer MN4 would lift the
+grant further, but with L = 0.26 um the mean delay against the kit rose to 1.00. Those figures are
+from schematic runs of the study that chose the sizes, which are not kept in the repository.
 
 U5 and U6 each have a second pull-down, an nMOS on R0N (or R1N) in series with an nMOS on M. With M
 high it lowers U5's switching level below the latch's metastable level, as case S1 of the design
@@ -531,8 +550,9 @@ Sizing rules
 The two harness tests below run the schematic at both corners, with 30 mismatch samples (seed 7) of
 the kit's mismatch models where a spread is given. ``test_dft_sizing.py`` checks each rule below and
 prints its figures, and ``test_metastable_screen.py`` runs the S1 screen. The command ran their 76
-tests in 82 s on commit efe92dd, and every figure in this section is from that run. The sessions stay
-in ``build/figure_checks/mutex2_dft_schematic``.
+tests in 82 s on commit efe92dd, and every figure in this section is from that run. That commit had
+MN4 and MN5 at 0.66 um. A run of the same command on commit f56514b, with them at 0.15 um, gave every
+figure to within 0.2 mV and 0.001 VDD. The sessions stay in ``build/figure_checks/mutex2_dft_schematic``.
 
 .. code-block:: sh
 
@@ -810,6 +830,59 @@ inverters of 0.15 um devices. In the same run at tt this variant switches 59.4 m
 level against a sigma of 10.75 mV, well over 3 sigma, yet it fails the screen in 2 of the 30 samples,
 the worst at 0.259 VDD. Its output reaches 0.25 VDD at an input of 0.587 V, only 26 mV below the
 metastable level.
+
+Layout
+~~~~~~
+
+The recipe ``draw_mutex2_dft`` in ``src/cells/testable_mutex.cpp`` draws two halves that are mirror
+images about the centre line. The n row of the left half runs from the cell side through G0, MN1A,
+VSS, MN1B, G0, MN4, VSS, U5N, X0, U5NR, U5S, U5NM, VSS, U1NA, U1S and U1NB to R0N at the centre.
+Above it the p row holds MP1 over MN1A on a diffusion of its own, then U5P over U5N, MP5 over U5NM and
+the NAND's pMOS over its nMOS in one diffusion, whose VDD node at the centre both halves share. MN4
+and U5N are narrower than the row, so their gates sit Gat.d from the wider diffusion on each side,
+which costs 0.06 um at MN4 and 0.19 um at U5N, its longer gate included.
+
+In the gate band, poly joins the gates of R0N, from a contact beside U5NR through U5NR and under U5's
+strap to U5N with U5P and on to MN4, and joins MN1A with MN1B. The NAND outputs cross the centre on
+poly as in mutex2_fc. X0, X1 and M cannot pass the straps of the NAND outputs on Metal1, so each
+crosses on a Metal2 line, X0 at y = 2.03 um, M at 2.44 um and X1 at 2.85 um. They lie above the
+access stubs of the request and M bars, which take pin tracks 2 and 3, so no access point of those
+pins is lost. The lines are in the LEF as Metal2 obstructions. X0 and X1 carry Metal1 labels on their
+straps, so that a bench can probe them in the extracted netlist. The halves differ only in the
+crossings within a micron of the centre and in the three lines with their vias, which the unit test
+``mutex2_dft: the halves mirror each other but for the crossings`` checks layer by layer.
+
+The active of a half spans 4.63 um, and with the edge clearance at the side and half of Act.b at the
+centre a half needs 4.92 um. Twenty sites would give 4.80 um a half, so the cell takes 21. The area
+goal of 36.3 um2 allows 22.
+
+``signoff run signoff/amber.toml`` passes drc, abutment, lvs, pex, lef and original for the cell.
+``amber-arbiter access`` counts 2 access points on R0 and R1, 4 on M (two bars) and 5 on G0 and G1.
+
+Against the kit MUTEX
+~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/amber.toml vs_kit_dft --corner CORNER`` on commit f56514b, on signoff's
+extraction, gave these ratios of mutex2_dft over the kit MUTEX, with M held high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tpd_ratio
+     - ept_ratio
+     - leak_ratio
+   * - typ_1p20V_25C
+     - 0.959
+     - 0.940
+     - 1.015
+   * - slow_1p08V_125C
+     - 0.970
+     - 0.949
+     - 1.346
+
+All three meet their rows. The schematic gave a delay ratio of 0.94 at tt, so the extracted wiring
+adds about 2 %.
 
 Functional models
 -----------------

@@ -49,8 +49,9 @@ not built yet names the part, and stays open in ``signoff/pending`` under that p
        test ``The session log gives energies less standing current and the load's charge``).
        mutex2_dft's mean leakage and ``cell_leakage_power`` take its five states with M high, and its
        Liberty keeps all ten states with their ``when`` (unit test ``The testable MUTEX's mean
-       leakage is over normal mode, and Liberty lists every state``). Its measured figures come
-       with its layout (``release:cell:mutex2_dft``).
+       leakage is over normal mode, and Liberty lists every state``). On the extracted cell,
+       ``signoff run signoff/amber.toml`` passes the ``liberty`` and ``arcs`` checks of those
+       tables at both corners.
    * - R4
      - Under a layout fault signoff probes only nets labelled in the top cell, so a fault bench
        that reads an inner filter input is voided.
@@ -162,8 +163,8 @@ not built yet names the part, and stays open in ``signoff/pending`` under that p
        ``W1&M`` as the grants' functions (unit test ``The testable MUTEX adds M to mutex2_fc's arcs
        and keeps its latch as the state``), and so has ``cells/mutex2_dft.v`` (harness test
        ``test_the_winner_survives_test_mode`` in ``test_mutex_verilog.py``, both winners). Its
-       ``[[cell]]`` vectors, which lower and raise M under each winner, and signoff's ``logic`` check
-       of them come with mutex2_dft's layout (``release:cell:mutex2_dft``).
+       ``[[cell]]`` vectors lower and raise M under each winner, and the ``logic`` check of
+       ``signoff run signoff/amber.toml`` passes them on the extracted cell at both corners.
    * - T3
      - When both requests rise together, the extracted cell's balance offset picks the winner, and
        a redraw or another corner can flip it, so a vector judged against a chosen winner fails at
@@ -175,8 +176,8 @@ not built yet names the part, and stays open in ``signoff/pending`` under that p
        won, so it is judged.
      - mutex2_fc: its ``[[cell]]`` vectors in ``signoff/amber.toml`` withdraw each request once as
        winner and once as loser, and the ``logic`` check of ``signoff run signoff/amber.toml``
-       passes at both corners. mutex2_dft's ``[[cell]]`` vectors, and the ``logic`` check of them,
-       come with its layout and Liberty.
+       passes at both corners. mutex2_dft's ``[[cell]]`` vectors pass the same check at both
+       corners.
    * - T4
      - 30 samples that each bisect the balance offset down to 1e-18 s take 15 to 38 minutes on
        one core, beyond the CI budget.
@@ -202,9 +203,11 @@ not built yet names the part, and stays open in ``signoff/pending`` under that p
        driver do not name every device terminal of a net with fan-out, and
        ``tests/harness/test_fault_transistors.py`` ties all of a branch's terminals. Both run on
        mutex2_fc and mutex2_dft. In mutex2_dft, MN4 is gated by R0N and MP3 and MN3 are gone, so
-       the branch is MP1's source alone. Tied to VDD it leaves G0 at 0.16 VDD at tt and changes no
-       grant in any sequence of three changes, so the finding stands as a listed miss of the check
-       (``release:faults:dft_none_undetectable``).
+       the branch is MP1's source alone. With MN4 at 0.66 um, MP1's source tied to VDD left G0 at
+       0.16 VDD at tt and changed no grant in any sequence of three changes. MN4 was narrowed to
+       0.15 um for that reason, and G0 now rises to 0.76 VDD at rest with the fault, above mid-rail
+       but short of the 0.8 VDD that the check reads as 1. The finding stands as a listed miss of
+       the check (``release:faults:dft_none_undetectable``).
    * - T7
      - A test that refuses a net with two drivers rejects X0, which U5 and MP5 both drive, and a
        pull-up drawn as a gate adds a wire segment that the paper's second table lacks.

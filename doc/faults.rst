@@ -161,8 +161,9 @@ In mutex2_dft the check runs the simulator's test of seven faults on branches th
 than one device or that T6 names, and requires the simulator's outputs of both copies. Four agree,
 b stuck at 0 and at 1, f stuck at 0 and d' stuck at 1. Three do not, and stand in the harness as
 expected failures (``xfail``). In each, a filter input is high while the NAND output on its side is
-high, so MN4 or MN5 holds the grant low where the model's filter component drives it high. The
-levels below are from the harness run of ``test_fault_transistors.py`` at tt on this schematic.
+high, so MN4 or MN5 pulls the grant down where the model's filter component drives it high. The
+levels below are from the harness run of ``test_fault_transistors.py`` at tt on commit f56514b, with
+MN4 and MN5 at 0.15 um.
 
 .. list-table::
    :header-rows: 1
@@ -177,27 +178,29 @@ levels below are from the harness run of ``test_fault_transistors.py`` at tt on 
      - {0,0,1}
      - {1,0}
      - {0,0}
-     - MP5 lifts X0 toward mid-rail against U5's weak pull-down, and MN4 holds G0 at 0.003 VDD.
+     - MP5 lifts X0 toward mid-rail against U5's weak pull-down, and MN4 holds G0 below 0.2 VDD.
    * - h SA1
      - {0,0,0}
      - {0,1}
      - {0,0}
-     - With M low, X0 stays low without MP5, MP6 lifts X1 toward mid-rail, and MN5 holds G1 at
-       0.003 VDD.
+     - With M low, X0 stays low without MP5, MP6 lifts X1 toward mid-rail, and MN5 holds G1
+       below 0.2 VDD.
    * - f SA1
      - {0,0,1}
      - {1,0}
-     - {0,0}
-     - MP1 pulls G0 up from VDD against MN4, and G0 sits at 0.16 VDD.
+     - G0 at 0.76 VDD
+     - MP1 pulls G0 up from VDD against MN4, and G0 settles between the check's logic levels.
 
 A second test asks whether the grants of the tied copy differ from the schematic's after any step of
 any of the 27 sequences of three single-input changes from reset. For h stuck at 0 they do, when R1
 rises with R0 low and G1 stays low, since X0 sits near mid-rail. For h stuck at 1 they do, when M
 falls while G1 is held and G1 stays high, since X0 stays low. The verdict of both h faults therefore
-holds, with a longer test than the simulator's. For f stuck at 1 no sequence changes a grant, so at
-the grants this fault is undetectable, as c stuck at 1 is in mutex2_fc, and the simulator's
-coverage of 32 of 32 overstates the cell's. That test is the fourth expected failure. f' stuck at 1
-is the mirror image of f and was not simulated.
+holds, with a longer test than the simulator's. For f stuck at 1 the same test stops at the first
+step, where G0 settles at 0.76 VDD, and that is the fourth expected failure. With MN4 at 0.66 um, as
+first drawn, G0 sat at 0.16 VDD instead and no sequence changed a grant, so MN4 was narrowed to
+the least width (see the cells document). At 0.76 VDD a grant read at mid-rail shows the fault, but
+the check asks for a clean logic level, so the simulator's coverage of 32 of 32 still overstates
+the cell's at the check's levels. f' stuck at 1 is the mirror image of f and was not simulated.
 
 Tables
 ------

@@ -7,7 +7,7 @@ that a block needs around them, on the `amber_a8t` template: rows of 3.36 um, ei
 its hand-written schematic in `cells/`, and writes GDS and LEF. It characterises the extracted cells in
 ngspice and writes Liberty at the specification's two corners.
 
-Drawn so far: `inv_x1`, `nand2_x1`, `buf_x2`, `tiehi`, `tielo`, `mutex2_fc`, `tap` and `fill1`. What is still open stands in
+Drawn so far: `inv_x1`, `nand2_x1`, `buf_x2`, `tiehi`, `tielo`, `mutex2_fc`, `mutex2_dft`, `tap` and `fill1`. What is still open stands in
 `signoff/pending`, one row an item.
 
 ## Set-up and use
