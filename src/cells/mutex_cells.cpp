@@ -199,19 +199,14 @@ geom::CellLayout draw_mutex2_fc(const Schematic& schematic, const tech::Rules& r
     // Side 0 is drawn as measured, side 1 mirrored about the centre line
     for (int side = 0; side < 2; ++side) {
         const HalfNets& n = nets[side];
-        auto x_of = [&](Coord x) { return side == 0 ? x : width - x; };
-        auto box = [&](Coord left, Coord bottom, Coord right, Coord top) {
-            const Coord a = x_of(left), b = x_of(right);
-            return Box(std::min(a, b), bottom, std::max(a, b), top);
-        };
-        auto column = [&](Coord x, Coord low, Coord high) { return paint.metal_over(paint.contact_column(x_of(x), low, high)); };
+        const MirroredHalf half{paint, side};
+        auto x_of = [&](Coord x) { return half.x(x); };
+        auto box = [&](Coord left, Coord bottom, Coord right, Coord top) { return half.box(left, bottom, right, top); };
+        auto column = [&](Coord x, Coord low, Coord high) { return half.column(x, low, high); };
         auto gate = [&](Coord x, const Bands& b) {
             paint.poly(box(x - length / 2, b.poly_low, x + length / 2, b.poly_high));
         };
-        auto gate_pad = [&](Coord x, Coord y) {
-            paint.contact(x_of(x), y);
-            paint.poly(box(x - pad_half, y - pad_half, x + pad_half, y + pad_half));
-        };
+        auto gate_pad = [&](Coord x, Coord y) { half.gate_pad(x, y); };
 
         // Actives: the output stage, and the filter with the NAND
         paint.active(box(c.grant - half_contact - enclosure, output.n_bottom, c.inner + half_contact + enclosure, output.n_top));

@@ -81,6 +81,21 @@ const Transistor& only(const Schematic& schematic, Channel channel, const std::s
     return *found;
 }
 
+Box MirroredHalf::box(Coord left, Coord bottom, Coord right, Coord top) const {
+    const Coord a = x(left), b = x(right);
+    return Box(std::min(a, b), bottom, std::max(a, b), top);
+}
+
+Box MirroredHalf::column(Coord measured_x, Coord low, Coord high) const {
+    return paint.metal_over(paint.contact_column(x(measured_x), low, high));
+}
+
+void MirroredHalf::gate_pad(Coord measured_x, Coord y) const {
+    const Coord pad_half = paint.contact_size() / 2 + paint.rules().nm("Cnt.d");
+    paint.contact(x(measured_x), y);
+    paint.poly(box(measured_x - pad_half, y - pad_half, measured_x + pad_half, y + pad_half));
+}
+
 void expect_ports(const Schematic& schematic, const std::vector<std::string>& ports) {
     if (schematic.ports == ports) return;
     auto joined = [](const std::vector<std::string>& names) {

@@ -42,6 +42,20 @@ SingleGate single_gate(Painter& paint, const Bands& b, Coord length);
 // The one device of a channel on a gate net, with one finger
 const Transistor& only(const Schematic& schematic, Channel channel, const std::string& gate);
 
+// One half of a cell whose halves are mirror images about its centre line. Side 0 is drawn as measured
+// from the left side, side 1 from the right side.
+struct MirroredHalf {
+    Painter& paint;
+    int side;
+
+    Coord x(Coord measured) const { return side == 0 ? measured : paint.width() - measured; }
+    Box box(Coord left, Coord bottom, Coord right, Coord top) const;
+    // Metal1 over a column of contacts, which the caller paints
+    Box column(Coord measured_x, Coord low, Coord high) const;
+    // A gate contact with its poly pad, Cnt.d around the contact
+    void gate_pad(Coord measured_x, Coord y) const;
+};
+
 // Refuses a schematic whose ports differ from the recipe's, naming its file and the ports found
 void expect_ports(const Schematic& schematic, const std::vector<std::string>& ports);
 

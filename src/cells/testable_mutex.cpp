@@ -191,18 +191,16 @@ geom::CellLayout draw_mutex2_dft(const Schematic& schematic, const tech::Rules& 
     std::vector<Box> m_shapes;
     for (int side = 0; side < 2; ++side) {
         const HalfNets& n = nets[side];
-        auto x_of = [&](Coord x) { return side == 0 ? x : width - x; };
-        auto box = [&](Coord left, Coord bottom, Coord right, Coord top) {
-            const Coord a = x_of(left), b = x_of(right);
-            return Box(std::min(a, b), bottom, std::max(a, b), top);
-        };
-        auto column = [&](Coord x, Coord low, Coord high) { return paint.metal_over(paint.contact_column(x_of(x), low, high)); };
+        const MirroredHalf half{paint, side};
+        auto x_of = [&](Coord x) { return half.x(x); };
+        auto box = [&](Coord left, Coord bottom, Coord right, Coord top) { return half.box(left, bottom, right, top); };
+        auto column = [&](Coord x, Coord low, Coord high) { return half.column(x, low, high); };
         auto strip = [&](Coord x, Coord gate_length, Coord low, Coord high) {
             paint.poly(box(x - gate_length / 2, low, x + gate_length / 2, high));
         };
+        // Here every pad gets its own Metal1 with M1.c1 above and below the contact
         auto gate_pad = [&](Coord x, Coord y) {
-            paint.contact(x_of(x), y);
-            paint.poly(box(x - pad_half, y - pad_half, x + pad_half, y + pad_half));
+            half.gate_pad(x, y);
             const Box metal = box(x - half_contact, y - half_contact - endcap, x + half_contact, y + half_contact + endcap);
             paint.metal1(metal);
             return metal;

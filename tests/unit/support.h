@@ -7,6 +7,8 @@
 #include <string>
 
 #include "geom/geom.h"
+#include "cells/painter.h"
+#include "cells/schematic.h"
 #include "geom/layout.h"
 #include "tech/rules.h"
 #include "tech/template.h"
@@ -66,6 +68,11 @@ inline geom::Region layer(const geom::CellLayout& cell, const geom::Layer& which
     if (auto found = cell.shapes.find(which); found != cell.shapes.end())
         for (const auto& polygon : found->second) region.insert(polygon);
     return region;
+}
+
+// The cell drawn by its recipe from schematic text, which errors name as case.spice
+inline geom::CellLayout draw_case(const std::string& cell, const std::string& text) {
+    return cells::recipe(cell).draw(cells::parse_schematic(text, "case.spice"), kit_rules(), row());
 }
 
 inline bool mentions(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }

@@ -18,10 +18,7 @@ using testing::with;
 
 namespace {
 
-geom::CellLayout draw_text(const std::string& text) {
-    const auto schematic = cells::parse_schematic(text, "case.spice");
-    return cells::recipe("mutex2_fc").draw(schematic, kit_rules(), row());
-}
+geom::CellLayout draw_text(const std::string& text) { return testing::draw_case("mutex2_fc", text); }
 
 }  // namespace
 
