@@ -199,16 +199,16 @@ held high, and eight from M:
    * - event
      - set-up steps
      - output changes
-   * - M fall (R0 granted, R1 low)
+   * - M fall (R0 granted with R1 low)
      - R0 rises
      - G0 falls
-   * - M rise (R0 granted, R1 low)
+   * - M rise (R0 granted with R1 low)
      - R0 rises, then M falls
      - G0 rises
-   * - M fall (R0 granted, R1 waiting)
+   * - M fall (R0 granted with R1 waiting)
      - R0 rises, then R1
      - G0 falls
-   * - M rise (R0 granted, R1 waiting)
+   * - M rise (R0 granted with R1 waiting)
      - R0 rises, then R1, then M falls
      - G0 rises
 

@@ -125,7 +125,7 @@ CellSpec mutex_spec(const std::string& name, const std::string& mode) {
         if (mode.empty()) continue;
         for (const auto& steps : {alone, waiting}) {
             const std::string side_state =
-                " (" + request + " granted, " + other + (steps.size() == 1 ? " low)" : " waiting)");
+                " (" + request + " granted with " + other + (steps.size() == 1 ? " low)" : " waiting)");
             auto lowered = steps;
             lowered.push_back({mode, false});
             spec.events.push_back({mode + " fall" + side_state, {rest, steps}, {mode, false}, {{grant, Edge::fall}},

@@ -78,6 +78,17 @@ TEST_CASE("A garbled function or a missing level fails") {
     CHECK(mentions(message_of<std::runtime_error>([] { Function::parse("A&B")({{"A", true}}); }), "no level for B"));
 }
 
+TEST_CASE("No event or cell name holds a comma, since events.csv is plain comma-separated") {
+    for (const auto& name : library_cells()) {
+        const auto& spec = cell_spec(name);
+        CHECK(spec.name.find(',') == std::string::npos);
+        for (const auto& event : spec.events) {
+            INFO(name << ": " << event.name);
+            CHECK(event.name.find(',') == std::string::npos);
+        }
+    }
+}
+
 TEST_CASE("A NAND's events are the sensitised input changes") {
     const auto& spec = cell_spec("nand2_x1");
     REQUIRE(spec.events.size() == 4);
@@ -341,14 +352,14 @@ TEST_CASE("The testable MUTEX adds M to mutex2_fc's arcs and keeps its latch as 
         CHECK(same.setup.start.at("M"));
         CHECK(same.end_state == event.end_state + "&M");
     }
-    const auto& lowered = spec.events[event_index(spec, "M fall (R1 granted, R0 waiting)")];
+    const auto& lowered = spec.events[event_index(spec, "M fall (R1 granted with R0 waiting)")];
     CHECK(lowered.setup.steps.size() == 2);
     CHECK(lowered.setup.steps[0].pin == "R1");
     CHECK(lowered.outputs.size() == 1);
     CHECK(lowered.outputs[0].pin == "G1");
     CHECK(lowered.outputs[0].edge == Edge::fall);
     CHECK(lowered.end_state == "R0&R1&!M&!W0&W1");
-    const auto& raised = spec.events[event_index(spec, "M rise (R0 granted, R1 low)")];
+    const auto& raised = spec.events[event_index(spec, "M rise (R0 granted with R1 low)")];
     REQUIRE(raised.setup.steps.size() == 2);
     CHECK(raised.setup.steps[1].pin == "M");
     CHECK_FALSE(raised.setup.steps[1].level);
@@ -377,8 +388,8 @@ TEST_CASE("The testable MUTEX's M tables hold the slower side state, in either o
     const auto& spec = cell_spec("mutex2_dft");
     for (const auto edge : {Edge::rise, Edge::fall}) {
         const std::string sense = edge == Edge::rise ? "rise" : "fall";
-        const auto& alone = spec.events[event_index(spec, "M " + sense + " (R0 granted, R1 low)")];
-        const auto& waiting = spec.events[event_index(spec, "M " + sense + " (R0 granted, R1 waiting)")];
+        const auto& alone = spec.events[event_index(spec, "M " + sense + " (R0 granted with R1 low)")];
+        const auto& waiting = spec.events[event_index(spec, "M " + sense + " (R0 granted with R1 waiting)")];
         for (const bool waiting_slower : {false, true})
             for (const bool swapped : {false, true}) {
                 INFO(sense << (waiting_slower ? ", waiting slower" : ", alone slower") << (swapped ? ", swapped" : ""));
@@ -449,7 +460,7 @@ TEST_CASE("The testable MUTEX's mean leakage is over normal mode, and Liberty li
 
 TEST_CASE("A grant falling into test mode may rest at 0.10 VDD, and a request's grant at 0.02 VDD", "[dft]") {
     const auto plan = small_plan("mutex2_dft");
-    const std::string lowered = "M fall (R0 granted, R1 waiting)";
+    const std::string lowered = "M fall (R0 granted with R1 waiting)";
     CHECK_NOTHROW(read_session(plan, dft_log_with(lowered, "b0", "0.1199")));
     CHECK(mentions(message_of<std::runtime_error>([&] { read_session(plan, dft_log_with(lowered, "b0", "0.1201")); }),
                    "mutex2_dft " + lowered + " at slew 0, load 0: G0 ends at 0.1201 V, not settled"));
@@ -459,7 +470,7 @@ TEST_CASE("A grant falling into test mode may rest at 0.10 VDD, and a request's 
                    "G0 ends at 0.0241 V, not settled"));
     // A grant that rises out of test mode ends in normal mode, so it must still reach VDD
     CHECK(mentions(message_of<std::runtime_error>([&] {
-                       read_session(plan, dft_log_with("M rise (R0 granted, R1 low)", "b0", "1.17"));
+                       read_session(plan, dft_log_with("M rise (R0 granted with R1 low)", "b0", "1.17"));
                    }),
                    "G0 ends at 1.17 V, not settled"));
 }
@@ -467,7 +478,7 @@ TEST_CASE("A grant falling into test mode may rest at 0.10 VDD, and a request's 
 TEST_CASE("A failed or garbled measurement of the testable MUTEX names its M event", "[dft]") {
     const auto plan = small_plan("mutex2_dft");
     CHECK_NOTHROW(read_session(plan, dft_log()));
-    const std::string event = "M rise (R1 granted, R0 waiting)";
+    const std::string event = "M rise (R1 granted with R0 waiting)";
     const auto failed = message_of<std::runtime_error>([&] { read_session(plan, dft_log_with(event, "d0", "")); });
     CHECK(mentions(failed, "mutex2_dft " + event + " at slew 0, load 0"));
     CHECK(mentions(failed, "d0 failed"));
