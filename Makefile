@@ -128,8 +128,11 @@ unit: tool
 harness: verilog block
 	@$(call stage,harness,AMBER_BUILD=$(abspath $(BUILD)) $(VENV)/bin/python -m pytest -p no:cacheprovider tests/harness)
 
+# Each bench's time follows the verdict, whatever it is
 signoff: verilog block
-	@$(call stage,signoff,signoff run $(CONFIG))
+	@$(call stage,signoff,( signoff run $(CONFIG); status=$$?; \
+		$(VENV)/bin/python scripts/bench_times.py $(BUILD)/signoff/$(basename $(notdir $(CONFIG)))/spec || status=1; \
+		exit $$status ))
 
 clean:
 	rm -rf $(BUILD)
