@@ -34,8 +34,8 @@ x1c y1c g1 load 0 sg13g2_inv_1
 x1d y1d g1 load 0 sg13g2_inv_1
 
 .control
-* Offsets in picoseconds, R1's delay behind R0. The mismatch of the request buffers moves the balance by several
-* picoseconds, so the bracket is wide, and 19 steps narrow it to 1e-16 s.
+* Offsets in picoseconds, R1's delay behind R0. Mismatch in the request buffers and in the latch moves the balance
+* by several picoseconds, so the bracket is wide, and 19 steps narrow it to 1e-16 s.
 let bracket = 20
 let low = -bracket
 let high = bracket

@@ -884,6 +884,86 @@ extraction, gave these ratios of mutex2_dft over the kit MUTEX, with M held high
 All three meet their rows. The schematic gave a delay ratio of 0.94 at tt, so the extracted wiring
 adds about 2 %.
 
+Metastable bench
+~~~~~~~~~~~~~~~~
+
+The bench ``benches/metastable_dft.sp`` holds mutex2_dft at its balance offset with M high and bounds
+the grant that the latch does not give, for the row dft_metastable_grant (design review case S1). Where
+the S1 screen above holds the schematic's latch at its metastable point in DC, this bench lets the
+extracted cell resolve in a transient. It has the drivers and loads of the vs_kit benches, a
+sg13g2_buf_2 on each request and four sg13g2_inv_1 on each grant, and M is held high from the buffers'
+supply. mutex2_fc has no run in it, since its output stage would square up the filter node whatever
+its filter does (review case T8).
+
+Both requests are ramps of 100 ps from B sources, which set no breakpoints, because PWL sources offset
+by 1e-17 s or less stop ngspice at tight tolerances (review case T5). R1's delay behind R0, the
+offset, is the voltage of a DC source in picoseconds, which the deck's control section alters between
+transients. Each run of the deck is one mismatch sample, and the alterations keep the sample's devices,
+so each sample finds its own balance offset.
+
+#. A run at each end of a bracket of -20 to +20 ps, over 3 ns, must give the earlier request its
+   grant. The later of these two grants sets the short window of the search, which ends at three
+   times its time (1.50 ns at tt without mismatch).
+#. Each search step runs at the middle of the bracket over the short window. The grant that is high
+   at the end wins the step and moves the bracket's end on its side. A step that ends with no grant
+   high lies closer to balance than the window resolves and ends the search at its offset. Otherwise
+   the search ends after 19 steps, when the bracket is no wider than 1e-16 s (review case T4).
+#. The final run, at the middle of what is left of the bracket, lasts 10 ns. The grant that is high
+   at its end is the winner, and ``loser_grant`` is the other grant's peak over the whole run as a
+   share of VDD.
+
+The deck also prints the balance offset (``balance_offset_ps``), the number of steps
+(``search_steps``) and the resolution time (``resolution_ps``), from the later request's 50 % point at
+the cell's pin to the winner's. It prints an error, which voids the run in signoff, when an end of the
+bracket gives no grant or the other one, when both grants are high at the end of a step, or when the
+final run does not end with exactly one grant high. The bracket is wider than the plan's 15 steps
+allow, because mismatch in the request buffers and in the latch spreads the balance offset from
+-11.3 to +12.5 ps over the samples at ss.
+
+``signoff sim signoff/amber.toml metastable_dft --corner CORNER -j 2`` on commit 909b79a ran the 30
+samples of the row (seeds 1 to 30) at each corner. signoff judges the row at tt alone, since it runs a
+row's samples at the typical corner, so the run at ss is for information.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - loser_grant (VDD)
+     - balance offset (ps)
+     - resolution time (ps)
+     - search steps
+     - runs, first start to last end (s)
+   * - typ_1p20V_25C
+     - 0.0200 to 0.0231
+     - -6.17 to +6.87
+     - 861 to 1260
+     - 19
+     - 210
+   * - slow_1p08V_125C
+     - 0.0185 to 0.0245
+     - -11.30 to +12.48
+     - 1584 to 1922
+     - 19
+     - 224
+
+Every sample meets the row's 0.10 VDD by a factor of four. Each search ran its 19 steps, and no step
+ended without a winner. The times are those that ``scripts/bench_times.py`` reads from the run
+folders, on two cores that other jobs shared. The whole command took 217 s at tt and 229 s at ss.
+
+A run at tt without mismatch, from a copy of the deck that also wrote the final run's waveforms, shows
+where the peak comes from. The latch nodes hung within 10 mV of 0.614 V for 410 ps, while both
+filter inputs stayed below 0.07 V and both grants within 3 mV of ground. The loser's grant peaked at
+0.021 VDD as the winner's filter input rose through mid-rail, once the latch had resolved.
+
+``tests/harness/test_metastable_bench.py`` tests the search. It runs the bench without mismatch as
+committed and with a capacitor of 1 fF on R0N or on R1N, which moved the balance offset from
++0.008 ps to +3.707 ps and -2.971 ps. In each of the three searches the winner flipped from G0 to G1
+and back, and the test bisects each search again from the winners in its log and requires the same
+steps and final offset. A capacitor of 20 fF on either node takes the balance out of the bracket, and
+a final window of 0.6 ns ends before the decision; all three runs fail. The reader and the bisection
+are also tested on logs written in the test, with the balance on either side, a step without a
+winner, and logs that are garbled, short or stray from the bisection.
+
 Functional models
 -----------------
 

@@ -125,7 +125,13 @@ not built yet names the part, and stays open in ``signoff/pending`` under that p
      - U5 and U6 switch below the latch's metastable level by more than their mismatch at both
        corners, and a mismatch bench with M high holds the latch metastable and bounds both
        grants. The rule stands in the description of mutex2_dft in the cells document.
-     - Not built yet and not simulated: the case is held under ``release:cell:mutex2_dft``.
+     - The ``metastable_dft`` bench (``benches/metastable_dft.sp``, see the cells document) on
+       signoff's extraction: with M high, each of 30 mismatch samples at tt finds its own balance
+       offset to within 1e-16 s and resolves from it over 861 to 1260 ps. The grant that ends low
+       peaks at 0.0200 to 0.0231 VDD, within the row dft_metastable_grant (0.10 VDD), and at 0.0185
+       to 0.0245 VDD in the same run at ss. ``tests/harness/test_metastable_screen.py`` holds the
+       schematic's latch at its metastable point in DC at tt and ss, and
+       ``tests/harness/test_metastable_bench.py`` tests the bench's search.
    * - S2
      - Requests that rise in the same time step from rest have no defined answer in the Verilog
        model or the statetable; a held state deadlocks, cross-coupled assignments may oscillate and
@@ -149,9 +155,10 @@ not built yet names the part, and stays open in ``signoff/pending`` under that p
      - On mutex2_dft's schematic only: ``tests/harness/test_metastable_screen.py`` runs the screen
        over 30 mismatch samples at tt and ss and passes, and fails a planted variant with plain
        0.15 um inverters in U5 and U6. ``tests/harness/test_dft_sizing.py`` holds U5's switching
-       level more than 3 sigma below the latch's metastable level at both corners. Not covered are
-       the screen on the extracted cell, its use in the sizing loop (``release:sizing:loop_dft``)
-       and the ``metastable_dft`` bench with its row (``amber:spec:dft_metastable_grant``).
+       level more than 3 sigma below the latch's metastable level at both corners. The
+       ``metastable_dft`` bench holds the extracted cell metastable under mismatch (see S1). Not
+       covered are the screen on the extracted cell and its use in the sizing loop
+       (``release:sizing:loop_dft``).
    * - T2
      - With the grants as the statetable's state, M falling and rising with both requests high
        returns the selected winner, which may differ from the one the transistors hold.
@@ -184,14 +191,19 @@ not built yet names the part, and stays open in ``signoff/pending`` under that p
      - serious
      - The search stops near 1e-16 s with short windows, only the final run gets the long window,
        and the bench must fit about 5 minutes on two cores.
-     - Not built yet: comes with the ``metastable_dft`` bench (``amber:spec:dft_metastable_grant``).
+     - The ``metastable_dft`` bench stops its search at 1e-16 s after 19 steps, more than planned,
+       since its bracket of -20 to +20 ps must hold balance offsets that mismatch spreads from -11.3
+       to +12.5 ps at ss. Its steps end at three times the plain grant time (1.50 ns at tt) and only
+       its final run lasts 10 ns. Its 30 samples took 210 s at tt from the first start to the last
+       end on two cores, and ``make signoff`` prints each bench's time after ``signoff run``.
    * - T5
      - PWL request ramps offset by 1e-17 s or less stop ngspice with 'timestep too small' at tight
        tolerances, and the kit MUTEX balances at exactly zero offset.
      - serious
      - Requests are breakpoint-free B-source ramps. A test runs an offset of 1e-19 s at the bench's
        tolerances.
-     - Not built yet: comes with the tau benches (``release:tau:fit``).
+     - The ``metastable_dft`` bench drives its requests with B-source ramps. The test of an offset
+       of 1e-19 s at the bench's tolerances comes with the tau benches (``release:tau:fit``).
    * - T6
      - Tying only MP1's source to VDD in mutex2_dft leaves G0 at 0.17 to 0.27 VDD, because MN4 on
        another branch of the same filter input fights it, while the gate model calls the fault
@@ -221,8 +233,7 @@ not built yet names the part, and stays open in ``signoff/pending`` under that p
        bench reads about zero on its grants whatever its filter does.
      - moderate
      - mutex2_fc gets no run in the metastable bench.
-     - Not built yet: the ``metastable_dft`` bench is to hold mutex2_dft alone
-       (``amber:spec:dft_metastable_grant``).
+     - The ``metastable_dft`` bench holds mutex2_dft alone.
    * - T9
      - The small-signal tau is sound at nominal, but under mismatch the ``.op`` lands on a stable
        state in 13 of 30 seeds, and summing both NANDs' transconductance halves the estimate.

@@ -20,7 +20,7 @@ make          # installs what is missing, builds build/bin/amber-arbiter, draws 
 make test     # the above, then the unit tests (ctest), the fault simulator on every gate model,
               # characterisation at both corners into build/lib, the routed block, the pytest
               # harness and `signoff run` whole, whose planted faults redraw the cells in a copy
-              # of the project
+              # of the project, and then how long each of signoff's benches took
 ```
 
 `make results`, which CI does not run, characterises our cells and the kit's sg13g2_inv_1,
@@ -88,5 +88,5 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | `benches` | ngspice decks of the specification's benches |
 | `flow/platform`, `flow/arbiter_bank` | the OpenROAD-flow-scripts platform of the template, and the routed block's RTL, constraints and configuration |
 | `tests` | Catch2 unit tests, pytest harness, `cases` (our inputs), `fixtures` (taken from elsewhere), `faults` (planted test bugs) |
-| `scripts` | set-up, and the staggered-tap arrangement for the kit's DRC |
+| `scripts` | set-up, the staggered-tap arrangement for the kit's DRC, and each bench's time after `signoff run` |
 | `doc` | template, cells, pin access, characterisation, fault simulation, the routed block, the design review's result and the results beside the kit's cells |
