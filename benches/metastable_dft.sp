@@ -46,7 +46,7 @@ let failed = 0
 let balanced = 0
 let edge_offset = 0
 let latest_edge = 0
-* 3 ns holds a plain decision at either corner; 10 ns holds the resolution from 1e-16 s of balance with margin
+* 3 ns holds a plain decision at either corner, and 10 ns the resolution from 1e-16 s of balance with margin
 let edge_window = 3e-9
 let long_window = 10e-9
 let short_window = 0

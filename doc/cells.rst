@@ -948,7 +948,9 @@ row's samples at the typical corner, so the run at ss is for information.
 
 Every sample meets the row's 0.10 VDD by a factor of four. Each search ran its 19 steps, and no step
 ended without a winner. The times are those that ``scripts/bench_times.py`` reads from the run
-folders, on two cores that other jobs shared. The whole command took 217 s at tt and 229 s at ss.
+folders, on two cores that other jobs shared. The whole command took 217 s at tt and 229 s at ss. In
+``signoff run signoff/amber.toml --only spec,lock -j 2`` on commit 829f54b the row passed with the
+same 30 values, its runs spanned 165 s, and the spec group took 255 s with the vs_kit benches.
 
 A run at tt without mismatch, from a copy of the deck that also wrote the final run's waveforms, shows
 where the peak comes from. The latch nodes hung within 10 mV of 0.614 V for 410 ps, while both
@@ -960,9 +962,16 @@ committed and with a capacitor of 1 fF on R0N or on R1N, which moved the balance
 +0.008 ps to +3.707 ps and -2.971 ps. In each of the three searches the winner flipped from G0 to G1
 and back, and the test bisects each search again from the winners in its log and requires the same
 steps and final offset. A capacitor of 20 fF on either node takes the balance out of the bracket, and
-a final window of 0.6 ns ends before the decision; all three runs fail. The reader and the bisection
+a final window of 0.6 ns ends before the decision. All three runs fail. The reader and the bisection
 are also tested on logs written in the test, with the balance on either side, a step without a
-winner, and logs that are garbled, short or stray from the bisection.
+winner, and logs that are garbled, short or stray from the bisection. The offsets above are from the
+command below on commit 829f54b, which ran these tests and those of ``scripts/bench_times.py``, 39 in
+all, in 48 s.
+
+.. code-block:: sh
+
+   AMBER_BUILD=$PWD/build build/venv/bin/python -m pytest -p no:cacheprovider -rP \
+       tests/harness/test_metastable_bench.py tests/harness/test_bench_times.py
 
 Functional models
 -----------------

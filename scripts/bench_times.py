@@ -27,7 +27,7 @@ def bench_times(spec):
     """{bench: (runs, seconds of the runs added up, seconds from the first start to the last end)}."""
     spec = Path(spec)
     if not spec.is_dir():
-        raise TimingError(f"{spec} does not exist; signoff has run no bench there")
+        raise TimingError(f"{spec} does not exist, so signoff has run no bench there")
     found = {}
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         spans = [run_span(folder) for folder in sorted(path for path in bench.iterdir() if path.is_dir())]

@@ -42,7 +42,7 @@ class Search:
 
 
 def deck_setting(text, name):
-    """A number that the deck's control section sets with 'let NAME = NUMBER'; one such line must exist."""
+    """The number that the deck's control section sets in its one line 'let NAME = NUMBER'."""
     found = re.findall(rf"(?m)^let {name} = ({NUMBER})$", text)
     if len(found) != 1:
         raise FigureError(f"the deck sets {name} {len(found)} times, expected once")
@@ -56,7 +56,7 @@ def number(text, where):
 
 
 def read_search(text):
-    """The search and figures of one run's log; an error line, a search line that does not read, a winner of
+    """The search and figures of one run's log. An error line, a search line that does not read, a winner of
     another name, a step out of turn, or a figure missing or given twice fails."""
     search = Search()
     windows = []
@@ -143,8 +143,8 @@ class Run:
 
 
 def patched_deck(folder, changes):
-    """A copy of the deck with each (old, new) text replaced, and a copy of the configuration that runs it; each old
-    text must occur once."""
+    """A copy of the deck with each (old, new) text replaced, in which each old text must occur once, and a copy of
+    the configuration that runs it."""
     text = DECK.read_text()
     for old, new in changes:
         if text.count(old) != 1:

@@ -10,7 +10,7 @@ from metastable_bench import (CONFIG, DECK, FigureError, Search, deck_setting, n
                               read_search, replay)
 
 DUT = "xdut r0 r1 drive g0 g1 supply 0 mutex2_dft"
-# 1 fF moved the balance by about 3 ps when this test was written; 20 fF takes it past the bracket
+# 1 fF moved the balance by about 3 ps when this test was written, and 20 fF takes it past the bracket
 MOVED_PS = 1.0
 CASES = {
     "r0n_1f": [(DUT, f"{DUT}\ncextra xdut.r0n 0 1f")],
