@@ -12,8 +12,8 @@ KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor4_1 sg13g2_buf_2
 stage = start=$$(date +%s); $(2) || { echo "stage $(1) failed after $$(( $$(date +%s) - start )) s"; exit 1; }; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all setup tool cells extract characterise libs verilog results result-runs block platform faults fault-coverage \
-	test unit harness signoff clean
+.PHONY: all setup tool cells extract characterise libs verilog results result-runs testmode-plot block platform faults \
+	fault-coverage test unit harness signoff clean
 
 all: extract
 
@@ -75,6 +75,11 @@ $(BUILD)/results/%/run.txt: FORCE
 	cat $(@D)/characterise.out; \
 	printf 'command = %s\nstarted = %s\nfinished = %s\nngspice = %s\n' "$$command" "$$started" \
 		"$$(date -u '+%Y-%m-%d %H:%M:%S UTC')" "$$version" > $@
+
+# The plot of the test-mode document from one run of the midrail_inputs bench: not part of CI
+testmode-plot: extract
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r scripts/plot_requirements.txt
+	$(VENV)/bin/python scripts/testmode_plot.py
 
 # The routed block arbiter_bank. OpenROAD-flow-scripts reads the platform in flow/platform, which takes
 # the kit's files from $(PLATFORM_BUILD), where the rules below put them.

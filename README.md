@@ -33,6 +33,10 @@ and KLayout's Python module from `tests/requirements.txt`. Catch2 v3 and nlohman
 packages of those names, as planned. It stops when a tool of the machine that the project needs is
 missing.
 
+`make testmode-plot`, which CI does not run either, installs matplotlib into the venv from
+`scripts/plot_requirements.txt`, runs the `midrail_inputs` bench at tt through `signoff sim` and
+writes the plot `doc/testmode_midrail.png` of the test-mode document from it.
+
 `make block` places and routes the block `arbiter_bank` with OpenROAD-flow-scripts from
 `$FLOW_HOME` and the project's platform in `flow/platform`, and leaves `6_final.odb`, `6_final.gds` and
 `6_final.def` in `build/block`, where the `routed` check of `signoff` finds them. It takes under a
@@ -88,5 +92,5 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | `benches` | ngspice decks of the specification's benches |
 | `flow/platform`, `flow/arbiter_bank` | the OpenROAD-flow-scripts platform of the template, and the routed block's RTL, constraints and configuration |
 | `tests` | Catch2 unit tests, pytest harness, `cases` (our inputs), `fixtures` (taken from elsewhere), `faults` (planted test bugs) |
-| `scripts` | set-up, and the staggered-tap arrangement for the kit's DRC |
-| `doc` | template, cells, pin access, characterisation, fault simulation, the routed block, the design review's result and the results beside the kit's cells |
+| `scripts` | set-up, the staggered-tap arrangement for the kit's DRC, and the test-mode document's plot |
+| `doc` | template, cells, pin access, characterisation, fault simulation, the test mode of mutex2_dft, the routed block, the design review's result and the results beside the kit's cells |
