@@ -5,8 +5,9 @@ import functools
 
 import pytest
 
-from midrail import (CONFIG, PRINTED, STATES, SWEEP, TOLERANCE, WINNERS, Divider, disagreement, divider_point,
-                     expected_currents, parts, patched_sim, printed_values, readings, second_method, signoff_sim)
+from midrail import (CONFIG, PRINTED, SCHEMATIC, STATES, SWEEP, TOLERANCE, WINNERS, Divider, disagreement,
+                     divider_point, expected_currents, parts, patched_sim, printed_values, readings, second_method,
+                     signoff_sim)
 from operating_point import CORNERS, FigureError, build_folder
 
 
@@ -134,27 +135,16 @@ def test_each_state_takes_its_own_sides_currents():
     assert expected_currents(dividers) == {"R0": 87.0, "R1": 95.0, "rest": 170.0}
 
 
-SCHEMATIC = """.subckt mutex2_dft R0 R1 M G0 G1 VDD VSS
-XMP6 X1 M VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
-XU6N X1 R1N VSS VSS sg13_lv_nmos w=0.30u l=0.26u ng=1
-XMP1 G0 X1 X0 VDD sg13_lv_pmos w=0.66u l=0.13u ng=1
-XMN1A G0 X1 VSS VSS sg13_lv_nmos w=0.66u l=0.13u ng=1
-XMN1B G0 X1 VSS VSS sg13_lv_nmos w=0.66u l=0.13u ng=1
-XU5P X0 R0N VDD VDD sg13_lv_pmos w=0.66u l=0.13u ng=1
-XMP5 X0 M VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
-.ends
-"""
-
-
 def test_the_parts_of_a_state_are_found_by_name():
-    found = parts(SCHEMATIC, "R0")
+    found = parts(SCHEMATIC.read_text(), "R0")
     assert (found["pull_up"].name, found["pull_down"].name) == ("XMP6", "XU6N")
     assert [device.name for device in found["filter"]] == ["XMP1", "XMN1A", "XMN1B"]
+    assert [device.name for device in found["winner"]] == ["XU5P", "XMP5"]
 
 
 def test_a_schematic_without_a_part_fails():
     with pytest.raises(FigureError, match="no device 'XMN1B'"):
-        parts(SCHEMATIC.replace("XMN1B", "XMN1C"), "R0")
+        parts(SCHEMATIC.read_text().replace("XMN1B", "XMN1C"), "R0")
 
 
 def test_an_unknown_corner_fails(tmp_path):
