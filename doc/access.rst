@@ -205,7 +205,9 @@ bars exactly, so an input bar that lost 5 nm at either end would keep only one p
 A planted fault shows that the row can fail. ``tests/faults/mutex2_fc_pin_off_track.patch`` moves
 mutex2_fc's request bars 0.10 um off their Metal2 track, and the ``faults`` check of
 ``signoff run signoff/amber.toml`` applies it to a copy of the project, redraws the cells there and
-requires ``pin_access`` to fail. R0 and R1 then have no access point.
+requires ``pin_access`` to fail. R0 and R1 then have no access point. In the same way
+``tests/faults/dft_pin_off_track.patch`` moves mutex2_dft's R0 bar alone 0.10 um off its track, and
+R0 then keeps one access point, where its tab crosses the track.
 
 Against OpenROAD's pin access
 -----------------------------

@@ -35,10 +35,10 @@ not built yet names the part, and stays open in ``signoff/pending`` under that p
        twice the filter pMOS. At tt and ss it holds the X1 level at which G0 reaches 0.10 VDD below
        the nominal test-mode level of either winner, the grants of both winners under their row and
        that level inside the band. Under mismatch it reports a grant above 0.10 VDD in 5 of 30
-       samples at tt (see the cells document).
-       The mid-rail benches on the extracted cell are not built
-       (``amber:spec:midrail_filter_in``, ``amber:spec:midrail_grant``), nor is the sizing loop
-       that would use them as a filter (``release:sizing:loop_dft``).
+       samples at tt (see the cells document). On the extracted cell the benches ``midrail`` and
+       ``midrail_inputs`` of ``signoff run signoff/amber.toml`` read both winners at tt and ss and
+       meet midrail_grant and midrail_filter_in (see the test-mode document). The sizing loop that
+       would use them as a filter is not built (``release:sizing:loop_dft``).
    * - R3
      - With M low each pulled-up filter input draws about 100 uA, so leakage averaged over all
        static states is five orders too high.
@@ -51,14 +51,18 @@ not built yet names the part, and stays open in ``signoff/pending`` under that p
        Liberty keeps all ten states with their ``when`` (unit test ``The testable MUTEX's mean
        leakage is over normal mode, and Liberty lists every state``). On the extracted cell,
        ``signoff run signoff/amber.toml`` passes the ``liberty`` and ``arcs`` checks of those
-       tables at both corners.
+       tables at both corners. The test-mode current is the figure of midrail_test_current, which
+       the ``midrail`` bench meets at both corners (see the test-mode document).
    * - R4
      - Under a layout fault signoff probes only nets labelled in the top cell, so a fault bench
        that reads an inner filter input is voided.
      - serious
      - Two benches: ``midrail`` reads ports only and carries the contact-cut fault,
        ``midrail_inputs`` reads the inner nets.
-     - Not built yet: ``release:fault:midrail_contact_cut``.
+     - ``midrail`` probes only G0, G1 and the supply. The ``faults`` check of
+       ``signoff run signoff/amber.toml`` plants ``tests/faults/cut_filter_pulldown.patch``, which
+       leaves G0's filter pull-down without its source contacts, and midrail_grant fails on it
+       (see the test-mode document).
    * - R5
      - From R0 = R1 = 1 the held grant falls while the other rises, so a request-fall arc limited
        to the other request low is missing.
