@@ -38,9 +38,12 @@ def test_the_loser_filter_input_is_its_divider_level(corner):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_the_test_current_is_what_the_dividers_and_the_winners_filter_carry(corner):
-    printed, expected = bench(corner), expected_currents(divider(corner))
+    printed, hand = bench(corner), divider(corner)
+    expected = expected_currents(hand)
     print(f"{corner}: supply current " + ", ".join(
         f"{state} {printed.currents[state]:.3f} uA (second method {expected[state]:.3f})" for state in STATES))
+    print("  " + ", ".join(f"{winner} winning: loser's divider {hand[winner].current:.3f} uA, winner's filter "
+                           f"{hand[winner].filter_current:.3f} uA" for winner in WINNERS))
     found = [f"{state}: {problem}" for state in STATES
              if (problem := disagreement(printed.currents[state], expected[state]))]
     assert not found, f"{corner}: " + "; ".join(found)
