@@ -92,9 +92,7 @@ struct Columns {
 // R1N at the height of the feedback contacts and R0N one poly pad lower.
 geom::CellLayout draw_mutex2_fc(const Schematic& schematic, const tech::Rules& rules, const tech::Template& row) {
     expect_ports(schematic, {"R0", "R1", "G0", "G1", "VDD", "VSS"});
-    if (schematic.devices.size() != 20)
-        throw SchematicError(schematic.origin + ": mutex2_fc has 20 devices, found " +
-                             std::to_string(schematic.devices.size()));
+    expect_device_count(schematic, 20);
     const std::array<HalfNets, 2> nets{half_nets(0), half_nets(1)};
     const std::array<HalfDevices, 2> devices{half_devices(schematic, nets[0]), half_devices(schematic, nets[1])};
 

@@ -109,3 +109,13 @@ void expect_ports(const Schematic& schematic, const std::vector<std::string>& po
 }
 
 }  // namespace amber::cells
+
+namespace amber::cells {
+
+void expect_device_count(const Schematic& schematic, std::size_t count) {
+    if (schematic.devices.size() != count)
+        throw SchematicError(schematic.origin + ": " + schematic.name + " has " + std::to_string(count) + " devices, found " +
+                             std::to_string(schematic.devices.size()));
+}
+
+}  // namespace amber::cells

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <cstddef>
 #include <string>
 #include <vector>
 
@@ -58,5 +59,8 @@ struct MirroredHalf {
 
 // Refuses a schematic whose ports differ from the recipe's, naming its file and the ports found
 void expect_ports(const Schematic& schematic, const std::vector<std::string>& ports);
+
+// Refuses a schematic with another number of devices than the recipe draws
+void expect_device_count(const Schematic& schematic, std::size_t count);
 
 }  // namespace amber::cells

@@ -81,9 +81,7 @@ HalfDevices half_devices(const Schematic& s, const HalfNets& n) {
 // above the request bars, where no pin track that a bar offers is lost.
 geom::CellLayout draw_mutex2_dft(const Schematic& schematic, const tech::Rules& rules, const tech::Template& row) {
     expect_ports(schematic, {"R0", "R1", "M", "G0", "G1", "VDD", "VSS"});
-    if (schematic.devices.size() != 26)
-        throw SchematicError(schematic.origin + ": mutex2_dft has 26 devices, found " +
-                             std::to_string(schematic.devices.size()));
+    expect_device_count(schematic, 26);
     const std::array<HalfNets, 2> nets{half_nets(0), half_nets(1)};
     const std::array<HalfDevices, 2> devices{half_devices(schematic, nets[0]), half_devices(schematic, nets[1])};
     const HalfDevices& d = devices[0];
