@@ -19,8 +19,9 @@ PWL source on each input and a capacitor on each output. The session deck loads 
 after the other with ``source``. For each point of the grid it sets the input slew, the load and
 the settling time with ``alterparam``, re-reads the fixture with ``reset``, runs a transient and
 prints its ``meas`` results on one line. The tool reads every such line. A measurement that failed,
-a value that is not a number, a missing line, or an output that has not settled at the end of the
-window stops the run with an error that names the cell, the event and the grid point.
+a value that is not a number, a missing line, an output that has not settled at the end of the
+window, or an output that has not settled before the measured edge stops the run with an error
+that names the cell, the event and the grid point.
 
 Before the session starts, the tool checks its inputs, so that a wrong folder or a damaged
 netlist fails at once and leaves neither the run folder nor the Liberty file behind. Each cell
@@ -39,7 +40,11 @@ only records that it was started, and requires that it was not.
 An event starts from a settled state and changes one input. The state is reached by set-up steps,
 each a 50 ps edge followed by the settling time, so that a MUTEX can be brought to a held grant
 with the other request waiting. The measured edge is a straight ramp, as signoff's fresh runs use,
-lasting the table's input transition divided by 0.6.
+lasting the table's input transition divided by 0.6. Each event names the static state that its
+set-up reaches, and the run of that state reads each output's level as well as its current. As
+the measured edge starts, every output that the event changes must stand within 0.002 VDD of that
+level, or the run stops. A grant that rises out of test mode into 300 fF at tt starts its rise
+about 5 ps later for each 0.001 VDD that it stands lower.
 
 Figures
 -------
@@ -242,7 +247,10 @@ M's ``rise_power`` and ``fall_power``, as signoff's ``arcs`` check does, sees th
 A grant that falls into test mode does not reach VSS. It rests at the ratio of its filter, MP1 with
 its gate near mid-rail against MN1. An output change that ends in a test-mode state, which only
 such a fall does, must therefore end within 0.10 VDD of its rail, the bound of the ``midrail_grant``
-row, in place of 2 %. A grant that rises out of test mode ends in normal mode and must reach VDD
+row, in place of 2 %. The fall is slow, since MN1's gate is only near mid-rail. Into 300 fF at tt
+the grant needs about 1.5 settling times to come within 1e-4 VDD of its rest level of 0.022 VDD.
+The set-up step that lowers M before an event that raises it is therefore followed by two settling
+times, and so is the step that lowers M before a test-mode static state. A grant that rises out of test mode ends in normal mode and must reach VDD
 within 2 %, like any other. G0 rises through U5's pMOS and MP1 in series,
 so mutex2_dft gets three times the settling time of an x1 output, as the kit's tied-NOR4 MUTEX does.
 
@@ -274,7 +282,8 @@ longer at ss. The window of a measured edge is the ramp plus one settling time. 
 step is a two-hundredth of that window, so a point at 18.6 ps and 1 fF is simulated in steps of
 about 2 ps and a point at 2.5 ns and 300 fF in steps of about 50 ps, for the same number of steps.
 The kit's tied-NOR4 MUTEX and sg13g2_nor4_1 rise through four pMOS in series and get three times
-the settling time, and so does mutex2_dft. Every output that changes must end within 2 % of its
+the settling time, and so does mutex2_dft. A set-up step gets one settling time, except the step
+that lowers mutex2_dft's M, which gets two. Every output that changes must end within 2 % of its
 rail, or the run fails, except a grant that falls into test mode (see the testable MUTEX above).
 
 The fixtures use the gear method with ``reltol=1e-4`` and ``trtol=0.15``. The default truncation
@@ -429,7 +438,14 @@ What is checked
 signoff's ``arcs`` check simulates again, at one grid point of each table and at sharp bends, the
 delays and transitions (within 5 % or 2 ps), and within a factor of 1.35 the pin capacitances, three
 leakage states and each pin's rise plus fall energy. It passes at both corners for every cell drawn
-so far. The mean energy per transition and the mean leakage are the project's own figures and are
+so far. The grid points that it leaves out include the heavy loads at which a grant rises
+out of test mode most slowly. The harness test ``tests/harness/test_mode_rise.py`` simulates six
+of them for the ``cell_rise`` tables of G0 and G1 related to M at both corners: 2.5074 ns with
+180 fF and 300 fF, and 1.263, 0.6408, 0.3294 and 0.0186 ns with 300 fF. It drives the extracted
+cell as the tables assume, with each side state, and holds M low for 100 ns before raising it. The
+grant must move less than 0.0005 VDD over the second half of that hold and reach VDD within 2 %
+after M rises. With a time step of at most 0.1 ns and ``reltol=1e-5``, the slower side state must
+agree with the committed entry within 5 % or 2 ps. The mean energy per transition and the mean leakage are the project's own figures and are
 compared with a second calculation by the harness, described below. The unit tests feed the log
 reader a garbled line, a failed measurement, a missing line, an unsettled output and a static
 state's current that still moves, each of which must stop the run, and give the side-state choice
@@ -440,7 +456,11 @@ delays in both orders, give its test-mode states a current of about 90 uA agains
 and check that neither mean counts it while every state keeps its ``leakage_power``, hold a grant
 falling into test mode to 0.10 VDD and a request's falling grant to 2 % with a case on each side of
 each bound, and feed the reader a failed and a garbled measurement of an M event, a garbled field
-and a missing test-mode state.
+and a missing test-mode state. They start a grant rising out of test mode just within and just
+past 0.002 VDD of its test-mode level on each side, and inv_x1's output just within and just past
+it below VDD, and leave a test-mode state without a grant's level, which must stop the run. They
+also check that every MUTEX event names the static state that its set-up reaches, and that the
+fixture of an event that raises M holds the step that lowers M for two settling times.
 
 Checks of the figures
 ---------------------

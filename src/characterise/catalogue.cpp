@@ -6,6 +6,12 @@ namespace amber::characterise {
 
 const char* edge_name(Edge edge) { return edge == Edge::rise ? "rise" : "fall"; }
 
+double Sequence::held(std::size_t count) const {
+    double total = 0;
+    for (std::size_t k = 0; k < count; ++k) total += steps.at(k).hold;
+    return total;
+}
+
 namespace {
 
 Levels all_low(const std::vector<std::string>& pins) {
@@ -60,6 +66,7 @@ CellSpec combinational_spec(const std::string& name, const std::vector<std::stri
             event.name = pin + (after[pin] ? " rise" : " fall") + side_text(inputs, pin, before);
             event.setup = {before, {}};
             event.edge = {pin, after[pin]};
+            event.start_state = when_of(inputs, before);
             event.end_state = when_of(inputs, after);
             spec.events.push_back(event);
         }
@@ -85,6 +92,9 @@ CellSpec mutex_spec(const std::string& name, const std::string& mode) {
 
     Levels rest = all_low(spec.inputs);
     if (!mode.empty()) rest[mode] = true;
+    // A grant falls into test mode through MN1 with its gate near mid-rail. Into 300 fF at tt it takes 1.5 settling
+    // times to come within 1e-4 VDD of its rest level, so the step that lowers M is held for two.
+    const Step test_mode = {mode, false, 2};
     // A state's `when` names the winner by its grant, or in test mode, where both grants are low, by its latch node
     const auto when = [&](const std::vector<Step>& requests, bool test) {
         Levels levels = rest;
@@ -104,7 +114,7 @@ CellSpec mutex_spec(const std::string& name, const std::string& mode) {
         if (test && mode.empty()) break;
         for (auto steps : held) {
             const auto text = when(steps, test);
-            if (test) steps.push_back({mode, false});
+            if (test) steps.push_back(test_mode);
             spec.states.push_back({text, {rest, steps}, test});
         }
     }
@@ -117,21 +127,22 @@ CellSpec mutex_spec(const std::string& name, const std::string& mode) {
         const std::vector<Step> alone = {{request, true}};
         const std::vector<Step> waiting = {{request, true}, {other, true}};
         spec.events.push_back({request + " rise (" + other + " low)", {rest, {}}, {request, true},
-                               {{grant, Edge::rise}}, when(alone, false)});
+                               {{grant, Edge::rise}}, when({}, false), when(alone, false)});
         spec.events.push_back({request + " fall (" + other + " low)", {rest, alone}, {request, false},
-                               {{grant, Edge::fall}}, when({}, false)});
+                               {{grant, Edge::fall}}, when(alone, false), when({}, false)});
         spec.events.push_back({request + " fall (" + other + " waiting)", {rest, waiting}, {request, false},
-                               {{grant, Edge::fall}, {other_grant, Edge::rise}}, when({{other, true}}, false)});
+                               {{grant, Edge::fall}, {other_grant, Edge::rise}}, when(waiting, false),
+                               when({{other, true}}, false)});
         if (mode.empty()) continue;
         for (const auto& steps : {alone, waiting}) {
             const std::string side_state =
                 " (" + request + " granted with " + other + (steps.size() == 1 ? " low)" : " waiting)");
             auto lowered = steps;
-            lowered.push_back({mode, false});
+            lowered.push_back(test_mode);
             spec.events.push_back({mode + " fall" + side_state, {rest, steps}, {mode, false}, {{grant, Edge::fall}},
-                                   when(steps, true)});
+                                   when(steps, false), when(steps, true)});
             spec.events.push_back({mode + " rise" + side_state, {rest, lowered}, {mode, true}, {{grant, Edge::rise}},
-                                   when(steps, false)});
+                                   when(steps, true), when(steps, false)});
         }
     }
     return spec;

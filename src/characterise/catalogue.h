@@ -15,12 +15,15 @@ const char* edge_name(Edge edge);
 struct Step {
     std::string pin;
     bool level = false;
+    double hold = 1;  // settling times before the next change
 };
 
 // Input levels at time zero, then changes that each get time to settle
 struct Sequence {
     Levels start;
     std::vector<Step> steps;
+
+    double held(std::size_t count) const;  // settling times that the first count steps are held
 };
 
 struct OutputChange {
@@ -34,7 +37,8 @@ struct Event {
     Sequence setup;
     Step edge;
     std::vector<OutputChange> outputs;
-    std::string end_state;  // the `when` of the static state it ends in
+    std::string start_state;  // the `when` of the static state its set-up reaches
+    std::string end_state;    // the `when` of the static state it ends in
 
     Edge input_edge() const { return edge.level ? Edge::rise : Edge::fall; }
 };

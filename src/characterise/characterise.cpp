@@ -39,6 +39,10 @@ constexpr double kFullSwing = 1 / 0.6;  // a straight ramp's full time over its 
 // microseconds to leak to its level after the last edge
 constexpr double kHold = 50e-6;
 constexpr double kSettled = 0.02;       // share of VDD an output may lack at the window's end
+// Share of VDD an output may stand from its level in the static state that the set-up reaches, as the measured
+// edge starts. A grant rising out of test mode into 300 fF at tt starts its rise 5 ps later for each 0.001 VDD
+// that it stands lower.
+constexpr double kStartSettled = 0.002;
 // In test mode a grant rests at its filter's ratioed low, which the midrail_grant row bounds at 0.10 VDD, so an
 // output change that ends in a test-mode state is held to that bound in place of kSettled
 constexpr double kTestModeLow = 0.10;
@@ -61,8 +65,9 @@ std::string node_of(const CellSpec& spec, const std::string& port) {
     return lower(port);
 }
 
-std::string step_time(std::size_t index) {
-    return number(kLead) + "+" + std::to_string(index) + "*settle";
+// Start of the sequence's step at the index, or of the measured edge after the last step
+std::string step_time(const Sequence& sequence, std::size_t index) {
+    return number(kLead) + "+" + number(sequence.held(index)) + "*settle";
 }
 
 // A source's waveform over the set-up steps and, when it is the measured pin, the edge at tm
@@ -74,13 +79,13 @@ std::string waveform(const std::string& pin, const Sequence& sequence, const Ste
         const auto& step = sequence.steps[k];
         if (step.pin != pin) continue;
         if (step.level == level) throw std::runtime_error("set-up step " + pin + " does not change the level");
-        text += " {" + step_time(k) + "} {" + (level ? "vdd" : "0") + "} {" + step_time(k) + "+" +
+        text += " {" + step_time(sequence, k) + "} {" + (level ? "vdd" : "0") + "} {" + step_time(sequence, k) + "+" +
                 number(kSetupRamp) + "} {" + (step.level ? "vdd" : "0") + "}";
         level = step.level;
     }
     if (edge && edge->pin == pin) {
         if (edge->level == level) throw std::runtime_error("measured edge " + pin + " does not change the level");
-        const auto at = step_time(sequence.steps.size());
+        const auto at = step_time(sequence, sequence.steps.size());
         text += " {" + at + "} {" + (level ? "vdd" : "0") + "} {" + at + "+slew*" + number(kFullSwing) + "} {" +
                 (edge->level ? "vdd" : "0") + "}";
     }
@@ -128,7 +133,7 @@ struct Window {
 Window window_of(const Plan& plan, const CellSpec& spec, const Event& event, double slew, double load) {
     Window window;
     window.settle = settle_time(plan.corner, spec, load);
-    window.edge = kLead + static_cast<double>(event.setup.steps.size()) * window.settle;
+    window.edge = kLead + event.setup.held(event.setup.steps.size()) * window.settle;
     const double span = slew * kFullSwing + window.settle;
     window.stop = window.edge + span;
     window.step = span / 200;
@@ -230,13 +235,18 @@ std::string write_session(const Plan& plan) {
             write_file(plan.folder / state_file(spec, s),
                        fixture(plan, spec, netlist, ports, state.sequence, nullptr, "static state " + state.when, true));
             const double settle = settle_time(plan.corner, spec, plan.grid.loads.front());
-            const double hold = kLead + static_cast<double>(state.sequence.steps.size()) * settle + kHold;
+            const double hold = kLead + state.sequence.held(state.sequence.steps.size()) * settle + kHold;
             control << "source " << state_file(spec, s) << "\n";
             control << "tran " << number(kHold / 1000) << " " << number(hold) << "\n";
             control << "meas tran i_vdd avg i(vvdd) from=" << number(hold - kHold / 10) << " to=" << number(hold) << "\n";
             control << "meas tran i_early avg i(vvdd) from=" << number(hold - kHold / 2) << " to="
                     << number(hold - kHold / 4) << "\n";
             std::string fields = "i_vdd=$&i_vdd i_early=$&i_early";
+            for (const auto& pin : spec.outputs) {
+                control << "meas tran v_" << lower(pin) << " avg v(" << lower(pin) << ") from=" << number(hold - kHold / 10)
+                        << " to=" << number(hold) << "\n";
+                fields += " v_" + lower(pin) + "=$&v_" + lower(pin);
+            }
             for (const auto& pin : spec.inputs) {
                 control << "meas tran i_" << lower(pin) << " avg i(v" << lower(pin) << ") from=" << number(hold - kHold / 10)
                         << " to=" << number(hold) << "\n";
@@ -338,6 +348,7 @@ std::vector<CellResult> read_session(const Plan& plan, const std::string& log) {
                                          number(entry.supply_current) + " A)");
             entry.supply_power = vdd * entry.supply_current;
             entry.test_mode = state.test_mode;
+            for (const auto& pin : spec.outputs) entry.levels[pin] = value("v_" + lower(pin));
             entry.power = entry.supply_power;
             Levels levels = state.sequence.start;
             for (const auto& step : state.sequence.steps) levels[step.pin] = step.level;
@@ -350,6 +361,7 @@ std::vector<CellResult> read_session(const Plan& plan, const std::string& log) {
             const auto& event = spec.events[e];
             EventResult entry;
             entry.event = &event;
+            const auto& start_state = result.state(event.start_state);
             const auto& end_state = result.state(event.end_state);
             const double standing = end_state.supply_current;
             entry.points.assign(plan.grid.slews.size(), std::vector<EventPoint>(plan.grid.loads.size()));
@@ -376,6 +388,13 @@ std::vector<CellResult> read_session(const Plan& plan, const std::string& log) {
                         measured.transition = value("t" + k);
                         const double start = value("a" + k);
                         const double end = value("b" + k);
+                        const auto& pin = event.outputs[o].pin;
+                        const double level = start_state.levels.at(pin);
+                        if (std::fabs(start - level) > kStartSettled * vdd)
+                            throw std::runtime_error(where + ": " + pin + " stands at " + number(start) +
+                                                     " V as the edge starts, against " + number(level) +
+                                                     " V in the static state " + event.start_state +
+                                                     ", so its set-up has not settled");
                         measured.swing = end - start;
                         const bool rise = event.outputs[o].edge == Edge::rise;
                         const double rail = rise ? vdd : 0;

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -43,6 +44,7 @@ struct StateResult {
     double supply_power = 0;    // W, VDD times the supply current
     double power = 0;           // W from every source, as Liberty's leakage_power
     bool test_mode = false;
+    std::map<std::string, double> levels;  // V at each output
 };
 
 struct CellResult {

@@ -4,6 +4,9 @@
 #include "support.h"
 
 #include <algorithm>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -40,8 +43,8 @@ liberty::LibraryInfo small_library() {
 
 // Log lines for inv_x1 on a one-point grid, as the session deck echoes them
 std::string inv_log(const std::string& rise_delay = "2.5E-11", const std::string& rise_end = "1.19") {
-    return "@m cell=inv_x1 state=0 i_vdd=-2.0E-11 i_early=-2.01E-11 i_a=0\n"
-           "@m cell=inv_x1 state=1 i_vdd=-4.0E-11 i_early=-4.0E-11 i_a=-1.0E-12\n"
+    return "@m cell=inv_x1 state=0 i_vdd=-2.0E-11 i_early=-2.01E-11 v_y=1.2 i_a=0\n"
+           "@m cell=inv_x1 state=1 i_vdd=-4.0E-11 i_early=-4.0E-11 v_y=0.0 i_a=-1.0E-12\n"
            "@m cell=inv_x1 event=0 slew=0 load=0 d0=2.0E-11 t0=3.0E-11 a0=1.2 b0=0.001 q_vdd=-1.0E-16 q_in=-3.0E-15\n"
            "@m cell=inv_x1 event=1 slew=0 load=0 d0=" + rise_delay + " t0=3.5E-11 a0=0.0 b0=" + rise_end +
            " q_vdd=-3.0E-15 q_in=3.1E-15\n";
@@ -295,8 +298,24 @@ std::size_t event_index(const CellSpec& spec, const std::string& name) {
     return 0;
 }
 
+// A grant's level in a static state of mutex2_dft: high where its request holds it in normal mode, 0.026 V in test
+// mode and 0 V otherwise
+std::string grant_level(const std::string& when, const std::string& grant) {
+    std::vector<std::string> terms;
+    for (std::size_t start = 0, end = 0; end != std::string::npos; start = end + 1) {
+        end = when.find('&', start);
+        terms.push_back(when.substr(start, end == std::string::npos ? end : end - start));
+    }
+    const auto has = [&](const std::string& term) { return std::count(terms.begin(), terms.end(), term) > 0; };
+    if (has("!M")) return "0.026";
+    const bool first = grant == "G0";
+    const bool alone = has(first ? "R0" : "R1") && has(first ? "!R1" : "!R0");
+    return alone || has(grant) ? "1.2" : "0.0";
+}
+
 // Log lines for mutex2_dft on a one-point grid: each normal-mode state draws 300 pA plus 10 pA for each state
-// before it, each test-mode state 90 uA plus 1 uA for each, and every output ends at its rail
+// before it, each test-mode state 90 uA plus 1 uA for each, and every output starts at its start state's level and
+// ends at its rail
 std::string dft_log() {
     const auto& spec = cell_spec("mutex2_dft");
     std::string log;
@@ -304,17 +323,18 @@ std::string dft_log() {
         const double current = spec.states[s].test_mode ? 90e-6 + 1e-6 * static_cast<double>(s)
                                                         : 300e-12 + 10e-12 * static_cast<double>(s);
         const auto text = spice::seconds(-current);
-        log += "@m cell=mutex2_dft state=" + std::to_string(s) + " i_vdd=" + text + " i_early=" + text +
-               " i_r0=0 i_r1=0 i_m=0\n";
+        const auto& when = spec.states[s].when;
+        log += "@m cell=mutex2_dft state=" + std::to_string(s) + " i_vdd=" + text + " i_early=" + text + " v_g0=" +
+               grant_level(when, "G0") + " v_g1=" + grant_level(when, "G1") + " i_r0=0 i_r1=0 i_m=0\n";
     }
     for (std::size_t e = 0; e < spec.events.size(); ++e) {
         log += "@m cell=mutex2_dft event=" + std::to_string(e) + " slew=0 load=0";
-        const auto& outputs = spec.events[e].outputs;
-        for (std::size_t o = 0; o < outputs.size(); ++o) {
+        const auto& event = spec.events[e];
+        for (std::size_t o = 0; o < event.outputs.size(); ++o) {
             const auto k = std::to_string(o);
-            const bool rise = outputs[o].edge == Edge::rise;
-            log += " d" + k + "=1.5E-10 t" + k + "=9.0E-11 a" + k + "=" + (rise ? "0.0" : "1.2") + " b" + k + "=" +
-                   (rise ? "1.2" : "0.001");
+            const bool rise = event.outputs[o].edge == Edge::rise;
+            log += " d" + k + "=1.5E-10 t" + k + "=9.0E-11 a" + k + "=" +
+                   grant_level(event.start_state, event.outputs[o].pin) + " b" + k + "=" + (rise ? "1.2" : "0.001");
         }
         log += " q_vdd=-4.0E-15 q_in=2.0E-15\n";
     }
@@ -492,4 +512,84 @@ TEST_CASE("A failed or garbled measurement of the testable MUTEX names its M eve
     log.erase(state, log.find('\n', state) + 1 - state);
     CHECK(mentions(message_of<std::runtime_error>([&] { read_session(plan, log); }),
                    "mutex2_dft static state R0&R1&!M&W0&!W1: no measurement in the log"));
+}
+
+TEST_CASE("Each MUTEX event starts in the static state that its set-up reaches", "[dft]") {
+    for (const char* name : {"mutex2_fc", "mutex2_dft"}) {
+        const auto& spec = cell_spec(name);
+        for (const auto& event : spec.events) {
+            INFO(name << ": " << event.name);
+            const auto reached = std::find_if(spec.states.begin(), spec.states.end(), [&](const StaticState& state) {
+                return state.when == event.start_state;
+            });
+            REQUIRE(reached != spec.states.end());
+            CHECK(reached->sequence.steps.size() == event.setup.steps.size());
+            for (std::size_t k = 0; k < event.setup.steps.size(); ++k) {
+                CHECK(reached->sequence.steps[k].pin == event.setup.steps[k].pin);
+                CHECK(reached->sequence.steps[k].level == event.setup.steps[k].level);
+            }
+        }
+    }
+    const auto& spec = cell_spec("mutex2_dft");
+    CHECK(spec.events[event_index(spec, "M rise (R0 granted with R1 waiting)")].start_state == "R0&R1&!M&W0&!W1");
+    CHECK(spec.events[event_index(spec, "R1 fall (R0 waiting)")].start_state == "R0&R1&M&!G0&G1");
+    CHECK(cell_spec("nand2_x1").events.front().start_state == "!A&B");
+}
+
+TEST_CASE("The step that lowers M is held two settling times, so the grant reaches its test-mode level", "[dft]") {
+    const auto& spec = cell_spec("mutex2_dft");
+    for (const auto& event : spec.events)
+        for (const auto& step : event.setup.steps) {
+            INFO(event.name << ": " << step.pin);
+            CHECK(step.hold == (step.pin == "M" ? 2 : 1));
+        }
+    const auto& raised = spec.events[event_index(spec, "M rise (R1 granted with R0 waiting)")];
+    CHECK(raised.setup.held(raised.setup.steps.size()) == 4);
+    CHECK(raised.setup.held(2) == 2);
+
+    auto plan = small_plan("mutex2_dft");
+    plan.netlists = std::string(AMBER_SOURCE_DIR) + "/cells";
+    plan.folder = std::filesystem::temp_directory_path() / "amber_unit_session";
+    std::filesystem::remove_all(plan.folder);
+    write_session(plan);
+    std::ifstream in(plan.folder / ("mutex2_dft.event" + std::to_string(event_index(spec, raised.name)) + ".cir"));
+    std::stringstream fixture;
+    fixture << in.rdbuf();
+    CHECK(mentions(fixture.str(), "vm m 0 pwl(0 {vdd} {5e-11+2*settle} {vdd} {5e-11+2*settle+5e-11} {0} "
+                                  "{5e-11+4*settle} {0} {5e-11+4*settle+slew*1.66667} {vdd})"));
+    std::filesystem::remove_all(plan.folder);
+}
+
+TEST_CASE("An output away from its start state's level as the edge starts fails, on either side", "[dft]") {
+    // 0.002 VDD at tt is 2.4 mV
+    const auto plan = small_plan("mutex2_dft");
+    const std::string raised = "M rise (R0 granted with R1 low)";
+    for (const char* inside : {"0.0283", "0.0237"}) {
+        INFO(inside);
+        CHECK_NOTHROW(read_session(plan, dft_log_with(raised, "a0", inside)));
+    }
+    for (const char* outside : {"0.0285", "0.0235"}) {
+        INFO(outside);
+        CHECK(mentions(message_of<std::runtime_error>([&] { read_session(plan, dft_log_with(raised, "a0", outside)); }),
+                       "mutex2_dft " + raised + " at slew 0, load 0: G0 stands at " + outside +
+                           " V as the edge starts, against 0.026 V in the static state R0&!R1&!M, so its set-up "
+                           "has not settled"));
+    }
+    const auto inverter = small_plan("inv_x1");
+    auto log = inv_log();
+    const auto at = log.find("a0=1.2 ");
+    REQUIRE(at != std::string::npos);
+    CHECK_NOTHROW(read_session(inverter, std::string(log).replace(at, 6, "a0=1.1977")));
+    CHECK(mentions(message_of<std::runtime_error>([&] { read_session(inverter, log.replace(at, 6, "a0=1.1975")); }),
+                   "inv_x1 A rise at slew 0, load 0: Y stands at 1.1975 V"));
+}
+
+TEST_CASE("A static state without an output's level fails", "[dft]") {
+    const auto plan = small_plan("mutex2_dft");
+    auto log = dft_log();
+    const auto state = log.find("@m cell=mutex2_dft state=6 ");
+    const auto level = log.find(" v_g1=", state);
+    log.erase(level, log.find(' ', level + 1) - level);
+    CHECK(mentions(message_of<std::runtime_error>([&] { read_session(plan, log); }),
+                   "mutex2_dft static state R0&!R1&!M: no measurement v_g1"));
 }
