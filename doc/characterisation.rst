@@ -219,11 +219,16 @@ held high, and eight from M:
 
 The same four with R1 and G1 make up the eight. With M low no request change moves a grant, so test
 mode adds no arc from a request. As for mutex2_fc, no timing group carries a ``when``. The group of
-G0 from M thus covers both side states, R1 low and R1 waiting, and each of its tables holds the
-slower of the two at each point, as signoff's ``arcs`` check asks of a group without a ``when``. The
-fall of G0 from R0 likewise covers R1 low and R1 waiting (design review case R5). The paper's means
-of delay, transition and energy take every event, those from M included, since the paper counts
-every input change that moves an output.
+G0 from M thus covers both side states, R1 low and R1 waiting, and its delay tables hold the slower
+of the two at each point, as signoff's ``arcs`` check asks of a group without a ``when``. The fall
+of G0 from R0 likewise covers R1 low and R1 waiting (design review case R5). The transition tables
+hold the transition of the side state with the slower delay, as for a combinational cell. For G0
+falling from R0 (and G1 from R1) that is R1 (R0) waiting at 1 fF, and at 23.4 fF for every input
+transition at tt and for the three slowest at ss. At 23.4 fF the grant then falls with the other
+request low on an edge about 1.7 times slower than the table gives, in the sessions of
+``make characterise`` for commit f5d08ab. The paper's means of delay, transition and energy take
+every event, those from M included, since the paper counts every input change that moves an
+output.
 
 The static states are mutex2_fc's five with M high and the same five with M low. With M low both
 grants are low, so the two states with both requests high name the winner by its latch node, for

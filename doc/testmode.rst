@@ -114,6 +114,10 @@ the supply current settles to its static value, and is read 0.1 ns before the ne
 
 In each reading both grants must be low and the supply current within its limit. The specification
 bounds the three readings with these locked rows of ``signoff/amber.limits.toml``, at tt and ss.
+The test is specified and checked at these two corners alone. Away from them a working filter can
+fail it. At 1.08 V near room temperature, and at -40 C, the loser's input sits lower and the
+winner's grant rises above 0.10 VDD. At ss, 1.08 V and -40 C the grant reads high, even with one
+request alone.
 
 .. list-table::
    :header-rows: 1
