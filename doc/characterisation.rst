@@ -41,10 +41,11 @@ An event starts from a settled state and changes one input. The state is reached
 each a 50 ps edge followed by the settling time, so that a MUTEX can be brought to a held grant
 with the other request waiting. The measured edge is a straight ramp, as signoff's fresh runs use,
 lasting the table's input transition divided by 0.6. Each event names the static state that its
-set-up reaches, and the run of that state reads each output's level as well as its current. As
-the measured edge starts, every output that the event changes must stand within 0.002 VDD of that
-level, or the run stops. A grant that rises out of test mode into 300 fF at tt starts its rise
-about 5 ps later for each 0.001 VDD that it stands lower.
+set-up reaches, and the run of that state reads each output's level as well as its current. An
+output that stands away from that level as the measured edge starts crosses 50 % early or late, by
+about the offset over its 20 % to 80 % slope. That shift may be at most 1 % of the delay, or 0.4 ps
+where the delay is below 40 ps, a fifth of the 5 % or 2 ps of signoff's ``arcs`` check. A larger
+shift for any output that the event changes stops the run.
 
 Figures
 -------
@@ -462,10 +463,11 @@ and check that neither mean counts it while every state keeps its ``leakage_powe
 falling into test mode to 0.10 VDD and a request's falling grant to 2 % with a case on each side of
 each bound, and feed the reader a failed and a garbled measurement of an M event, a garbled field
 and a missing test-mode state. They start a grant rising out of test mode just within and just
-past 0.002 VDD of its test-mode level on each side, and inv_x1's output just within and just past
-it below VDD, and leave a test-mode state without a grant's level, which must stop the run. They
-also check that every MUTEX event names the static state that its set-up reaches, and that the
-fixture of an event that raises M holds the step that lowers M for two settling times.
+past a 1 % shift of its delay on each side of its test-mode level, once with the delay negative,
+start inv_x1's output just within and just past the 0.4 ps floor below VDD, and leave a test-mode
+state without a grant's level, which must stop the run. They also check that every MUTEX event
+names the static state that its set-up reaches, and that the fixture of an event that raises M
+holds the step that lowers M for two settling times.
 
 Checks of the figures
 ---------------------

@@ -39,10 +39,11 @@ constexpr double kFullSwing = 1 / 0.6;  // a straight ramp's full time over its 
 // microseconds to leak to its level after the last edge
 constexpr double kHold = 50e-6;
 constexpr double kSettled = 0.02;       // share of VDD an output may lack at the window's end
-// Share of VDD an output may stand from its level in the static state that the set-up reaches, as the measured
-// edge starts. A grant rising out of test mode into 300 fF at tt starts its rise 5 ps later for each 0.001 VDD
-// that it stands lower.
-constexpr double kStartSettled = 0.002;
+// An output that starts away from its level in the static state that the set-up reaches moves its 50 % crossing by
+// about that offset over its 20 % to 80 % slope. The shift may be 1 % of the delay or 0.4 ps, whichever is more, a
+// fifth of the 5 % or 2 ps to which signoff holds a table.
+constexpr double kStartShift = 0.01;
+constexpr double kStartShiftFloor = 0.4e-12;
 // In test mode a grant rests at its filter's ratioed low, which the midrail_grant row bounds at 0.10 VDD, so an
 // output change that ends in a test-mode state is held to that bound in place of kSettled
 constexpr double kTestModeLow = 0.10;
@@ -390,11 +391,13 @@ std::vector<CellResult> read_session(const Plan& plan, const std::string& log) {
                         const double end = value("b" + k);
                         const auto& pin = event.outputs[o].pin;
                         const double level = start_state.levels.at(pin);
-                        if (std::fabs(start - level) > kStartSettled * vdd)
+                        const double shift = std::fabs(start - level) / vdd * kFullSwing * measured.transition;
+                        if (shift > std::max(kStartShift * std::fabs(measured.delay), kStartShiftFloor))
                             throw std::runtime_error(where + ": " + pin + " stands at " + number(start) +
                                                      " V as the edge starts, against " + number(level) +
                                                      " V in the static state " + event.start_state +
-                                                     ", so its set-up has not settled");
+                                                     ", which moves its 50 % crossing by about " + number(shift) +
+                                                     " s; its set-up has not settled");
                         measured.swing = end - start;
                         const bool rise = event.outputs[o].edge == Edge::rise;
                         const double rail = rise ? vdd : 0;

@@ -560,28 +560,40 @@ TEST_CASE("The step that lowers M is held two settling times, so the grant reach
     std::filesystem::remove_all(plan.folder);
 }
 
-TEST_CASE("An output away from its start state's level as the edge starts fails, on either side", "[dft]") {
-    // 0.002 VDD at tt is 2.4 mV
+TEST_CASE("An output whose start away from its static level moves its crossing past 1 % of the delay fails",
+          "[dft]") {
+    // The log's grant rises in 90 ps with a delay of 150 ps, so the crossing may move 1.5 ps, which an offset of
+    // 1.5 ps / 90 ps * 0.6 * 1.2 V = 12 mV does
     const auto plan = small_plan("mutex2_dft");
     const std::string raised = "M rise (R0 granted with R1 low)";
-    for (const char* inside : {"0.0283", "0.0237"}) {
+    for (const char* inside : {"0.0379", "0.0141"}) {
         INFO(inside);
         CHECK_NOTHROW(read_session(plan, dft_log_with(raised, "a0", inside)));
     }
-    for (const char* outside : {"0.0285", "0.0235"}) {
+    for (const char* outside : {"0.0381", "0.0139"}) {
         INFO(outside);
         CHECK(mentions(message_of<std::runtime_error>([&] { read_session(plan, dft_log_with(raised, "a0", outside)); }),
                        "mutex2_dft " + raised + " at slew 0, load 0: G0 stands at " + outside +
-                           " V as the edge starts, against 0.026 V in the static state R0&!R1&!M, so its set-up "
-                           "has not settled"));
+                           " V as the edge starts, against 0.026 V in the static state R0&!R1&!M, which moves its 50 "
+                           "% crossing by about"));
     }
+    // A delay before the input's crossing counts by its size
+    const auto early = dft_log_with(raised, "d0", "-1.5E-10");
+    const auto at = early.find("a0=0.026", early.find("event=" + std::to_string(event_index(cell_spec("mutex2_dft"), raised)) + " "));
+    REQUIRE(at != std::string::npos);
+    CHECK_NOTHROW(read_session(plan, std::string(early).replace(at, 8, "a0=0.0379")));
+    CHECK_THROWS(read_session(plan, std::string(early).replace(at, 8, "a0=0.0381")));
+}
+
+TEST_CASE("Below 40 ps of delay the crossing may move 0.4 ps", "[dft]") {
+    // inv_x1's output falls in 30 ps with a delay of 20 ps: 0.4 ps / 30 ps * 0.6 * 1.2 V is 9.6 mV below VDD
     const auto inverter = small_plan("inv_x1");
     auto log = inv_log();
     const auto at = log.find("a0=1.2 ");
     REQUIRE(at != std::string::npos);
-    CHECK_NOTHROW(read_session(inverter, std::string(log).replace(at, 6, "a0=1.1977")));
-    CHECK(mentions(message_of<std::runtime_error>([&] { read_session(inverter, log.replace(at, 6, "a0=1.1975")); }),
-                   "inv_x1 A rise at slew 0, load 0: Y stands at 1.1975 V"));
+    CHECK_NOTHROW(read_session(inverter, std::string(log).replace(at, 6, "a0=1.1905")));
+    CHECK(mentions(message_of<std::runtime_error>([&] { read_session(inverter, log.replace(at, 6, "a0=1.1903")); }),
+                   "inv_x1 A rise at slew 0, load 0: Y stands at 1.1903 V"));
 }
 
 TEST_CASE("A static state without an output's level fails", "[dft]") {
