@@ -251,14 +251,15 @@ test-mode current of its start state flows into its window until M has risen. A 
 M's ``rise_power`` and ``fall_power``, as signoff's ``arcs`` check does, sees the sum of both.
 
 A grant that falls into test mode does not reach VSS. It rests at the ratio of its filter, MP1 with
-its gate near mid-rail against MN1. An output change that ends in a test-mode state, which only
-such a fall does, must therefore end within 0.10 VDD of its rail, the bound of the ``midrail_grant``
-row, in place of 2 %. The fall is slow, since MN1's gate is only near mid-rail. Into 300 fF at tt
-the grant needs about 1.5 settling times to come within 1e-4 VDD of its rest level of 0.022 VDD.
-The set-up step that lowers M before an event that raises it is therefore followed by two settling
-times, and so is the step that lowers M before a test-mode static state. A grant that rises out of test mode ends in normal mode and must reach VDD
-within 2 %, like any other. G0 rises through U5's pMOS and MP1 in series,
-so mutex2_dft gets three times the settling time of an x1 output, as the kit's tied-NOR4 MUTEX does.
+its gate near mid-rail against MN1. An output change that ends in a test-mode state, which only such
+a fall does, must therefore end within 0.10 VDD of its rail, the bound of the ``midrail_grant`` row,
+in place of 2 %. The fall is slow, since MN1's gate is only near mid-rail. Into 300 fF at tt the
+grant needs about 1.5 settling times to come within 1e-4 VDD of its rest level of 0.022 VDD. The
+set-up step that lowers M before an event that raises it is therefore followed by two settling
+times, and so is the step that lowers M before a test-mode static state. A grant that rises out of
+test mode ends in normal mode and must reach VDD within 2 %, like any other. G0 rises through U5's
+pMOS and MP1 in series, so mutex2_dft gets three times the settling time of an x1 output, as the
+kit's tied-NOR4 MUTEX does.
 
 The functional model ``cells/mutex2_dft.v`` holds the latch as W0 and W1, with mutex2_fc's rules
 and its selectable winner ``AMBER_MUTEX_WINNER``, and drives each grant as its node and M. The
@@ -444,30 +445,34 @@ What is checked
 signoff's ``arcs`` check simulates again, at one grid point of each table and at sharp bends, the
 delays and transitions (within 5 % or 2 ps), and within a factor of 1.35 the pin capacitances, three
 leakage states and each pin's rise plus fall energy. It passes at both corners for every cell drawn
-so far. The grid points that it leaves out include the heavy loads at which a grant rises
-out of test mode most slowly. The harness test ``tests/harness/test_mode_rise.py`` simulates six
-of them for the ``cell_rise`` tables of G0 and G1 related to M at both corners: 2.5074 ns with
-180 fF and 300 fF, and 1.263, 0.6408, 0.3294 and 0.0186 ns with 300 fF. It drives the extracted
-cell as the tables assume, with each side state, and holds M low for 100 ns before raising it. The
-grant must move less than 0.0005 VDD over the second half of that hold and reach VDD within 2 %
-after M rises. With a time step of at most 0.1 ns and ``reltol=1e-5``, the slower side state must
-agree with the committed entry within 5 % or 2 ps. The mean energy per transition and the mean leakage are the project's own figures and are
-compared with a second calculation by the harness, described below. The unit tests feed the log
-reader a garbled line, a failed measurement, a missing line, an unsettled output and a static
-state's current that still moves, each of which must stop the run, and give the side-state choice
-two events with unequal delays in both orders. They also give a state an input current and check
-that the mean leakage leaves it out while the Liberty's state and ``cell_leakage_power`` keep it.
-For mutex2_dft they give the side-state choice of each M table and of a request's fall unequal
-delays in both orders, give its test-mode states a current of about 90 uA against about 300 pA in normal mode
-and check that neither mean counts it while every state keeps its ``leakage_power``, hold a grant
+so far.
+
+The mean energy per transition and the mean leakage are the project's own figures and are compared
+with a second calculation by the harness, described below. The unit tests feed the log reader a
+garbled line, a failed measurement, a missing line, an unsettled output and a static state's current
+that still moves, each of which must stop the run, and give the side-state choice two events with
+unequal delays in both orders. They also give a state an input current and check that the mean
+leakage leaves it out while the Liberty's state and ``cell_leakage_power`` keep it. For mutex2_dft
+they give the side-state choice of each M table and of a request's fall unequal delays in both
+orders, give its test-mode states a current of about 90 uA against about 300 pA in normal mode and
+check that neither mean counts it while every state keeps its ``leakage_power``, hold a grant
 falling into test mode to 0.10 VDD and a request's falling grant to 2 % with a case on each side of
 each bound, and feed the reader a failed and a garbled measurement of an M event, a garbled field
-and a missing test-mode state. They start a grant rising out of test mode just within and just
-past a 1 % shift of its delay on each side of its test-mode level, once with the delay negative,
-start inv_x1's output just within and just past the 0.4 ps floor below VDD, and leave a test-mode
-state without a grant's level, which must stop the run. They also check that every MUTEX event
-names the static state that its set-up reaches, and that the fixture of an event that raises M
-holds the step that lowers M for two settling times.
+and a missing test-mode state. They start a grant rising out of test mode just within and just past
+a 1 % shift of its delay on each side of its test-mode level, once with the delay negative, start
+inv_x1's output just within and just past the 0.4 ps floor below VDD, and leave a test-mode state
+without a grant's level, which must stop the run. They also check that every MUTEX event names the
+static state that its set-up reaches, and that the fixture of an event that raises M holds the step
+that lowers M for two settling times.
+
+The grid points that signoff's ``arcs`` check leaves out include the heavy loads at which a grant
+rises out of test mode most slowly. The harness test ``tests/harness/test_mode_rise.py`` simulates
+six of them for the ``cell_rise`` tables of G0 and G1 related to M at both corners: 2.5074 ns with
+180 fF and 300 fF, and 1.263, 0.6408, 0.3294 and 0.0186 ns with 300 fF. It drives the extracted cell
+as the tables assume, with each side state, and holds M low for 100 ns before raising it. The grant
+must move less than 0.0005 VDD over the second half of that hold and reach VDD within 2 % after M
+rises. With a time step of at most 0.1 ns and ``reltol=1e-5``, the slower side state must agree with
+the committed entry within 5 % or 2 ps.
 
 Checks of the figures
 ---------------------
